@@ -1,0 +1,37 @@
+* The converter in its application circuit: 1 kohm input source, 50 ohm
+* references, a clock with 100 ps edges through 100 ohm, a kit buffer on every output.
+* The including deck drives input_source, range_source and pd_source, and sets first_period and conversions.
+.include ../cells/adc.sp
+.include ../cells/wires.sp
+.include ../cells/bank.sp
+
+* SUPPLIES AND REFERENCES
+vsupply VDD 0 {vdd}
+vrefp refp_source 0 {vrefp}
+vrefn refn_source 0 {vrefn}
+rrefp refp_source REFP 50
+rrefn refn_source REFN 50
+
+* CLOCK AND CONTROLS
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 6.15n 25n)
+rclock clock_source CLK 100
+rpd pd_source PD 1k
+rrange range_source RANGE 1k
+rinput input_source AIN 1k
+
+xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
+
+* OUTPUT LOADS
+xload4 load4 D4 VDD 0 sg13g2_buf_1
+xload3 load3 D3 VDD 0 sg13g2_buf_1
+xload2 load2 D2 VDD 0 sg13g2_buf_1
+xload1 load1 D1 VDD 0 sg13g2_buf_1
+xload0 load0 D0 VDD 0 sg13g2_buf_1
+xloadv loadv VALID VDD 0 sg13g2_buf_1
+
+.param tstop={(first_period + conversions + 1) * 25n + 3n}
+.csparam tstop={tstop}
+.csparam conversions={conversions}
+.csparam first_period={first_period}
+.csparam supply={vdd}
+.tran 0.5n {tstop}

@@ -1,0 +1,89 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh tests/ramp_test.tcl (from the project root)
+
+set passed 0
+set failed 0
+
+proc run_tool {tool case} {
+    set status [catch {exec tclsh tools/$tool tests/cases/$case 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $status $figures $output]
+}
+
+proc run_ramp {case} {
+    run_tool ramp.tcl $case
+}
+
+proc run_convert {case} {
+    run_tool convert.tcl $case
+}
+
+proc check {title ok {detail ""}} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "pass: $title"
+    } else {
+        incr failed
+        puts "FAIL: $title $detail"
+    }
+}
+
+proc near {figures name value} {
+    expr {[dict exists $figures $name] && abs([dict get $figures $name] - $value) < 0.02}
+}
+
+proc same {figures name value} {
+    expr {[dict exists $figures $name] && [dict get $figures $name] == $value}
+}
+
+# KNOWN TRANSITIONS, BOTH ORDERS
+foreach case {ramp_low_rising.txt ramp_low_falling.txt} {
+    lassign [run_ramp $case] status figures output
+    check "$case runs" [expr {$status == 0}] $output
+    check "$case lsb" [near $figures lsb_mv 10.0]
+    check "$case worst dnl is -0.45 at code 9" [expr {[near $figures dnl_signed_lsb -0.45] && [same $figures dnl_worst_code 9]}]
+    check "$case worst inl is +0.45 at code 9" [expr {[near $figures inl_signed_lsb 0.45] && [same $figures inl_worst_code 9]}]
+    check "$case has no missing code or decrease" [expr {[same $figures missing_codes 0] && [same $figures nonmonotonic_steps 0]}]
+}
+
+lassign [run_ramp ramp_high_rising.txt] status figures output
+check "high ramp worst dnl is +0.45 at code 21" [expr {[near $figures dnl_signed_lsb 0.45] && [same $figures dnl_worst_code 21]}]
+check "high ramp worst inl is -0.45 at code 21" [expr {[near $figures inl_signed_lsb -0.45] && [same $figures inl_worst_code 21]}]
+check "high ramp magnitudes" [expr {[near $figures dnl_max_lsb 0.45] && [near $figures inl_max_lsb 0.45]}]
+
+lassign [run_ramp ramp_missing_decrease.txt] status figures output
+check "missing code counted" [same $figures missing_codes 1]
+check "one decrease counted" [same $figures nonmonotonic_steps 1]
+check "missing code gives dnl of 1" [near $figures dnl_max_lsb 1.0]
+
+# BROKEN INPUT MUST FAIL
+foreach case {ramp_truncated.txt ramp_garbled.txt} {
+    lassign [run_ramp $case] status figures output
+    check "$case fails" [expr {$status != 0 && [dict size $figures] == 0}] $output
+}
+lassign [run_ramp no_such_file.txt] status figures output
+check "a missing file fails" [expr {$status != 0}] $output
+
+# CONVERSIONS, WORST LAST AND FIRST
+lassign [run_convert conversions_worst_last.txt] status figures output
+check "conversions judged on the second of each pair" [expr {$status == 0 && [same $figures max_error_lsb 2]}] $output
+check "first conversions recorded apart" [same $figures first_error_lsb 3]
+check "a late decision counts as forced" [expr {[same $figures forced_conversions 1] && [near $figures margin_min_ns -2.5]}]
+lassign [run_convert conversions_worst_first.txt] status figures output
+check "worst error found when it comes first" [expr {$status == 0 && [same $figures max_error_lsb 2]}] $output
+check "smallest margin found when it comes last" [near $figures margin_min_ns 2.5]
+lassign [run_convert conversions_invalid.txt] status figures output
+check "a judged conversion without VALID is a full-scale error" [expr {[same $figures max_error_lsb 31] && [same $figures invalid_judged 1]}]
+foreach case {conversions_truncated.txt conversions_garbled.txt} {
+    lassign [run_convert $case] status figures output
+    check "$case fails" [expr {$status != 0 && [dict size $figures] == 0}] $output
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
