@@ -12,12 +12,19 @@ export TMPDIR := /tmp
 all: logic generated
 
 # LOGIC
-logic: build/logic/adc_ctrl.sp
+logic: build/logic/adc_ctrl.sp build/logic/adc_ctrl.vvp
 
 build/logic/adc_ctrl.sp: rtl/adc_ctrl.sv tools/synth.tcl tools/logic_spice.tcl
 	mkdir -p build/logic
 	LIBERTY=$(LIBERTY) OUT=build/logic/adc_ctrl yosys -q -c tools/synth.tcl
 	tclsh tools/logic_spice.tcl build/logic/adc_ctrl.json $(KIT_CELLS) $@
+
+# The ramps run the RTL through d_cosim, with the kit's clock gate model.
+build/logic/adc_ctrl.vvp: rtl/adc_ctrl.sv benches/cosim_wrapper.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ benches/cosim_wrapper.sv rtl/adc_ctrl.sv \
+	  $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v \
+	  > build/logic/iverilog.log 2>&1 || { cat build/logic/iverilog.log; exit 1; }
 
 # GENERATED NETLISTS
 # Committed beside their scripts; the test target checks that they are current.

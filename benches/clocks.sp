@@ -29,7 +29,7 @@ xrstload rst 0 cparasitic c=60f
 xpdiload pdi 0 cparasitic c=50f
 xpdibload pdib 0 cparasitic c=50f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(vdd) v(clk) v(pd) v(st) v(stb) v(sb) v(con4) v(rst) v(vbst) v(vb) i(vclock) i(vhold)
 
 .control
@@ -41,10 +41,11 @@ meas tran trst trig v(clk) val=$&vh rise=1 td=549n targ v(rst) val=$&vh rise=1 t
 meas tran tst trig v(clk) val=$&vh rise=1 td=549n targ v(st) val=$&vh rise=1 td=549n
 meas tran tsb trig v(clk) val=$&vh rise=1 td=549n targ v(sb) val=$&vh rise=1 td=549n
 meas tran tcon4off trig v(con4) val=$&vh fall=1 td=549n targ v(sb) val=$&vh rise=1 td=549n
-meas tran tstfall trig v(clk) val=$&vh fall=1 td=549n targ v(st) val=$&vh fall=1 td=549n
-meas tran tstbrise trig v(clk) val=$&vh fall=1 td=549n targ v(stb) val=$&vh rise=1 td=549n
-meas tran tsbfall trig v(st) val=$&vh fall=1 td=549n targ v(sb) val=$&vh fall=1 td=549n
-meas tran tcon4on trig v(sb) val=$&vh fall=1 td=549n targ v(con4) val=$&vh rise=1 td=549n
+meas tran tsbfall trig v(clk) val=$&vh fall=1 td=549n targ v(sb) val=$&vh fall=1 td=549n
+meas tran tstfall trig v(sb) val=$&vh fall=1 td=549n targ v(st) val=$&vh fall=1 td=549n
+meas tran tstbrise trig v(sb) val=$&vh fall=1 td=549n targ v(stb) val=$&vh rise=1 td=549n
+meas tran tcon4on trig v(st) val=$&vh fall=1 td=549n targ v(con4) val=$&vh rise=1 td=549n
+meas tran trstcon4 trig v(con4) val=$&vh rise=1 td=549n targ v(rst) val=$&vh fall=1 td=549n
 meas tran trstfall trig v(clk) val=$&vh fall=1 td=549n targ v(rst) val=$&vh fall=1 td=549n
 
 * start-up pulse
@@ -60,10 +61,11 @@ let rst_rise_ns = trst*1e9
 let st_rise_ns = tst*1e9
 let sb_rise_ns = tsb*1e9
 let con4_fall_to_sb_rise_ns = tcon4off*1e9
-let st_fall_ns = tstfall*1e9
-let stb_rise_ns = tstbrise*1e9
-let sb_fall_after_st_ns = tsbfall*1e9
-let con4_rise_after_sb_ns = tcon4on*1e9
+let sb_fall_ns = tsbfall*1e9
+let st_fall_after_sb_ns = tstfall*1e9
+let stb_rise_after_sb_ns = tstbrise*1e9
+let con4_rise_after_st_ns = tcon4on*1e9
+let rst_fall_after_con4_ns = trstcon4*1e9
 let rst_fall_ns = trstfall*1e9
 let vbst_width_ns = tvbst*1e9
 let vbst_delay_ns = tvbstdelay*1e9
@@ -73,10 +75,11 @@ echo "rst_rise_ns = $&rst_rise_ns"
 echo "st_rise_ns = $&st_rise_ns"
 echo "sb_rise_ns = $&sb_rise_ns"
 echo "con4_fall_to_sb_rise_ns = $&con4_fall_to_sb_rise_ns"
-echo "st_fall_ns = $&st_fall_ns"
-echo "stb_rise_ns = $&stb_rise_ns"
-echo "sb_fall_after_st_ns = $&sb_fall_after_st_ns"
-echo "con4_rise_after_sb_ns = $&con4_rise_after_sb_ns"
+echo "sb_fall_ns = $&sb_fall_ns"
+echo "st_fall_after_sb_ns = $&st_fall_after_sb_ns"
+echo "stb_rise_after_sb_ns = $&stb_rise_after_sb_ns"
+echo "con4_rise_after_st_ns = $&con4_rise_after_st_ns"
+echo "rst_fall_after_con4_ns = $&rst_fall_after_con4_ns"
 echo "rst_fall_ns = $&rst_fall_ns"
 echo "vbst_width_ns = $&vbst_width_ns"
 echo "vbst_delay_ns = $&vbst_delay_ns"

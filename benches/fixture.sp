@@ -1,6 +1,7 @@
 * The converter in its application circuit: 1 kohm input source, 50 ohm
 * references, a clock with 100 ps edges through 100 ohm, a kit buffer on every output.
-* The including deck drives input_source, range_source and pd_source, and sets first_period and conversions.
+* The including deck instantiates the converter as xadc, drives input_source, range_source
+* and pd_source, and sets first_period and conversions.
 .include ../cells/adc.sp
 .include ../cells/wires.sp
 .include ../cells/bank.sp
@@ -19,7 +20,6 @@ rpd pd_source PD 1k
 rrange range_source RANGE 1k
 rinput input_source AIN 1k
 
-xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
 
 * OUTPUT LOADS
 xload4 load4 D4 VDD 0 sg13g2_buf_1
@@ -34,4 +34,5 @@ xloadv loadv VALID VDD 0 sg13g2_buf_1
 .csparam conversions={conversions}
 .csparam first_period={first_period}
 .csparam supply={vdd}
-.tran 0.5n {tstop}
+.param tmax=0.5n
+.tran 0.5n {tstop} 0 {tmax}

@@ -76,6 +76,7 @@ xcomp0 vdd 0 tref0 tsig0 rst pdi q0 qb0 comparator
 * rshunt gives the floating top plates a path at the operating point, which fails at slow without it
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(vdd) v(clk) v(con4) v(insource) v(vb) v(xhold.bsig4) v(bsig3) v(bsig2) v(bsig1) v(bsig0)
++ v(xhold.bref4) v(ain)
 + v(tsig4) v(tsig3) v(tsig2) v(tsig1) v(tsig0) v(tref4) v(tref3) v(tref2) v(tref1) v(tref0)
 
 .control
@@ -89,12 +90,17 @@ let second = 0
 let sampledfirst = 0
 let sampledsecond = 0
 let kick = 0
+let kicksignal = 0
+let kickreference = 0
+let worstresidual = 0
+let lowestearly = 1
+let lowestlater = 1
+let lowestsettled = 1
 foreach period 2 4 6 8
   let start = ($period - 1)*25n
 
   * MEMORY
-  * Bottom plates against the input as CLK falls. The top-plate switches open 0.2 to 0.4 ns later
-  * and kick the plates, so this instant is the last clean one and errs on the safe side.
+  * Bottom plates against the input as CLK falls, just before S_B opens
   let from = start + 5n
   meas tran instant when v(clk)=vh fall=1 td=$&from
   meas tran connect when v(con4)=vh rise=1 td=$&from
@@ -118,6 +124,58 @@ foreach period 2 4 6 8
   end
   if worstkick > kick
     let kick = worstkick
+  end
+
+  * KICK AT SAMPLING
+  * Change of the voltage across pair 4's capacitors from the fall of CLK to the rise of con4. The
+  * top plates move with each kick through S_T, so these are not the stored error, and the settled
+  * residual below is.
+  let across = v(xhold.bsig4) - v(tsig4)
+  let acrossreference = v(xhold.bref4) - v(tref4)
+  meas tran signalbefore find across at=$&instant
+  meas tran signalafter find across at=$&connect
+  meas tran referencebefore find acrossreference at=$&instant
+  meas tran referenceafter find acrossreference at=$&connect
+  let signalkick = signalafter - signalbefore
+  let referencekick = referenceafter - referencebefore
+  echo "period $period: kick signal $&signalkick V, reference $&referencekick V"
+  if abs(signalkick) > abs(kicksignal)
+    let kicksignal = signalkick
+  end
+  if abs(referencekick) > abs(kickreference)
+    let kickreference = referencekick
+  end
+
+  * SIGN AFTER CONNECT
+  * Every node sits 5 mV above the input in periods 4 and 8, so each pair must show a positive
+  * difference, alpha times 5 mV once settled. The remainder is referred to the input with alpha
+  * from the 20 mV node step.
+  if $period = 4 or $period = 8
+    let stop = start + 16.5n
+    let stepped = start + 20.5n
+    let early = connect + 0.3n
+    let later = connect + 0.5n
+    foreach pair 4 3 2 1 0
+      let difference = v(tsig$pair) - v(tref$pair)
+      meas tran atearly find difference at=$&early
+      meas tran atlater find difference at=$&later
+      meas tran settled find difference at=$&stop
+      meas tran afterstep find difference at=$&stepped
+      let residual = settled*20m/(afterstep - settled) - 5m
+      echo "period $period pair $pair: difference $&atearly, $&atlater, $&settled V, residual $&residual V"
+      if abs(residual) > abs(worstresidual)
+        let worstresidual = residual
+      end
+      if atearly < lowestearly
+        let lowestearly = atearly
+      end
+      if atlater < lowestlater
+        let lowestlater = atlater
+      end
+      if settled < lowestsettled
+        let lowestsettled = settled
+      end
+    end
   end
 
   * SAMPLED VALUE
@@ -176,6 +234,18 @@ end
 let vb_dip_mv = dip*1e3
 let bottom_kick_mv = kick*1e3
 
+let kick_signal_mv = kicksignal*1e3
+let kick_reference_mv = kickreference*1e3
+let residual_settled_mv = worstresidual*1e3
+let difference_0p3ns_mv = lowestearly*1e3
+let difference_0p5ns_mv = lowestlater*1e3
+let difference_settled_mv = lowestsettled*1e3
+echo "kick_signal_mv = $&kick_signal_mv"
+echo "kick_reference_mv = $&kick_reference_mv"
+echo "residual_settled_mv = $&residual_settled_mv"
+echo "difference_0p3ns_mv = $&difference_0p3ns_mv"
+echo "difference_0p5ns_mv = $&difference_0p5ns_mv"
+echo "difference_settled_mv = $&difference_settled_mv"
 echo "memory_error_lsb = $&first"
 echo "memory_error_second_lsb = $&second"
 echo "sampled_error_lsb = $&sampledfirst"

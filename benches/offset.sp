@@ -4,6 +4,7 @@ bank offset, binary search per comparator behind its capacitor pairs
 
 .param vbias={0.7*vdd}
 .param vbottom=0.75
+* planted offsets in mV, for the sign check
 .param planted4=0 planted3=0 planted2=0 planted1=0 planted0=0
 .param step4=0 step3=0 step2=0 step1=0 step0=0
 .csparam vhalf={vdd/2}

@@ -2,7 +2,9 @@ llano-window pdrelease: first valid and correct code after 10 us of power-down
 * Release A comes 1 ns before a rising CLK edge, release B 1 ns after one, each after 10 us of power-down.
 * The input sits at the centre of wide code 21, so the first correct code is 21.
 .include fixture.sp
+xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
 .param first_period=0 conversions=835
+.param tmax=2n
 .param release_a={400 * 25n - 1n} enter_b={release_a + 400n} release_b={816 * 25n + 1n}
 vinput input_source 0 {0.45 + 21.5 * 0.01875}
 vrange range_source 0 0

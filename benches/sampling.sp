@@ -39,10 +39,11 @@ xload3r 0 tref3 0 0 sg13_lv_nmos w=8u l=1u
 xload0s 0 tsig0 0 0 sg13_lv_nmos w=8u l=1u
 xload0r 0 tref0 0 0 sg13_lv_nmos w=8u l=1u
 
-.options method=gear reltol=1e-4
+* rshunt gives the floating plates a path at the operating point, which fails at slow without it
+.options method=gear reltol=1e-4 rshunt=1e9
 .save v(vdd) v(ain) v(vb) v(tsig2) v(sb) v(sbb) i(vsb) i(vst) i(vstsmall) i(vcon)
 + v(xhold.boost) v(xhold.btop) v(xhold.bbot) v(xhold.bcontrol) v(xhold.bmiddle) v(bsig0) v(con4)
-+ v(pdi)
++ v(pdi) v(xhold.switchgate) v(xhold.gatemiddle) v(xhold.sbn)
 
 .control
 let r_sb_max = 0
@@ -107,7 +108,7 @@ foreach level 0 99
     alter vain dc = 0
   end
   tran 10p 30n
-  foreach pair v(xhold.btop)-v(xhold.boost) v(xhold.boost)-v(vdd) v(xhold.btop)-v(vdd) v(xhold.bbot)-v(con4) v(con4) v(xhold.bbot) v(xhold.bbot)-v(pdi) v(xhold.btop)-v(xhold.bcontrol) v(xhold.bcontrol)-v(xhold.boost) v(xhold.bbot)-v(xhold.boost) v(xhold.boost)-v(ain) v(xhold.bbot)-v(ain) v(xhold.bcontrol)-v(sb) v(sb)-v(vdd) v(xhold.bcontrol)-v(vdd) v(xhold.bcontrol)-v(xhold.btop) v(sb)-v(xhold.bbot) v(xhold.bcontrol)-v(xhold.bbot) v(vdd)-v(xhold.bmiddle) v(xhold.boost)-v(xhold.bmiddle) v(xhold.bmiddle)-v(sbb) v(sbb) v(xhold.bmiddle) v(sbb)-v(vdd) v(bsig0)-v(xhold.boost) v(bsig0)-v(ain) v(ain) v(bsig0) v(xhold.bcontrol)
+  foreach pair v(xhold.btop)-v(xhold.boost) v(xhold.boost)-v(vdd) v(xhold.btop)-v(vdd) v(xhold.bbot)-v(con4) v(con4) v(xhold.bbot) v(xhold.bbot)-v(pdi) v(xhold.btop)-v(xhold.bcontrol) v(xhold.bcontrol)-v(xhold.boost) v(xhold.bbot)-v(xhold.boost) v(xhold.boost)-v(ain) v(xhold.bbot)-v(ain) v(xhold.bcontrol)-v(sb) v(sb)-v(vdd) v(xhold.bcontrol)-v(vdd) v(xhold.bcontrol)-v(xhold.btop) v(sb)-v(xhold.bbot) v(xhold.bcontrol)-v(xhold.bbot) v(vdd)-v(xhold.bmiddle) v(xhold.boost)-v(xhold.bmiddle) v(xhold.bmiddle)-v(sbb) v(sbb) v(xhold.bmiddle) v(sbb)-v(vdd) v(bsig0)-v(xhold.boost) v(bsig0)-v(ain) v(ain) v(bsig0) v(xhold.bcontrol) v(xhold.switchgate)-v(ain) v(xhold.switchgate)-v(bsig0) v(xhold.switchgate)-v(xhold.bbot) v(xhold.switchgate)-v(vdd) v(xhold.switchgate)-v(xhold.gatemiddle) v(vdd)-v(xhold.gatemiddle) v(xhold.gatemiddle)-v(xhold.sbn) v(xhold.gatemiddle) v(xhold.bcontrol)-v(xhold.bmiddle)
     let difference = vecmax(abs($pair))
     if difference > stress
       let stress = difference
@@ -115,6 +116,9 @@ foreach level 0 99
   end
   if vecmax(abs(v(xhold.boost))) > substrate
     let substrate = vecmax(abs(v(xhold.boost)))
+  end
+  if vecmax(abs(v(xhold.switchgate))) > substrate
+    let substrate = vecmax(abs(v(xhold.switchgate)))
   end
 end
 let bootstrap_stress_v = stress

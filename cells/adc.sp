@@ -1,4 +1,4 @@
-.subckt adc VDD VSS AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID
+.subckt adc_core VDD VSS AIN REFP REFN CLK PD RANGE q4 q3 q2 q1 q0 done4 done3 done2 done1 done0
 
 * TIMING
 xclock VDD VSS CLK PD st stb sb sbb con4 con4b rst vbst pdi pdib clockgen
@@ -19,8 +19,11 @@ xbank VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst pd
 + q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0
 + done4 done3 done2 done1 done0 bank
 
-* LOGIC
-xlogic VDD VSS CLK PD RANGE q4 q3 q2 q1 q0 done4 done3 done2 done1 done0 D4 D3 D2 D1 D0 VALID adc_ctrl
-
 xwires VDD VSS CLK rst stb sb tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 bsig3 bsig2 bsig1 bsig0 n32 q4 qb4 q3 qb3 q2 qb2 q1 qb1 q0 done4 done3 done2 done1 done0 wires
+.ends adc_core
+
+* The logic sits outside adc_core so that a testbench can run its RTL in its place.
+.subckt adc VDD VSS AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID
+xcore VDD VSS AIN REFP REFN CLK PD RANGE q4 q3 q2 q1 q0 done4 done3 done2 done1 done0 adc_core
+xlogic VDD VSS CLK PD RANGE q4 q3 q2 q1 q0 done4 done3 done2 done1 done0 D4 D3 D2 D1 D0 VALID adc_ctrl
 .ends adc

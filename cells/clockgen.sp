@@ -23,14 +23,27 @@ xdelay3n delay3 tap2 VSS VSS sg13_lv_nmos w=0.5u l=0.25u
 xdelay3p delay3 tap2 VDD VDD sg13_lv_pmos w=1u l=0.25u
 xtap3n tap3 delay3 VSS VSS sg13_lv_nmos w=0.5u l=0.25u
 xtap3p tap3 delay3 VDD VDD sg13_lv_pmos w=1u l=0.25u
+xdelay4n delay4 tap3 VSS VSS sg13_lv_nmos w=0.5u l=0.25u
+xdelay4p delay4 tap3 VDD VDD sg13_lv_pmos w=1u l=0.25u
+xtap4n tap4 delay4 VSS VSS sg13_lv_nmos w=0.5u l=0.25u
+xtap4p tap4 delay4 VDD VDD sg13_lv_pmos w=1u l=0.25u
+xdelay5n delay5 tap4 VSS VSS sg13_lv_nmos w=0.5u l=0.25u
+xdelay5p delay5 tap4 VDD VDD sg13_lv_pmos w=1u l=0.25u
+xtap5n tap5 delay5 VSS VSS sg13_lv_nmos w=0.5u l=0.25u
+xtap5p tap5 delay5 VDD VDD sg13_lv_pmos w=1u l=0.25u
+xdelay6n delay6 tap5 VSS VSS sg13_lv_nmos w=0.5u l=0.25u
+xdelay6p delay6 tap5 VDD VDD sg13_lv_pmos w=1u l=0.25u
+xtap6n tap6 delay6 VSS VSS sg13_lv_nmos w=0.5u l=0.25u
+xtap6p tap6 delay6 VDD VDD sg13_lv_pmos w=1u l=0.25u
 
 * TRACK
-* st and sb rise with tap2; st falls with clock and sb one tap later
-xstb1 stb clock tap2 VDD VSS sg13g2_nand2_2 $ two in parallel for ten 8 um gates
-xstb2 stb clock tap2 VDD VSS sg13g2_nand2_2
-xst st stb VDD VSS sg13g2_inv_1
-xsbn sbn tap1 tap2 VDD VSS sg13g2_nand2_1
+* sb falls with the clock and st a tap later, so S_B opens while S_T still holds the top plates at
+* VB and the S_B charge lands on the whole 150 fF. Both rise with tap2.
+xsbn sbn clock tap2 VDD VSS sg13g2_nand2_1
 xsb sb sbn VDD VSS sg13g2_inv_1
+xstb1 stb tap2 tap3 VDD VSS sg13g2_nand2_2 $ two in parallel for ten 8 um gates
+xstb2 stb tap2 tap3 VDD VSS sg13g2_nand2_2
+xst st stb VDD VSS sg13g2_inv_4 $ ten top-plate dummies
 
 * sbb rises about 0.1 ns after sb falls, so the bootstrap turns its top device off before the
 * release pulls the gates down. It falls just after sb rises.
@@ -39,10 +52,10 @@ xsbdelay2 sbdelay2 sbdelay1 VDD VSS sg13g2_inv_1
 xsbb sbb sb sbdelay2 VDD VSS sg13g2_nor2_1 $ bootstrap release
 
 * CONNECT AND RELEASE
-* con4 falls with the rst rise, a tap before sb rises, and rises a tap after sb falls
-xcon4 con4 clock tap2 pdi VDD VSS sg13g2_nor3_2 $ rises through three PMOS
+* con4 falls with the rst rise, a tap before sb rises, and rises a tap after st falls
+xcon4 con4 clock tap4 pdi VDD VSS sg13g2_nor3_2 $ rises through three PMOS
 xcon4b con4b con4 VDD VSS sg13g2_inv_1
-xrstn rstn clock tap3 pdi VDD VSS sg13g2_nor3_1
+xrstn rstn clock tap6 pdi VDD VSS sg13g2_nor3_1
 xrst rst rstn VDD VSS sg13g2_inv_4 $ 60 fF of latch resets and chain gates
 
 * START-UP TIMER

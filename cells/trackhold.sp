@@ -27,26 +27,53 @@ xtref2 tref2 stb vb VDD sg13_lv_pmos w=8u l=0.13u
 xtref1 tref1 stb vb VDD sg13_lv_pmos w=8u l=0.13u
 xtref0 tref0 stb vb VDD sg13_lv_pmos w=8u l=0.13u
 
-* BOTTOM-PLATE SWITCHES
-xbsig4 bsig4 boost AIN VSS sg13_lv_nmos w=4u l=0.13u $ 400 ohm at slow with AIN at VDD, injection
-xbsig3 bsig3 boost AIN VSS sg13_lv_nmos w=4u l=0.13u
-xbsig2 bsig2 boost AIN VSS sg13_lv_nmos w=4u l=0.13u
-xbsig1 bsig1 boost AIN VSS sg13_lv_nmos w=4u l=0.13u
-xbsig0 bsig0 boost AIN VSS sg13_lv_nmos w=4u l=0.13u
+* top-plate dummies
+* Half-width PMOS on every top plate, gate on st, to take back the charge of S_T. Both bottom plates
+* float as S_T opens, so without them the kick lifts each pair by about 45 mV and the tree and the
+* reference switch pull the two plates back at different rates.
+xdummysig4 tsig4 st tsig4 VDD sg13_lv_pmos w=4u l=0.13u $ half of S_T
+xdummysig3 tsig3 st tsig3 VDD sg13_lv_pmos w=4u l=0.13u
+xdummysig2 tsig2 st tsig2 VDD sg13_lv_pmos w=4u l=0.13u
+xdummysig1 tsig1 st tsig1 VDD sg13_lv_pmos w=4u l=0.13u
+xdummysig0 tsig0 st tsig0 VDD sg13_lv_pmos w=4u l=0.13u
+xdummyref4 tref4 st tref4 VDD sg13_lv_pmos w=4u l=0.13u
+xdummyref3 tref3 st tref3 VDD sg13_lv_pmos w=4u l=0.13u
+xdummyref2 tref2 st tref2 VDD sg13_lv_pmos w=4u l=0.13u
+xdummyref1 tref1 st tref1 VDD sg13_lv_pmos w=4u l=0.13u
+xdummyref0 tref0 st tref0 VDD sg13_lv_pmos w=4u l=0.13u
 
-* reference dummies
-* Held on, so the reference plate sees the junction and on-resistance of S_B. The five share a
-* 1 kohm return to VSS, like the signal plates share the source behind AIN, so the top-plate
-* switches kick both plates of a pair alike as they open.
-xbref4 bref4 VDD referencereturn VSS sg13_lv_nmos w=4u l=0.13u $ matches S_B
-xbref3 bref3 VDD referencereturn VSS sg13_lv_nmos w=4u l=0.13u
-xbref2 bref2 VDD referencereturn VSS sg13_lv_nmos w=4u l=0.13u
-xbref1 bref1 VDD referencereturn VSS sg13_lv_nmos w=4u l=0.13u
-xbref0 bref0 VDD referencereturn VSS sg13_lv_nmos w=4u l=0.13u
-xreturn referencereturn VSS VSS rppd w=2u l=7.7u $ 1 kohm, the input source
+* BOTTOM-PLATE SWITCHES
+xbsig4 bsig4 switchgate AIN VSS sg13_lv_nmos w=1u l=0.13u $ narrow for kick, 2 kohm at slow
+xbsig3 bsig3 switchgate AIN VSS sg13_lv_nmos w=1u l=0.13u
+xbsig2 bsig2 switchgate AIN VSS sg13_lv_nmos w=1u l=0.13u
+xbsig1 bsig1 switchgate AIN VSS sg13_lv_nmos w=1u l=0.13u
+xbsig0 bsig0 switchgate AIN VSS sg13_lv_nmos w=1u l=0.13u
+
+* reference switches
+* Open with S_B and close again with con4, so each reference plate takes the same kick as its
+* signal plate while S_T holds the tops, and loses it again as the tree or con4 drives the signal
+* plate. They go straight to VSS, because a shared return kept the S_T kick on the reference plates
+* for a nanosecond after con4.
+xbref4 bref4 referencegate VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ settled residual under 1.2 mV
+xbref3 bref3 referencegate VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+xbref2 bref2 referencegate VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+xbref1 bref1 referencegate VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+xbref0 bref0 referencegate VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+
+* reference gate, sb or con4 or pd
+* pd keeps the reference plates at VSS in power-down, where the operating point fails at slow with
+* both plates of a pair floating
+xsbinvertn sbn sb VSS VSS sg13_lv_nmos w=1u l=0.13u $ S_B gate release and reference gate
+xsbinvertp sbn sb VDD VDD sg13_lv_pmos w=2u l=0.13u
+xreferencenandsb referencegate sbn referencemiddle VSS sg13_lv_nmos w=3u l=0.13u $ series three
+xreferencenandcon referencemiddle con4b referencelow VSS sg13_lv_nmos w=3u l=0.13u
+xreferencenandpd referencelow pdb VSS VSS sg13_lv_nmos w=3u l=0.13u
+xreferencenandpsb referencegate sbn VDD VDD sg13_lv_pmos w=1u l=0.13u
+xreferencenandpcon referencegate con4b VDD VDD sg13_lv_pmos w=1u l=0.13u
+xreferencenandppd referencegate pdb VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * CONNECT SWITCH
-xconn bsig4 con4 n32 VSS sg13_lv_nmos w=2u l=0.13u $ helps only at typical and fast
+xconn bsig4 con4 n32 VSS sg13_lv_nmos w=4u l=0.13u $ equal to the PMOS, so the closing kick nearly cancels
 xconp bsig4 con4b n32 VDD sg13_lv_pmos w=4u l=0.13u $ 2 kohm at slow, node 32 at 0.75 V
 
 * BOOTSTRAP
@@ -59,12 +86,12 @@ xcharge btop boost VDD btop sg13_lv_pmos w=1u l=0.13u $ recharges in a 19 ns hol
 xbottom bbot con4 VSS VSS sg13_lv_nmos w=1u l=0.13u $ recharges in a 19 ns hold
 xbottomdown bbot pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum
 xtop btop bcontrol boost btop sg13_lv_pmos w=2u l=0.13u $ boost rise under 0.3 ns at slow
-xinput bbot boost AIN VSS sg13_lv_nmos w=2u l=0.13u $ capacitor bottom onto AIN within 0.3 ns
+xinput bbot switchgate AIN VSS sg13_lv_nmos w=2u l=0.13u $ capacitor bottom onto AIN within 0.3 ns
 
 * control of the top device
 * xcontroltop lifts bcontrol to btop once boost has fallen by a threshold. Without it xtop drains
 * the capacitor into the release, its bottom follows, and xinput drags AIN and the bottom plates.
-xcontrolup bcontrol sb VDD VDD sg13_lv_pmos w=2u l=0.13u $ beats xcontrolfollow at turn-off
+xcontrolup bcontrol bmiddle VDD VDD sg13_lv_pmos w=2u l=0.13u $ beats xcontrolfollow at turn-off
 xcontroltop bcontrol boost btop btop sg13_lv_pmos w=1u l=0.13u $ loses to xcontrolkick at turn-on
 xcontrolkick bcontrol sb bbot VSS sg13_lv_nmos w=2u l=0.13u $ beats xcontroltop at turn-on
 xcontrolfollow bcontrol boost bbot VSS sg13_lv_nmos w=0.5u l=0.13u $ passes AIN up to VDD
@@ -75,6 +102,15 @@ xcontrolfollow bcontrol boost bbot VSS sg13_lv_nmos w=0.5u l=0.13u $ passes AIN 
 xcascode boost VDD bmiddle VSS sg13_lv_nmos w=4u l=0.13u $ opens S_B within 0.15 ns
 xrelease bmiddle sbb VSS VSS sg13_lv_nmos w=4u l=0.13u
 xmiddleup bmiddle sbb VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ minimum, no load in track
+
+* S_B gate
+* The S_B gates hang on boost through a resistor and are pulled down by their own cascode as sb
+* falls, ahead of the boost release. The release drains the boost capacitor through xtop and
+* drags AIN by up to 0.17 V, and this keeps that disturbance out of the sample.
+xgatefeed boost switchgate VSS rppd w=0.5u l=19u $ 10 kohm, 0.15 ns with five S_B gates
+xgatecascode switchgate VDD gatemiddle VSS sg13_lv_nmos w=2u l=0.13u $ S_B off within 50 ps
+xgaterelease gatemiddle sbn VSS VSS sg13_lv_nmos w=2u l=0.13u
+xgatemiddleup gatemiddle sbn VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ minimum, no load in track
 
 * VB DIVIDER
 * 0.69 VDD at about 15 uW

@@ -1,0 +1,138 @@
+Design review of the converter plan
+===================================
+
+The plan was read before any design work by three reviewers who had no part in it, each
+working concrete cases by hand: normal operation, limits and mode changes, and the budgets.
+Every finding below was accepted and the plan carries its fix. No requirement was eased.
+A second reading of the plan later added S1 to S3.
+
+The "Cover" column names the testbench or run that exercises the finding, and what it has
+shown so far. Figures are from the schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - Kickback differs at the two top plates, because the signal plate sits behind the tree
+       and ladder node (0.2 to 3 kohm) and the reference plate behind one switch. About 15 mV
+       at the comparator input between comparator 4 and comparator 0, 0.8 wide LSB of DNL at
+       the mid-scale carry.
+     - high
+     - A static NMOS-input preamplifier (about 10 uA) ahead of each double-tail latch takes the
+       latch's gate-charge step on its own equal loads.
+     - kickback bench (threshold shift against 0.2 to 8 kohm, typical and slow); offset and
+       delay benches drive the bank through its capacitor pairs; wide_dnl at codes 8, 15, 16
+       and 24.
+   * - R2
+     - The five signal capacitors charge from the one 1 kohm source. With 300 fF each, 6.4 %
+       of the previous conversion is left after the track window, -0.32 LSB of DNL at code 16
+       at slow and 1.6 LSB after a full-scale step.
+     - high
+     - 150 fF capacitors (tau about 1 ns at slow, 0.4 % left), a memory term in the error
+       budget, and the first conversion after a step is recorded rather than judged.
+     - memory bench (first and second conversion after a full-scale step, typical and slow);
+       wide and narrow ramps at slow; convert with full-scale steps.
+   * - R3
+     - With the end blocks bypassed in the wide range, 190 ohm of series resistance puts node 31
+       0.53 LSB low at typical, so the code-30 centre converts to 31.
+     - high
+     - The whole 64-unit string serves both ranges, wide thresholds on the even nodes, no bypass
+       switches, and the end units shortened by the known series resistance.
+     - ladder bench (every node against ideal in both ranges with the 50 ohm sources, all three
+       corners); convert judges code centres 0, 1 and 29 to 31 in both ranges.
+   * - R4
+     - At ss, 1.08 V and -40 C the NMOS and PMOS thresholds add to more than the supply, so a
+       plain transmission gate passing 0.44 to 0.63 V barely conducts. Comparator 0's path to
+       node 17 reaches 20 to 60 kohm.
+     - high
+     - S_B is bootstrapped. Tree gates that pass low nodes are NMOS driven above VDD by
+       bootstrapped line drivers, with no gate-source voltage above 1.65 V.
+     - switch bench (comparator 0 through all 16 taps of each range at slow and typical);
+       sampling bench (S_B and S_T swept at slow).
+   * - R5
+     - A 15 uW divider cannot recharge ten top plates after a long power-down or a large
+       downward step, so no comparator decides for 200 ns and pd_release fails.
+     - high
+     - VB at 0.7 VDD with more than 20 pF of MOS decoupling and a start-up branch of about
+       1 kohm for the first 100 ns after release, timed in the clock chain.
+     - pdrelease after 10 us of power-down at all three corners; clocks bench (start-up pulse
+       width); convert at slow with 0.44 and 0.6 V downward steps.
+   * - R6
+     - With the clock running in power-down every kit flop draws about 1 uA, so an ungated
+       logic clock takes the power-down current to 13 to 16 uA.
+     - high
+     - Every flop except the two synchroniser flops sits behind a kit clock gate that PD closes.
+       The clock chain gates CLK at its first gate.
+     - pdcurrent at fast with the kit-cell logic and CLK running.
+   * - R7
+     - The CPU budget left out the logic, so a ramp would take over 20 CPU minutes.
+     - high
+     - The first whole deck records its iterations and CPU time per conversion. A ramp that
+       would pass 25 CPU minutes drops to 6 samples per code and then runs the logic's RTL
+       through d_cosim.
+     - Both fallbacks are applied to the wide and narrow ramps; the measured cost is in the
+       README.
+   * - R8
+     - VALID neither waits for the references after release nor falls in power-down.
+     - medium
+     - PD clears the synchroniser, the VALID counter and the capture register asynchronously.
+       The synchroniser runs on the ungated CLK and VALID rises on the fourth capture after the
+       synchronised release.
+     - pdrelease with release 1 ns before and 1 ns after a rising edge. The Icarus case that
+       sweeps the PD edges is not built yet.
+   * - R9
+     - At ss, 1.08 V and 125 C the chain is slower than the cold timing table, so comparator 0
+       is forced on every conversion.
+     - medium
+     - The 5 mV decision target is 1.2 ns at both temperature ends, the slot budget is 2.9 ns
+       hot, and at least 2 ns must remain before capture at slow.
+     - convert prints the margin from the last decision to capture (margin_min_ns); the
+       slow-hot crossing run of the wide ramp is not run yet.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - The forcing rule forces the highest comparator still pending at capture. A comparator
+       that resolved late (metastable) releases the next one too late for its slot, so the
+       pending one is forced although its input is far from its threshold. With comparator 4
+       resolving at 24 ns the code is 24 where 15 or 16 is right.
+     - medium
+     - Sample each done bit at its own deadline and force the highest comparator that missed
+       its deadline. This needs deadline strobes from the clock chain and is not built yet.
+       The rule in the logic today is the plan's.
+     - Open, on the pending list. Note that the failing case needs a metastable interval of
+       many regeneration time constants, so its rate is very low, but the plan's one-LSB
+       claim does not hold for it.
+   * - S2
+     - The crossings ran only slow-hot and fast-cold. Fast transistors with slow passives have
+       gate-based delays as short as at fast and RC products 1.6 times larger, where the tree
+       settles least within the settling delay.
+     - medium
+     - Add ff with wcs passives, ss with bcs passives, and ff at 1.08 V and 125 C to the
+       crossings, and run convert with small overdrives at the first.
+     - Not run yet; the crossings are on the pending list.
+   * - S3
+     - A metastable latch lifts q and qb together towards mid-supply, and drivers that differ
+       by 20 mV in threshold can read it as a decision, release the next comparator and
+       switch the tree.
+     - high
+     - Each driver's first stage is a sense device whose source sits on the opposite latch
+       output, so it conducts only once the outputs are a threshold apart. Both buffered
+       outputs stay low while the latch is undecided.
+     - delay bench at small overdrive (bank notes); no mismatch run of the drivers yet.

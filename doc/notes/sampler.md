@@ -2,9 +2,11 @@
 
 ## Design
 
-The track-and-hold (cells/trackhold.sp) has five pairs of 150 fF cap_cmim capacitors. All ten top plates go to VB through PMOS switches of 8 um, gated by stb. The signal bottom plates go to AIN through 4 um bootstrapped NMOS switches (S_B), which share one bootstrap. Each reference bottom plate sits behind an always-on copy of S_B, and the five copies share a 1 kohm rppd return to VSS. VB is an rppd divider at 0.69 VDD (12.5 uA at typical) with two NMOS decoupling devices of 1000 um2 each, and a start-up divider of about 0.8 kohm that vbst enables.
+The track-and-hold (cells/trackhold.sp) has five pairs of 150 fF cap_cmim capacitors. All ten top plates go to VB through PMOS switches of 8 um, gated by stb, and each top plate carries a 4 um PMOS dummy gated by st. The signal bottom plates go to AIN through 1 um bootstrapped NMOS switches (S_B), which share one bootstrap. Their gates (switchgate) hang on boost through 10 kohm of rppd and have their own cascode release, driven by the local complement of sb. Each reference bottom plate goes to VSS through a 2.5 um NMOS whose gate is sb or con4 (or pd), so it opens with S_B and closes again with con4. VB is an rppd divider at 0.69 VDD (12.5 uA at typical) with two NMOS decoupling devices of 1000 um2 each, and a start-up divider of about 0.8 kohm that vbst enables.
 
-The clock chain (cells/clockgen.sp) gates CLK with PD at its first NAND and then drives a line of three long-channel inverter pairs, which gives taps about 0.15 ns apart at typical. Kit NAND, NOR and inverter cells combine the taps into st, sb, con4 and rst. The start-up timer charges 4.5 pF of MOS capacitance through 56 kohm of rppd, and PD empties it.
+We sample on the bottom plates. sb falls first, S_B and the reference switches open while S_T still holds the top plates at VB, and st falls a tap later. con4 then connects node 32, and the reference switches close again at the same edge. Each kick that lands while the tops are held is stored, so the reference switch is sized to store the same kick as S_B.
+
+The clock chain (cells/clockgen.sp) gates CLK with PD at its first NAND and then drives a line of six long-channel inverter pairs, which gives taps about 0.15 ns apart at typical. Kit NAND, NOR and inverter cells combine the taps into st, sb, con4 and rst. sb falls with the clock, st with tap2, con4 rises with tap4 and rst falls with tap6. The start-up timer charges 4.5 pF of MOS capacitance through 56 kohm of rppd, and PD empties it.
 
 Note that sbb is not the exact complement of sb. It rises about 0.1 ns after sb falls, so that the bootstrap can turn its top device off before the gates are released.
 
@@ -20,10 +22,16 @@ Note that sbb is not the exact complement of sb. It rises about 0.1 ns after sb 
 - **Bootstrap cascode stress.** With AIN at VDD at fast the cascode that releases boost briefly sees 1.79 V from drain to source while boost falls, because its source sits near VDD minus its gate-source voltage. A weaker release device did not change this, so it is left open.
 - **Slow boost rise.** Shrinking the top device of the bootstrap to 1 um did not reduce the bottom-plate move and slowed the boost rise, which raised the first-conversion error after a full-scale step at slow from 0.74 to 0.91 LSB. It is back at 2 um.
 
+- **Wrong-sign decisions in the whole converter.** S_T opened first and S_B opened onto a floating bottom plate, which then sat 0.17 V below the input until the tree or con4 drove it back, so early comparators decided with the wrong sign. We reversed the order (sb first, st a tap later) and cut S_B to 1 um. The first run of the new order showed that most of the 0.17 V had not come from S_B at all. The boost release drains the boost capacitor through xtop, its bottom follows, and xinput dragged AIN down by up to 0.17 V while S_B was still on. The S_B gates and xinput now sit on switchgate, which is released by its own cascode one gate after sb falls, ahead of the boost release, and xcontrolup waits for bmiddle so that it no longer pushes current into AIN as sb falls.
+- **S_T kick on floating bottom plates.** With both bottom plates floating as S_T opened, the S_T charge lifted each pair by about 45 mV, and con4 and the reference switch pulled the two plates back at different rates, so the difference at the comparator had the wrong sign for about 0.8 ns after con4. Half-width dummies on st cut the lift to a few mV. The shared 1 kohm reference return slowed the reference plate for a nanosecond, so the reference switches now go straight to VSS.
+- **Reference switch width.** Sized by the settled difference with the nodes 5 mV above the input, not by the bottom-plate step alone, because the top plates move with each kick through S_T. At 0.8 um the settled error was 7 mV referred to the input, at 2.5 um it is 0.04 to 1.1 mV from 0.45 to 1.05 V at typical.
+- **Floating reference plates in power-down.** With the reference gate at sb or con4 alone, both plates of each reference pair floated in power-down and the operating point failed at slow. The gate now includes pd.
+
 ## Open points
 
-- After S_B opens, the signal bottom plates sit 0.16 to 0.17 V below the input until con4 or the trees drive them. A comparator released before its bottom plate has moved back past the input sees the wrong sign at first. For comparator 4 con4 closes about 0.35 ns before rst falls at typical, so inputs within a few tens of mV of node 32 need a check in the bank benches.
-- The largest gate, drain or source pair in the bootstrap is 1.73 V at typical, 1.65 V at slow and 1.79 V at fast (the cascode while boost falls, AIN at VDD).
-- Gates on boost (S_B, xinput, xcontrolfollow) and the cascode drain face the substrate with up to 2.44 V at fast with AIN at VDD. The gate oxide sees only the gate-to-channel voltage because these devices are on whenever boost is high, but the rule on any two terminals is not met literally.
-- The first conversion after a full-scale step at slow is up to 0.74 LSB off (0.21 LSB at typical), against the 0.3 LSB expected after such a step. The second conversion is within 0.09 LSB.
+- The closing kicks of con4 (or a tree gate) and of the reference switch still leave a wrong-sign difference of up to about 10 mV at the top plates for 0.3 to 0.5 ns after con4 at typical, largest at 1.05 V input. rst falls 0.42 ns after con4.
+- S_B at 1 um carries up to 1.9 kohm at typical and 6.3 kohm at slow (AIN at VDD, 6.0 kohm at 1.05 V), three times the 2 kohm that the 0.4 % memory term allows. The bottom plate after a full-scale step is 1.88 LSB off at slow (0.48 LSB at typical), and 0.11 LSB on the second conversion. The gate drive at high input needs a look before S_B is widened again, because 1 um should give about 1.9 kohm from the 4 um figures.
+- The largest gate, drain or source pair in the bootstrap is now 1.81 V at typical and 1.72 V at slow (sampling testbench), against 1.73 V and 1.65 V before. Fast was not run.
+- The sampling testbench needs rshunt=1e9 to find its operating point at slow. The whole converter may need the same.
+- Gates on boost or switchgate (S_B, xinput, xcontrolfollow) and the cascode drains face the substrate with up to 2.44 V at fast with AIN at VDD. The gate oxide sees only the gate-to-channel voltage because these devices are on whenever boost is high, but the rule on any two terminals is not met literally.
 - The top-plate switch is a PMOS with its well at VDD. From a plate at 0.44 V it carries 5.9 kohm at slow (chord to VB), and 2.3 kohm in small signal at VB.
