@@ -23,7 +23,7 @@ xclockgen vddclock 0 clk pd st stb sb sbb con4 con4b rst vbst pdi pdib clockgen
 vain ain 0 0.75
 vn32 n32 0 0.75
 xhold vddhold 0 ain n32 st stb sb sbb con4 con4b vbst pdi pdib
-+ tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 bsig3 bsig2 bsig1 bsig0 vb trackhold
++ tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 bsig3 bsig2 bsig1 bsig0 vb con4 con4 con4 con4 trackhold
 * latch resets and chain gates of the bank, and the pd inputs of the other blocks
 xrstload rst 0 cparasitic c=60f
 xpdiload pdi 0 cparasitic c=50f

@@ -63,7 +63,7 @@ xbottomwire0 bsig0 0 cparasitic c=10f
 
 * DEVICE UNDER TEST
 xhold vdd 0 ain n32 st stb sb sbb con4 con4b vbst pdi pdib
-+ tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 bsig3 bsig2 bsig1 bsig0 vb trackhold
++ tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 bsig3 bsig2 bsig1 bsig0 vb con4 con4 con4 con4 trackhold
 
 * COMPARATORS
 * all five are released together, which is enough for their load and kickback

@@ -10,7 +10,7 @@ vpd pd_source 0 {vdd}
 .control
 save i(vsupply) i(vrefp)
 run
-rusage time
+rusage all
 let start = 40 * 25n
 let stop = 50 * 25n
 meas tran supply_a avg i(vsupply) from=$&start to=$&stop

@@ -4,7 +4,7 @@ llano-window pdrelease: first valid and correct code after 10 us of power-down
 .include fixture.sp
 xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
 .param first_period=0 conversions=835
-.param tmax=2n
+.param tmax=4n
 .param release_a={400 * 25n - 1n} enter_b={release_a + 400n} release_b={816 * 25n + 1n}
 vinput input_source 0 {0.45 + 21.5 * 0.01875}
 vrange range_source 0 0
@@ -16,7 +16,7 @@ vpd pd_source 0 pwl(0 {vdd} {release_a} {vdd} {release_a + 100p} 0 {enter_b} 0 {
 .control
 save v(D4) v(D3) v(D2) v(D1) v(D0) v(VALID)
 run
-rusage time
+rusage all
 
 let period = 25n
 let half = supply / 2

@@ -10,7 +10,7 @@ vpd pd_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
 .control
 save i(vsupply) i(vrefp) i(vrefn) v(REFP) v(REFN)
 run
-rusage time
+rusage all
 let start = first_period * 25n
 let stop = (first_period + conversions) * 25n
 let supply_power = -supply * i(vsupply)

@@ -3,12 +3,18 @@
 .control
 save v(D4) v(D3) v(D2) v(D1) v(D0) v(VALID) v(input_source) v(range_source) v(xadc.done0)
 run
-rusage time
+rusage all
 
 let period = 25n
 let half = supply / 2
+* A run that stopped early leaves the record without its closing line, so the post fails.
+let finished = time[length(time) - 1] ge tstop - 1n
 echo "# conversions $&conversions" > conversions.txt
 let index = 0
+if finished eq 0
+  echo "the transient stopped before tstop"
+  let index = conversions
+end
 while index < conversions
   let sampled = (first_period + index) * period + 6.4n
   let captured = sampled - 6.4n + period
@@ -30,5 +36,7 @@ while index < conversions
   echo "$&index $&level $&narrow_bit $&code $&valid_bit $&margin" >> conversions.txt
   let index = index + 1
 end
-echo "# end" >> conversions.txt
+if finished
+  echo "# end" >> conversions.txt
+end
 .endc

@@ -15,7 +15,7 @@ xrstload rst 0 cparasitic c=60f
 vain ain 0 0.75
 vn32 n32 0 0.75
 xhold vdd 0 ain n32 st stb sb sbb con4 con4b vbst pdi pdib
-+ tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 bsig3 bsig2 bsig1 bsig0 vb trackhold
++ tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 bsig3 bsig2 bsig1 bsig0 vb con4 con4 con4 con4 trackhold
 
 * PROBES
 * bsig3 sits 10 mV above AIN, so S_B3 carries 10 mV over its on-resistance

@@ -12,7 +12,7 @@ xtrees VDD VSS RANGE n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 
 * SAMPLING
 xsample VDD VSS AIN n32 st stb sb sbb con4 con4b vbst pdi pdib
 + tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0
-+ bsig3 bsig2 bsig1 bsig0 vb trackhold
++ bsig3 bsig2 bsig1 bsig0 vb done4 done3 done2 done1 trackhold
 
 * COMPARATORS
 xbank VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst pdi

@@ -1,5 +1,5 @@
 .subckt trackhold VDD VSS AIN n32 st stb sb sbb con4 con4b vbst pd pdb tsig4 tsig3 tsig2 tsig1 tsig0
-+ tref4 tref3 tref2 tref1 tref0 bsig3 bsig2 bsig1 bsig0 vb
++ tref4 tref3 tref2 tref1 tref0 bsig3 bsig2 bsig1 bsig0 vb done4 done3 done2 done1
 
 * CAPACITOR PAIRS
 * plus is the top plate
@@ -50,27 +50,35 @@ xbsig1 bsig1 switchgate AIN VSS sg13_lv_nmos w=1u l=0.13u
 xbsig0 bsig0 switchgate AIN VSS sg13_lv_nmos w=1u l=0.13u
 
 * reference switches
-* Open with S_B and close again with con4, so each reference plate takes the same kick as its
-* signal plate while S_T holds the tops, and loses it again as the tree or con4 drives the signal
-* plate. They go straight to VSS, because a shared return kept the S_T kick on the reference plates
-* for a nanosecond after con4.
-xbref4 bref4 referencegate VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ settled residual under 1.2 mV
-xbref3 bref3 referencegate VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-xbref2 bref2 referencegate VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-xbref1 bref1 referencegate VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-xbref0 bref0 referencegate VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+* Open with S_B and close again when the signal plate is driven, so each reference plate takes the
+* same kick as its signal plate while S_T holds the tops, and loses it again as con4 (comparator 4)
+* or its tree (comparators 3 to 0, on the decision above) drives the signal plate. Until then both
+* plates of a pair carry the same kick and the preamplifier sees no difference. They go straight
+* to VSS, because a shared return kept the S_T kick on the reference plates for a nanosecond.
+xbref4 bref4 referencegate4 VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ settled residual under 1.2 mV
+xbref3 bref3 referencegate3 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+xbref2 bref2 referencegate2 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+xbref1 bref1 referencegate1 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+xbref0 bref0 referencegate0 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 
-* reference gate, sb or con4 or pd
+* reference gates, sb or the plate's drive or pd
 * pd keeps the reference plates at VSS in power-down, where the operating point fails at slow with
 * both plates of a pair floating
-xsbinvertn sbn sb VSS VSS sg13_lv_nmos w=1u l=0.13u $ S_B gate release and reference gate
+xsbinvertn sbn sb VSS VSS sg13_lv_nmos w=1u l=0.13u $ S_B gate release and reference gates
 xsbinvertp sbn sb VDD VDD sg13_lv_pmos w=2u l=0.13u
-xreferencenandsb referencegate sbn referencemiddle VSS sg13_lv_nmos w=3u l=0.13u $ series three
-xreferencenandcon referencemiddle con4b referencelow VSS sg13_lv_nmos w=3u l=0.13u
-xreferencenandpd referencelow pdb VSS VSS sg13_lv_nmos w=3u l=0.13u
-xreferencenandpsb referencegate sbn VDD VDD sg13_lv_pmos w=1u l=0.13u
-xreferencenandpcon referencegate con4b VDD VDD sg13_lv_pmos w=1u l=0.13u
-xreferencenandppd referencegate pdb VDD VDD sg13_lv_pmos w=1u l=0.13u
+xgate4 VDD VSS sbn con4b pdb referencegate4 trackhold_gate
+xdone4n done4b done4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ one gate load
+xdone4p done4b done4 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xdone3n done3b done3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdone3p done3b done3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xdone2n done2b done2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdone2p done2b done2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xdone1n done1b done1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdone1p done1b done1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xgate3 VDD VSS sbn done4b pdb referencegate3 trackhold_gate
+xgate2 VDD VSS sbn done3b pdb referencegate2 trackhold_gate
+xgate1 VDD VSS sbn done2b pdb referencegate1 trackhold_gate
+xgate0 VDD VSS sbn done1b pdb referencegate0 trackhold_gate
 
 * CONNECT SWITCH
 xconn bsig4 con4 n32 VSS sg13_lv_nmos w=4u l=0.13u $ equal to the PMOS, so the closing kick nearly cancels
@@ -132,3 +140,13 @@ xstartlower vb startbottom VSS rppd w=2u l=18.3u $ 2.4 kohm
 xstartoff startbottom vbst VSS VSS sg13_lv_nmos w=3u l=0.13u $ 0.13 kohm at slow
 
 .ends trackhold
+
+* NAND3 of the reference gate: high unless all three inputs are high
+.subckt trackhold_gate VDD VSS sbn releaseb pdb gate
+xnsb gate sbn middle VSS sg13_lv_nmos w=3u l=0.13u $ series three
+xnrelease middle releaseb low VSS sg13_lv_nmos w=3u l=0.13u
+xnpd low pdb VSS VSS sg13_lv_nmos w=3u l=0.13u
+xpsb gate sbn VDD VDD sg13_lv_pmos w=1u l=0.13u
+xprelease gate releaseb VDD VDD sg13_lv_pmos w=1u l=0.13u
+xppd gate pdb VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends trackhold_gate

@@ -17,6 +17,7 @@ array set booster_side {4 8u 3 7u 2 5.5u 1 4u}
 # resistance per gate area at ss, 1.08 V, -40 C. Table of tap voltage
 # against ohm times um of width for NMOS, PMOS (from a DC sweep at slow).
 set select_length 0.25u
+
 set select_target 700.0
 set select_table {
     0.44 6225 6.65e6   0.48 9714 1.16e6   0.52 17892 2.51e5   0.56 43835 83419
@@ -24,6 +25,9 @@ set select_table {
     0.76 1.8e8 10065   0.80 1.1e9 8316    0.84 6.7e9 7081     0.88 4.1e10 6171
     0.92 2.5e11 5477   0.96 1.5e12 4934   1.00 9.6e12 4499    1.04 6.0e13 4144
 }
+
+# reservoir capacitor on every threshold node, 486 fF of cap_cmim
+set reservoir_side 18u
 
 proc tap_voltage {node} {
     global refn refp nodes
@@ -166,6 +170,18 @@ for {set j 1} {$j < 32} {incr j} {
             pmos select_${side}_${j}_p threshold$j $pmos_gate n$node VDD ${width}u $select_length
         }
     }
+}
+
+# THRESHOLD RESERVOIRS
+
+put ""
+put "* THRESHOLD RESERVOIRS"
+put "* A tree that closes shares the bottom plate's charge with this capacitor first, so the"
+put "* plate jumps most of the way to its threshold and the comparator sees the right sign"
+put "* at once. It also takes the gate kick of the leaves that switch with q4, which"
+put "* otherwise pulls the ladder nodes down by about 0.1 V."
+for {set j 1} {$j < 32} {incr j} {
+    put "xreservoir_$j [threshold_net $j] VSS cap_cmim w=$reservoir_side l=$reservoir_side"
 }
 
 # TREES
