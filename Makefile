@@ -54,7 +54,7 @@ signoff:
 # DESIGN BENCHES
 design: all
 	for bench in ladder switch kickback memory sampling clocks; do \
-	  signoff sim signoff/adc.toml $$bench --corner $(CORNER) || exit 1; done
+	  signoff sim benches/design.toml $$bench --corner $(CORNER) || exit 1; done
 
 clean:
 	rm -rf build

@@ -14,7 +14,8 @@ rrefp refp_source REFP 50
 rrefn refn_source REFN 50
 
 * CLOCK AND CONTROLS
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 6.15n 25n)
+.param clock_start=0
+vclock clock_source 0 pulse(0 {vdd} {clock_start} 100p 100p 6.15n 25n)
 rclock clock_source CLK 100
 rpd pd_source PD 1k
 rrange range_source RANGE 1k

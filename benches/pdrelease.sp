@@ -1,27 +1,29 @@
 llano-window pdrelease: first valid and correct code after 10 us of power-down
-* Release A comes 1 ns before a rising CLK edge, release B 1 ns after one, each after 10 us of power-down.
-* The input sits at the centre of wide code 21, so the first correct code is 21.
+* Two runs: the release comes 1 ns before a rising CLK edge, then 1 ns after one, each after
+* 10 us of power-down from the operating point in power-down. CLK starts four periods before the
+* release, so the long quiet stretch costs little time; the synchroniser is cleared by PD and sees
+* the running clock from then on. The input sits at the centre of wide code 21.
 .include fixture.sp
 xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
-.param first_period=0 conversions=835
+.param first_period=0 conversions=417
 .param tmax=4n
-.param release_a={400 * 25n - 1n} enter_b={release_a + 400n} release_b={816 * 25n + 1n}
+.param release={400 * 25n - 1n}
+.param clock_start={396 * 25n}
 vinput input_source 0 {0.45 + 21.5 * 0.01875}
 vrange range_source 0 0
-vpd pd_source 0 pwl(0 {vdd} {release_a} {vdd} {release_a + 100p} 0 {enter_b} 0 {enter_b + 100p} {vdd}
-+ {release_b} {vdd} {release_b + 100p} 0)
-.csparam release_a={release_a}
-.csparam release_b={release_b}
+vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0)
 
 .control
 save v(D4) v(D3) v(D2) v(D1) v(D0) v(VALID)
-run
-rusage all
-
 let period = 25n
 let half = supply / 2
-let worst = 0
-foreach release $&release_a $&release_b
+set case_a = 1000
+set case_b = 1000
+foreach release 9.999e-06 10.001e-06
+  alterparam release = $release
+  reset
+  run
+  rusage all
   let found = 0
   let edge = period * (floor($release / period) + 1)
   let count = 0
@@ -42,7 +44,7 @@ foreach release $&release_a $&release_b
         end
       end
     end
-    echo "capture $&count after release at $release: code $&code valid $&valid_bit"
+    echo "capture $&count after the release at $release: code $&code valid $&valid_bit"
     let edge = edge + period
     let count = count + 1
   end
@@ -50,10 +52,15 @@ foreach release $&release_a $&release_b
     let found = 1000
   end
   echo "first valid and correct code $&found ns after the release at $release"
-  if found gt worst
-    let worst = found
+  if $release lt 1e-05
+    set case_a = "$&found"
+  else
+    set case_b = "$&found"
   end
 end
+let first = $case_a
+let second = $case_b
+let worst = (first gt second) * first + (first le second) * second
 echo "release_ns = $&worst"
 .endc
 .end

@@ -26,9 +26,10 @@ shown so far. Figures are from the schematic with estimated wire loads.
      - high
      - A static NMOS-input preamplifier (about 10 uA) ahead of each double-tail latch takes the
        latch's gate-charge step on its own equal loads.
-     - kickback bench (threshold shift against 0.2 to 8 kohm, typical and slow); offset and
-       delay benches drive the bank through its capacitor pairs; wide_dnl at codes 8, 15, 16
-       and 24.
+     - kickback bench, run at typical and slow: the threshold moves 1.05 mV (typical) and
+       0.78 mV (slow) from 0.2 to 2 kohm, 4.8 mV at 8 kohm, about twice the budget's share
+       (schematic). The offset and delay benches drive the bank through its capacitor pairs.
+       wide_dnl in the sign-off run.
    * - R2
      - The five signal capacitors charge from the one 1 kohm source. With 300 fF each, 6.4 %
        of the previous conversion is left after the track window, -0.32 LSB of DNL at code 16
@@ -36,16 +37,18 @@ shown so far. Figures are from the schematic with estimated wire loads.
      - high
      - 150 fF capacitors (tau about 1 ns at slow, 0.4 % left), a memory term in the error
        budget, and the first conversion after a step is recorded rather than judged.
-     - memory bench (first and second conversion after a full-scale step, typical and slow);
-       wide and narrow ramps at slow; convert with full-scale steps.
+     - memory bench, run at typical and slow: after a full-scale step the first conversion is
+       0.48 LSB (typical) and 1.88 LSB (slow) off, the second 0.03 and 0.11 LSB, because S_B
+       is now 1 um (schematic). Convert judges the second conversion after each step.
    * - R3
      - With the end blocks bypassed in the wide range, 190 ohm of series resistance puts node 31
        0.53 LSB low at typical, so the code-30 centre converts to 31.
      - high
      - The whole 64-unit string serves both ranges, wide thresholds on the even nodes, no bypass
        switches, and the end units shortened by the known series resistance.
-     - ladder bench (every node against ideal in both ranges with the 50 ohm sources, all three
-       corners); convert judges code centres 0, 1 and 29 to 31 in both ranges.
+     - ladder bench, run at all three corners: the worst node is 0.0013, 0.032 and 0.043 wide
+       LSB off at typical, slow and fast (schematic). Convert judges code centres 0, 1 and 29 to
+       31 in both ranges.
    * - R4
      - At ss, 1.08 V and -40 C the NMOS and PMOS thresholds add to more than the supply, so a
        plain transmission gate passing 0.44 to 0.63 V barely conducts. Comparator 0's path to
@@ -53,8 +56,9 @@ shown so far. Figures are from the schematic with estimated wire loads.
      - high
      - S_B is bootstrapped. Tree gates that pass low nodes are NMOS driven above VDD by
        bootstrapped line drivers, with no gate-source voltage above 1.65 V.
-     - switch bench (comparator 0 through all 16 taps of each range at slow and typical);
-       sampling bench (S_B and S_T swept at slow).
+     - switch bench, run at slow and typical: the worst path is 7.9 kohm at slow, inside the
+       8 kohm budget, but the settling time constant is 2.35 ns against 0.5 ns. Sampling bench:
+       S_B reaches 6.3 kohm at slow at 1 um (schematic).
    * - R5
      - A 15 uW divider cannot recharge ten top plates after a long power-down or a large
        downward step, so no comparator decides for 200 ns and pd_release fails.
@@ -76,8 +80,9 @@ shown so far. Figures are from the schematic with estimated wire loads.
      - The first whole deck records its iterations and CPU time per conversion. A ramp that
        would pass 25 CPU minutes drops to 6 samples per code and then runs the logic's RTL
        through d_cosim.
-     - Both fallbacks are applied to the wide and narrow ramps; the measured cost is in the
-       README.
+     - Both fallbacks are applied to the wide and narrow ramps. A conversion still costs about
+       20 CPU seconds with the kit-cell logic and 12 s with the RTL, so the sign-off run does
+       not fit 2 cores in 120 minutes; this stays open.
    * - R8
      - VALID neither waits for the references after release nor falls in power-down.
      - medium
@@ -135,4 +140,5 @@ Second reading
      - Each driver's first stage is a sense device whose source sits on the opposite latch
        output, so it conducts only once the outputs are a threshold apart. Both buffered
        outputs stay low while the latch is undecided.
-     - delay bench at small overdrive (bank notes); no mismatch run of the drivers yet.
+     - Built into the bank's drivers. No run at near-zero overdrive with driver mismatch has
+       been made yet, so the case stays on the pending list.

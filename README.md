@@ -38,7 +38,38 @@ captures the bits; a comparator still pending is forced to 1 and every bit below
 
 ## Results
 
-RESULTS_TABLE
+This is a first cut: every block is transistor level and the whole converter converts in
+ngspice, but it does not yet meet its main function row. Every figure below is from the
+schematic with estimated wire loads, and names the run that made it. Rows without a figure
+were not measured to the end before this version was committed; their benches run in the
+sign-off run.
+
+| Row | Limit | Figure | From | Run |
+|---|---|---|---|---|
+| function_typical | 0 LSB at code centres, typical | 1 LSB wide, 2 LSB narrow (not met) | schematic | 8 wide and 12 narrow code centres at typical, development decks |
+| function_corners | 1 LSB, every corner | not met at typical (2 LSB narrow) | schematic | as above |
+| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | not measured to the end yet | schematic | wide bench, sign-off run |
+| narrow_inl | 0.75 LSB | not measured to the end yet | schematic | narrow bench, sign-off run |
+| model_agreement | 0.25 LSB | no model yet | model | none |
+| offset_sigma_comp0 to comp4 | 3.5 mV | 1.45, 1.95, 2.52, 1.40, 1.97 mV | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, sign-off run |
+| decision_delay | 1.8 ns | 1.24 ns (-40 C), 1.39 ns (125 C) | schematic | delay bench at slow, sign-off run |
+| pd_release | 200 ns | 149 ns at typical after a shortened power-down | schematic | pdrelease deck with 200 ns of power-down, development run |
+| power | 400 uW | not measured to the end yet | schematic | power bench at typical |
+| pd_current | 10 uA | not measured to the end yet | schematic | pdcurrent bench at fast |
+| logic rows | see the limits file | logic bench and flow not built yet | | |
+| sndr (stretch) | 29.5 dB | no model yet | model | none |
+| convert_60 (stretch) | 0 LSB | not built | extracted | none |
+
+Block figures from the design benches (schematic, typical unless named): ladder node error
+0.0013 wide LSB (0.043 at fast); worst tree path 7.9 kohm at slow; S_B 1.9 kohm at typical and
+6.3 kohm at slow; comparator decision at 5 mV 0.83 ns at typical. The block notes in doc/notes
+give the runs and corners.
+
+A conversion costs about 20 CPU seconds with the kit-cell logic and 12 s with the logic's RTL
+through d_cosim (about 1200 and 900 Newton iterations, measured at typical). The ramps
+therefore use 6 samples per code and the RTL logic, and the whole sign-off run takes about
+10 CPU hours. It needs the 8 cores of the design machine to finish in CI's time; on 2 cores it
+does not fit.
 
 ## Commands
 

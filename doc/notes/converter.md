@@ -46,20 +46,41 @@ listed as open.
 - **Control-script traps.** In ngspice's control language `>` inside `let` is an output
   redirection (use `gt`), and a vector named `valid` hides the node v(valid).
 
-## Open: reference settling
+## Reference settling
 
-At typical the codes are still wrong by 1 to 5 LSB on some conversions. Probing conversion
-0.891 V shows the cause. When q4 rises, comparator 3's signal bottom plate first drops by
-about 70 mV and then recovers towards node 48 with a time constant of about 2.5 ns, so
-comparator 3 is released while its plate still sits on the wrong side of the input. A
-settling delay 2 ns longer in every chain stage did not remove the errors (recorded below),
-because the plate had not settled 3 ns after the decision either. The next step is to find
-where the charge goes: the coupling of the q4n edge through the wide PMOS leaf, charge
-sharing with the threshold node of the other branch, or the ladder node itself.
+The first runs after the new sampling order still gave codes 1 to 5 LSB off at typical.
+Probing the conversion of 0.891 V showed the cause. When q4 rose, the q4n edge and the channel
+charge of the PMOS leaves of all four trees pulled the ladder nodes down by about 0.12 V (node
+48 went from 0.90 to 0.78 V), and the whole string took about 2.5 ns to recover. Comparator 3
+was released while its plate still sat on the wrong side of the input. A chain settling delay
+2 ns longer did not help, because the string had not recovered 3 ns after the decision either.
 
-| Attempt | Change | Result at typical (8 conversions) |
+Two changes followed. Every threshold node now carries a 486 fF cap_cmim reservoir (written by
+tools/trees.tcl), so a closing tree first shares the plate's charge with the reservoir and the
+plate jumps most of the way to its threshold, and the leaf kicks land on 0.5 pF instead of on the
+bare string. The reference plate of comparators 3 to 0 now closes again on the decision above
+(done4 to done1) instead of on con4, so until its tree closes a pair carries the same kick on
+both plates and the preamplifier sees no difference.
+
+| Attempt | Change | Result at typical |
 |---|---|---|
-| 1 | first integration | codes 16 and 27 for 8 and 23 |
+| 1 | first integration | codes 16 and 27 for 8 and 23 (wide) |
 | 2 | new sampling order, reltol 2e-3 | errors of 1 to 4 LSB, differing between identical conversions |
-| 3 | default reltol | errors of 1 LSB (0.891 V gives 24) |
-| 4 | chain settling delay about 2 ns longer | errors of up to 3 LSB, margin to capture down to 0.9 ns |
+| 3 | default reltol | error of 1 LSB (0.891 V gives 24) |
+| 4 | chain settling delay about 2 ns longer | errors of up to 3 LSB |
+| 5 | threshold reservoirs | wide: +1 LSB on 8 and 23; narrow: up to +4 LSB |
+| 6 | reference plates released with their trees | wide: 1 LSB (23 gives 24, 31 gives 30 on some conversions); narrow: up to -2 LSB |
+
+The remaining errors are a systematic offset of the comparators that depends on the
+comparator: the tree's closing kick and the reference switch's closing kick are not equal,
+and the preamplifier (output time constant about 1.5 ns) still carries part of it when its
+latch is released. The next steps are a faster preamplifier and reference switches sized
+against the tree kick in the converter itself rather than in the memory bench.
+
+## Open: timestep too small at slow
+
+At slow the whole converter stops with "timestep too small" after about 0.71 us, reported at
+refp, then at clk when the reference pins carry 1 pF each. reltol = 1e-4 runs through, but at
+about 46 CPU seconds per conversion, which the sign-off run cannot afford. The sign-off run uses
+itl4 = 40 (more Newton iterations before the step is cut); whether that is enough is shown by
+its convert and ramp runs at slow.

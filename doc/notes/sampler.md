@@ -27,6 +27,14 @@ Note that sbb is not the exact complement of sb. It rises about 0.1 ns after sb 
 - **Reference switch width.** Sized by the settled difference with the nodes 5 mV above the input, not by the bottom-plate step alone, because the top plates move with each kick through S_T. At 0.8 um the settled error was 7 mV referred to the input, at 2.5 um it is 0.04 to 1.1 mV from 0.45 to 1.05 V at typical.
 - **Floating reference plates in power-down.** With the reference gate at sb or con4 alone, both plates of each reference pair floated in power-down and the operating point failed at slow. The gate now includes pd.
 
+- **Pre-bias before the tree closes.** With every reference plate closing again on con4, the
+  signal plates of comparators 3 to 0 kept their kick until their trees closed, and the
+  preamplifiers held about +15 mV of wrong-sign input for several nanoseconds. In the whole
+  converter that showed as codes one LSB high. The reference plate of comparator k (3 to 0) now
+  closes on done of comparator k+1, when its tree closes, so trackhold takes done4 to done1. The
+  design testbenches tie those inputs to con4, which keeps their figures comparable with the
+  earlier ones.
+
 ## Open points
 
 - The closing kicks of con4 (or a tree gate) and of the reference switch still leave a wrong-sign difference of up to about 10 mV at the top plates for 0.3 to 0.5 ns after con4 at typical, largest at 1.05 V input. rst falls 0.42 ns after con4.
