@@ -22,7 +22,7 @@ Measured at typical on this machine, gear integration, maximum step 0.5 ns:
 | RTL logic through d_cosim | about 200 | about 900 | about 12 s |
 
 The plan's estimate was about 600 iterations and 5 s per conversion. A ramp of 8 samples per
-code (264 periods with the lead-in) would take about 90 CPU minutes, so both fallbacks of the
+code (264 periods with the start-up periods) would take about 90 CPU minutes, so both fallbacks of the
 plan are applied: 6 samples per code, and the logic's RTL through d_cosim. A ramp still takes
 about 40 CPU minutes, so the whole sign-off run does not fit 120 minutes on 2 cores. It is
 listed as open.
