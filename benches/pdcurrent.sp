@@ -19,6 +19,7 @@ let supply_ua = -supply_a * 1e6
 let reference_ua = -reference_a * 1e6
 echo "supply_current_ua = $&supply_ua"
 echo "reference_current_ua = $&reference_ua"
-echo "current_ua = $&(supply_ua + reference_ua)"
+let current_ua = supply_ua + reference_ua
+echo "current_ua = $&current_ua"
 .endc
 .end

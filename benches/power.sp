@@ -21,6 +21,7 @@ let supply_uw = supply_uw * 1e6
 let reference_uw = reference_uw * 1e6
 echo "supply_power_uw = $&supply_uw"
 echo "reference_power_uw = $&reference_uw"
-echo "power_uw = $&(supply_uw + reference_uw)"
+let power_uw = supply_uw + reference_uw
+echo "power_uw = $&power_uw"
 .endc
 .end
