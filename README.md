@@ -53,7 +53,7 @@ sign-off run.
 | model_agreement | 0.25 LSB | no model yet | model | none |
 | offset_sigma_comp0 to comp4 | 3.5 mV | 1.45, 1.95, 2.52, 1.40, 1.97 mV | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, sign-off run |
 | decision_delay | 1.8 ns | 1.24 ns (-40 C), 1.39 ns (125 C) | schematic | delay bench at slow, sign-off run |
-| pd_release | 200 ns | 149 ns at typical after a shortened power-down | schematic | pdrelease deck with 200 ns of power-down, development run |
+| pd_release | 200 ns | 149 ns at typical; slow and fast stop with timestep too small | schematic | pdrelease bench, `signoff sim` runs at the three corners |
 | power | 400 uW | 299 uW (supply 260, references 39) | schematic | power bench at typical, `signoff sim` run |
 | pd_current | 10 uA | 8.04 uA (REFP 0.0004 uA of it) | schematic | pdcurrent bench at fast, `signoff sim` run |
 | logic rows | see the limits file | logic bench and flow not built yet | | |
