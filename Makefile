@@ -7,24 +7,17 @@ CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all logic generated convert test unit signoff design clean
+.PHONY: all logic generated convert test unit signoff ramps design clean
 
 all: logic generated
 
 # LOGIC
-logic: build/logic/adc_ctrl.sp build/logic/adc_ctrl.vvp
+logic: build/logic/adc_ctrl.sp
 
 build/logic/adc_ctrl.sp: rtl/adc_ctrl.sv tools/synth.tcl tools/logic_spice.tcl
 	mkdir -p build/logic
 	LIBERTY=$(LIBERTY) OUT=build/logic/adc_ctrl yosys -q -c tools/synth.tcl
 	tclsh tools/logic_spice.tcl build/logic/adc_ctrl.json $(KIT_CELLS) $@
-
-# The ramps run the RTL through d_cosim, with the kit's clock gate model.
-build/logic/adc_ctrl.vvp: rtl/adc_ctrl.sv benches/cosim_wrapper.sv
-	mkdir -p build/logic
-	iverilog -g2012 -o $@ benches/cosim_wrapper.sv rtl/adc_ctrl.sv \
-	  $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v \
-	  > build/logic/iverilog.log 2>&1 || { cat build/logic/iverilog.log; exit 1; }
 
 # GENERATED NETLISTS
 # Committed beside their scripts; the test target checks that they are current.
@@ -50,6 +43,12 @@ unit:
 
 signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# RAMPS
+# Too long for CI on two cores; run at each corner and recorded in the README.
+ramps: all
+	signoff sim benches/ramps.toml wide --corner $(CORNER)
+	signoff sim benches/ramps.toml narrow --corner $(CORNER)
 
 # DESIGN BENCHES
 design: all

@@ -5,20 +5,19 @@ llano-window pdrelease: first valid and correct code after 10 us of power-down
 * the running clock from then on. The input sits at the centre of wide code 21.
 .include fixture.sp
 xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
-.param first_period=0 conversions=417
+.param first_period=0 conversions=410
 .param tmax=4n
-.param release={400 * 25n - 1n}
 .param clock_start={396 * 25n}
 vinput input_source 0 {0.45 + 21.5 * 0.01875}
 vrange range_source 0 0
+.param release=9.999u
 vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0)
 
 .control
 save v(D4) v(D3) v(D2) v(D1) v(D0) v(VALID)
 let period = 25n
 let half = supply / 2
-set case_a = 1000
-set case_b = 1000
+set worst = 0
 foreach release 9.999e-06 10.001e-06
   alterparam release = $release
   reset
@@ -27,7 +26,7 @@ foreach release 9.999e-06 10.001e-06
   let found = 0
   let edge = period * (floor($release / period) + 1)
   let count = 0
-  while count < 16
+  while count < 10
     let read = edge + 2n
     meas tran bit4 find v(D4) at=$&read
     meas tran bit3 find v(D3) at=$&read
@@ -52,15 +51,10 @@ foreach release 9.999e-06 10.001e-06
     let found = 1000
   end
   echo "first valid and correct code $&found ns after the release at $release"
-  if $release lt 1e-05
-    set case_a = "$&found"
-  else
-    set case_b = "$&found"
+  if found gt $worst
+    set worst = "$&found"
   end
 end
-let first = $case_a
-let second = $case_b
-let worst = (first gt second) * first + (first le second) * second
-echo "release_ns = $&worst"
+echo "release_ns = $worst"
 .endc
 .end

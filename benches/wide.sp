@@ -1,13 +1,12 @@
 llano-window wide: rising ramp over the wide range at 40 MS/s
 * Sample n is taken 6.4 ns into period first_period + n, at 0.45 V + (n + 0.5) x 600 mV / conversions.
-.param per_code=6 first_period=8 conversions={32 * per_code}
+.param per_code=8 first_period=8 conversions={32 * per_code}
 .param ramp_start={0.45 + (0.5 - first_period - 0.256) * 0.6 / conversions}
 .param ramp_end={0.45 + (0.5 + conversions + 2 - 0.256) * 0.6 / conversions}
 vinput input_source 0 pwl(0 {ramp_start} {(first_period + conversions + 2) * 25n} {ramp_end})
 vrange range_source 0 0
 vpd pd_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
 .include fixture.sp
-.include cosim.sp
-xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc_cosim
+xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
 .include record.sp
 .end

@@ -80,9 +80,11 @@ shown so far. Figures are from the schematic with estimated wire loads.
      - The first whole deck records its iterations and CPU time per conversion. A ramp that
        would pass 25 CPU minutes drops to 6 samples per code and then runs the logic's RTL
        through d_cosim.
-     - Both fallbacks are applied to the wide and narrow ramps. A conversion still costs about
-       20 CPU seconds with the kit-cell logic and 12 s with the RTL, so the sign-off run does
-       not fit 2 cores in 120 minutes; this stays open.
+     - A conversion costs about 21 CPU seconds with the kit-cell logic, and the RTL through
+       d_cosim saved nothing (its bridges add timepoints), so both fallbacks fall short. The
+       ramps run outside CI from benches/ramps.toml with 8 samples per code, and their rows
+       stay pending. convert judges each code centre once on a one-code staircase (87
+       conversions) and runs at every corner in CI. Costs are in doc/notes/converter.md.
    * - R8
      - VALID neither waits for the references after release nor falls in power-down.
      - medium

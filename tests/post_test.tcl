@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tests/ramp_test.tcl (from the project root)
+# Usage: tclsh tests/post_test.tcl (from the project root)
 
 set passed 0
 set failed 0
@@ -80,7 +80,10 @@ check "worst error found when it comes first" [expr {$status == 0 && [same $figu
 check "smallest margin found when it comes last" [near $figures margin_min_ns 2.5]
 lassign [run_convert conversions_invalid.txt] status figures output
 check "a judged conversion without VALID is a full-scale error" [expr {[same $figures max_error_lsb 31] && [same $figures invalid_judged 1]}]
-foreach case {conversions_truncated.txt conversions_garbled.txt} {
+lassign [run_convert conversions_staircase.txt] status figures output
+check "a one-code step is judged at once" [expr {$status == 0 && [same $figures max_error_lsb 2]}] $output
+check "a larger step is recorded apart" [same $figures first_error_lsb 1]
+foreach case {conversions_truncated.txt conversions_garbled.txt conversions_not_held.txt conversions_unjudged_range.txt} {
     lassign [run_convert $case] status figures output
     check "$case fails" [expr {$status != 0 && [dict size $figures] == 0}] $output
 }

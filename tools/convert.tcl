@@ -2,8 +2,11 @@
 # Usage: tclsh tools/convert.tcl RECORDS
 #
 # RECORDS is the conversions record of benches/record.sp, by default
-# $SIGNOFF_DIR/conversions.txt. Every level is held for two conversions: the
-# second is judged, the first recorded.
+# $SIGNOFF_DIR/conversions.txt. A conversion is judged when its input moved by
+# at most one LSB since the conversion before, in the same range. The first
+# conversion after a larger step or a range change is recorded apart, and the
+# level must be held for the next conversion, which is judged. The conversion
+# captured after a RANGE change is recorded apart as well.
 
 proc fail {message} {
     puts stderr "convert: $message"
@@ -17,11 +20,15 @@ if {$path eq ""} {
     set path [default_records conversions.txt]
 }
 set records [read_conversions $path]
-if {[llength $records] % 2 != 0 || [llength $records] == 0} {
-    fail "[llength $records] records, where every level takes two"
+if {[llength $records] == 0} {
+    fail "no conversions"
 }
 
 # IDEAL CODE
+proc lsb {range} {
+    expr {$range ? 0.009375 : 0.01875}
+}
+
 proc ideal {input range} {
     set code [expr {$range ? int(floor(($input - 0.6) / 0.009375)) : int(floor(($input - 0.45) / 0.01875))}]
     expr {max(0, min(31, $code))}
@@ -32,17 +39,41 @@ set first_error 0
 set invalid 0
 set forced 0
 set margin_min 1e9
+set count [llength $records]
 set index 0
+set held 1
+set level_judged 0
+# held is 0 right after a first conversion, whose level the next conversion must repeat.
 foreach record $records {
     lassign $record input range code valid margin
     set target [ideal $input $range]
     set error [expr {abs($code - $target)}]
-    set second [expr {$index % 2 == 1}]
-    if {$second} {
+    set step 1
+    set repeated 0
+    if {$index > 0} {
         lassign [lindex $records [expr {$index - 1}]] input_before range_before
-        if {abs($input - $input_before) > 1e-6 || $range != $range_before} {
-            fail "conversion $index: the level is not held for two conversions"
-        }
+        set step [expr {$range != $range_before || abs($input - $input_before) > 1.01 * [lsb $range]}]
+        set repeated [expr {$range == $range_before && abs($input - $input_before) < 1e-6}]
+    }
+    if {!$held && !$repeated} {
+        fail "conversion $index: the level of conversion [expr {$index - 1}] is not held after its step"
+    }
+    set held [expr {!$step}]
+
+    # The capture after a RANGE change carries the conversion sampled just before it, flagged invalid.
+    set before_change 0
+    if {$index + 1 < $count} {
+        set before_change [expr {[lindex $records [expr {$index + 1}] 1] != $range}]
+    }
+    set judged [expr {!$step && !$before_change}]
+    if {$step} {
+        set level_judged 0
+    }
+    if {$before_change && !$level_judged} {
+        fail "conversion $index: its level is never judged before the RANGE change"
+    }
+    set level_judged [expr {$level_judged || $judged}]
+    if {$judged} {
         if {!$valid} {
             incr invalid
             set error 31
@@ -53,9 +84,13 @@ foreach record $records {
     }
     if {$margin < 0} { incr forced }
     set margin_min [expr {min($margin_min, $margin)}]
+    set note [expr {$step ? " (first)" : ($before_change ? " (range change)" : "")}]
     puts [format "conversion %3d %s %.6f V ideal %2d code %2d valid %d margin %6.2f ns%s" $index \
-              [expr {$range ? "narrow" : "wide  "}] $input $target $code $valid $margin [expr {$second ? "" : " (first)"}]]
+              [expr {$range ? "narrow" : "wide  "}] $input $target $code $valid $margin $note]
     incr index
+}
+if {!$held} {
+    fail "the last level is not held after its step"
 }
 
 puts "max_error_lsb = $judged_error"

@@ -40,21 +40,19 @@ captures the bits; a comparator still pending is forced to 1 and every bit below
 
 This is a first cut: every block is transistor level and the whole converter converts in
 ngspice, but it does not yet meet its main function row. Every figure below is from the
-schematic with estimated wire loads, and names the run that made it. Rows without a figure
-were not measured to the end before this version was committed; their benches run in the
-sign-off run.
+schematic with estimated wire loads, and names the run that made it.
 
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
-| function_typical | 0 LSB at code centres, typical | 1 LSB wide, 2 LSB narrow (not met) | schematic | 8 wide and 12 narrow code centres at typical, development decks |
-| function_corners | 1 LSB, every corner | not met at typical (2 LSB narrow) | schematic | as above |
-| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | not measured to the end yet | schematic | wide bench, sign-off run |
-| narrow_inl | 0.75 LSB | not measured to the end yet | schematic | narrow bench, sign-off run |
+| function_typical | 0 LSB at code centres, typical | 1 LSB on four of five narrow centres (not met) | schematic | seven-level probe at typical, runs/function_typical |
+| function_corners | 1 LSB, every corner | a ramp at slow reads 1 to 2 LSB low (not met) | schematic | 24-conversion development ramp at slow |
+| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | not measured (runs outside CI) | schematic | `make ramps` |
+| narrow_inl | 0.75 LSB | not measured (runs outside CI) | schematic | `make ramps` |
 | model_agreement | 0.25 LSB | no model yet | model | none |
 | offset_sigma_comp0 to comp4 | 3.5 mV | 1.45, 1.95, 2.52, 1.40, 1.97 mV | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, sign-off run |
 | decision_delay | 1.8 ns | 1.24 ns (-40 C), 1.39 ns (125 C) | schematic | delay bench at slow, sign-off run |
-| pd_release | 200 ns | 149 ns at typical; slow and fast stop with timestep too small | schematic | pdrelease bench, `signoff sim` runs at the three corners |
-| power | 400 uW | 299 uW (supply 260, references 39) | schematic | power bench at typical, `signoff sim` run |
+| pd_release | 200 ns | 149 ns at typical; at slow no correct code (20 for 21); at fast 174 ns before timestep too small | schematic | pdrelease bench, `signoff sim` runs at the three corners |
+| power | 400 uW | 302 uW (supply 264, references 38) | schematic | power bench at typical, `signoff sim` run |
 | pd_current | 10 uA | 8.04 uA (REFP 0.0004 uA of it) | schematic | pdcurrent bench at fast, `signoff sim` run |
 | logic rows | see the limits file | logic bench and flow not built yet | | |
 | sndr (stretch) | 29.5 dB | no model yet | model | none |
@@ -65,11 +63,10 @@ Block figures from the design benches (schematic, typical unless named): ladder 
 6.3 kohm at slow; comparator decision at 5 mV 0.83 ns at typical. The block notes in doc/notes
 give the runs and corners.
 
-A conversion costs about 20 CPU seconds with the kit-cell logic and 12 s with the logic's RTL
-through d_cosim (about 1200 and 900 Newton iterations, measured at typical). The ramps
-therefore use 6 samples per code and the RTL logic, and the whole sign-off run takes about
-10 CPU hours. It needs the 8 cores of the design machine to finish in CI's time; on 2 cores it
-does not fit.
+A conversion costs about 21 CPU seconds (about 1350 Newton iterations, measured at typical),
+so a ramp of 8 samples per code takes about 90 CPU minutes at each corner. The ramps run
+outside CI with `make ramps`, and the convert bench judges each code centre once on a one-code
+staircase, so that the sign-off run fits CI's two cores (doc/notes/converter.md).
 
 ## Commands
 
@@ -87,6 +84,10 @@ design machines, and it judges the benches against the specification's rows. Onl
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
 in signoff/pending, with its reason and best figure.
 
+The ramps are too long for CI and run from benches/ramps.toml at one corner at a time:
+
+    make ramps CORNER=typical
+
 The design benches that cover the design review (ladder, switch, kickback, memory, sampling,
 clocks) run with `make design CORNER=typical` or `CORNER=slow`.
 
@@ -97,7 +98,6 @@ clocks) run with `make design CORNER=typical` or `CORNER=slow`.
 | signoff | sign-off of every row (only SIGNOFF PASS is signed off) |
 | ngspice 45 with the IHP SG13G2 PSP models | every bench |
 | Yosys with read_slang, and ABC | synthesis of rtl/adc_ctrl.sv to kit cells |
-| Icarus Verilog with ngspice's ivlng | the logic's RTL inside the ramp benches (d_cosim) |
 | tclsh 8.6 with tcllib | the netlist scripts, the ramp and conversion post-processing, the tests |
 
 ## Repository

@@ -5,8 +5,7 @@
 cells/adc.sp holds two subcircuits. adc_core wires the clock chain, the ladder, the trees, the
 track-and-hold, the bank and the estimated wire loads of cells/wires.sp. adc adds the logic,
 synthesised from rtl/adc_ctrl.sv to 46 kit cells by tools/synth.tcl and written out as SPICE
-by tools/logic_spice.tcl. The split lets the ramp testbenches put the logic's RTL in its place
-through d_cosim (benches/cosim.sp) while every other whole-converter bench runs the kit cells.
+by tools/logic_spice.tcl. Every whole-converter bench runs these kit cells.
 
 The whole-converter benches share benches/fixture.sp (sources, impedances, output loads) and
 benches/record.sp, which writes one line per conversion for tools/convert.tcl and
@@ -14,18 +13,29 @@ tools/ramp.tcl.
 
 ## Simulation cost
 
-Measured at typical on this machine, gear integration, maximum step 0.5 ns:
+We measured an 11-period deck of four conversions at typical, with gear integration and a
+0.5 ns maximum step:
 
-| Deck | Timepoints per conversion | Newton iterations per conversion | CPU per conversion |
+| Logic in the deck | Timepoints per period | Newton iterations per period | CPU per period |
 |---|---|---|---|
-| kit-cell logic | about 250 | about 1200 | about 20 s |
-| RTL logic through d_cosim | about 200 | about 900 | about 12 s |
+| kit cells | about 220 | about 1350 | about 21 s |
+| RTL through d_cosim | about 500 | about 2550 | about 23.5 s |
 
-The plan's estimate was about 600 iterations and 5 s per conversion. A ramp of 8 samples per
-code (264 periods with the start-up periods) would take about 90 CPU minutes, so both fallbacks of the
-plan are applied: 6 samples per code, and the logic's RTL through d_cosim. A ramp still takes
-about 40 CPU minutes, so the whole sign-off run does not fit 120 minutes on 2 cores. It is
-listed as open.
+A 31-period deck at slow took about 22 s per period. The netlist has about 1160 MOS devices,
+540 of them in the logic, and a PSP evaluation costs about 15 us here, twice the plan's figure.
+The d_cosim bridges force a timepoint at every crossing of the ten decision lines, so the RTL
+logic saved nothing and was dropped. Trapezoidal integration took 25 % less CPU, but gave
+different codes for the same levels, so gear stays.
+
+A ramp of 8 samples per code is 264 periods, about 90 CPU minutes at each corner. Six ramps and
+the convert bench at three corners would need about 12 CPU hours, where CI has 4 (two cores for
+120 minutes). The ramps therefore run outside CI, from benches/ramps.toml (`make ramps`), and
+their rows stay pending. The convert bench climbs the code centres one code at a time and
+converts each once, so its 87 conversions take about 35 CPU minutes per corner. Only the first
+level, the larger steps and the range change are held for a second conversion. A conversion
+after a one-code step carries the memory of a one-LSB change only, so it is judged at once. The capture
+after a RANGE change is flagged invalid by the logic, so the last wide level is held for three
+conversions and the post judges the second.
 
 ## Failures met on the way
 
@@ -70,12 +80,24 @@ both plates and the preamplifier sees no difference.
 | 4 | chain settling delay about 2 ns longer | errors of up to 3 LSB |
 | 5 | threshold reservoirs | wide: +1 LSB on 8 and 23; narrow: up to +4 LSB |
 | 6 | reference plates released with their trees | wide: 1 LSB (23 gives 24, 31 gives 30 on some conversions); narrow: up to -2 LSB |
+| 7 | ladder units at half resistance | narrow 27 gives 26, the rest as attempt 6 |
+| 8 | threshold reservoirs at half capacitance | as attempt 6 |
+| 9 | release delay doubled | comparator 0 undecided at capture on every narrow conversion |
+| 10 | preamplifier outputs shorted until the plate is driven | narrow 19 right, 23 and 27 wrong by 1; offset sigma of comparators 2 and 3 rose to 3.7 mV |
+
+Attempts 7 to 10 were run on a seven-level probe at typical and none was kept. Their records
+are in runs/function_typical.
 
 The remaining errors are a systematic offset of the comparators that depends on the
-comparator: the tree's closing kick and the reference switch's closing kick are not equal,
-and the preamplifier (output time constant about 1.5 ns) still carries part of it when its
-latch is released. The next steps are a faster preamplifier and reference switches sized
-against the tree kick in the converter itself rather than in the memory bench.
+comparator. We probed comparator 1 on narrow code 3 (baseline of attempts 7 to 10). After S_T
+opens, both pairs float and drift by different amounts, so the pair difference is +3.4 mV
+before the tree closes and the preamplifier output sits at -14 mV. The tree brings the correct
+-10 mV at the plates, but the latch is released 1 ns later, when the preamplifier output
+(time constant about 1.5 ns) has only just crossed zero (-0.8 mV). That bit came out right
+with no margin, and on the first conversion of the same level it came out wrong. Shorting the preamplifier outputs until the plate is driven (attempt 10)
+takes the drift out, but leaves the preamplifier 1 ns to build up, so the latch offset counts
+twice as much. The next steps are a preamplifier about three times faster within the power
+row, and matching the floating pairs so that they drift together after S_T opens.
 
 ## Open: timestep too small at slow
 
