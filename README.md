@@ -40,20 +40,22 @@ captures the bits; a comparator still pending is forced to 1 and every bit below
 
 This is a first cut: every block is transistor level and the whole converter converts in
 ngspice, but it does not yet meet its main function row. Every figure below is from the
-schematic with estimated wire loads, and names the run that made it.
+schematic with estimated wire loads, and names the run that made it. The CI run is .ci/run on a clean clone of commit 3258092,
+which differs from this version in documents only. It ended SIGNOFF OPEN after 108 minutes,
+held to two cores of the design machine while other simulations shared it.
 
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
-| function_typical | 0 LSB at code centres, typical | 1 LSB on four of five narrow centres (not met) | schematic | seven-level probe at typical, runs/function_typical |
-| function_corners | 1 LSB, every corner | a ramp at slow reads 1 to 2 LSB low (not met) | schematic | 24-conversion development ramp at slow |
+| function_typical | 0 LSB at code centres, typical | not measured in CI: the run stops with timestep too small at 2.04 us; a seven-level probe gives 1 LSB on four of five narrow centres (not met) | schematic | CI run; runs/function_typical |
+| function_corners | 1 LSB, every corner | 3 LSB at slow (codes 1 to 3 LSB low); typical and fast stop with timestep too small (not met) | schematic | CI run |
 | wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | not measured (runs outside CI) | schematic | `make ramps` |
 | narrow_inl | 0.75 LSB | not measured (runs outside CI) | schematic | `make ramps` |
 | model_agreement | 0.25 LSB | no model yet | model | none |
-| offset_sigma_comp0 to comp4 | 3.5 mV | 1.45, 1.95, 2.52, 1.40, 1.97 mV | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, sign-off run |
-| decision_delay | 1.8 ns | 1.24 ns (-40 C), 1.39 ns (125 C) | schematic | delay bench at slow, sign-off run |
-| pd_release | 200 ns | 149 ns at typical; at slow no correct code (20 for 21); at fast 174 ns before timestep too small | schematic | pdrelease bench, `signoff sim` runs at the three corners |
-| power | 400 uW | 302 uW (supply 264, references 38) | schematic | power bench at typical, `signoff sim` run |
-| pd_current | 10 uA | 8.04 uA (REFP 0.0004 uA of it) | schematic | pdcurrent bench at fast, `signoff sim` run |
+| offset_sigma_comp0 to comp4 | 3.5 mV | 1.47, 1.98, 2.56, 1.42, 2.00 mV | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, CI run |
+| decision_delay | 1.8 ns | 1.24 ns (-40 C), 1.39 ns (125 C) | schematic | delay bench at slow, CI run |
+| pd_release | 200 ns | 149 ns at typical; at slow no correct code (20 for 21); at fast 174 ns, then timestep too small (not met) | schematic | pdrelease bench, CI run |
+| power | 400 uW | 302 uW (supply 264, references 38) | schematic | power bench at typical, CI run |
+| pd_current | 10 uA | 8.04 uA | schematic | pdcurrent bench at fast, CI run |
 | logic rows | see the limits file | logic bench and flow not built yet | | |
 | sndr (stretch) | 29.5 dB | no model yet | model | none |
 | convert_60 (stretch) | 0 LSB | not built | extracted | none |

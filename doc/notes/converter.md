@@ -53,6 +53,11 @@ conversions and the post judges the second.
 - **A step capped at 50 ps.** `.tran 50p` let ngspice take no step longer than 50 ps, 20
   points per ns through the quiet hold phase. The testbenches now give the maximum step
   explicitly (0.5 ns, 2 ns through the long power-down of pdrelease).
+- **A judged capture flagged invalid.** The convert bench changed RANGE 3.6 ns after a
+  sampling instant, so the next capture, which holds the last wide conversion, came with
+  VALID low as the logic intends, and the post judged it as a full-scale error. The last wide
+  level is now held for a third conversion and the post records the capture after a RANGE
+  change apart.
 - **Control-script traps.** In ngspice's control language `>` inside `let` is an output
   redirection (use `gt`), and a vector named `valid` hides the node v(valid).
 
@@ -99,10 +104,17 @@ takes the drift out, but leaves the preamplifier 1 ns to build up, so the latch 
 twice as much. The next steps are a preamplifier about three times faster within the power
 row, and matching the floating pairs so that they drift together after S_T opens.
 
-## Open: timestep too small at slow
+## Open: timestep too small
 
-At slow the whole converter stops with "timestep too small" after about 0.71 us, reported at
-refp, then at clk when the reference pins carry 1 pF each. reltol = 1e-4 runs through, but at
-about 46 CPU seconds per conversion, which the sign-off run cannot afford. The sign-off run uses
-itl4 = 40 (more Newton iterations before the step is cut); whether that is enough is shown by
-its convert and ramp runs at slow.
+Long whole-converter runs stop with "timestep too small" reported at node refp, at every
+corner. In the CI run of the 87-conversion convert bench it came at 2.04 us at typical and at
+1.49 us at fast (slow ran through), in the narrow ramp at fast at 0.81 us, and in pdrelease at
+fast at 10.225 us. reltol = 1e-4 ran through at slow before, at about 2.5 times the CPU, which CI
+cannot give.
+
+We ran the narrow ramp at fast to 1.3 us with three changes, one at a time: 1 pF at REFP and
+REFN and 0.5 pF at CLK (pad capacitance in the testbench), reltol = 5e-4, and trtol = 1. All
+three reached 1.3 us. The deck stopped at 1.3 us instead of running the whole ramp, and the
+unchanged deck was not rerun in that form, so these runs do not show which change helps. The
+next step is a convert run at typical with the pad capacitances, which are in any real
+package, against the same run without them.
