@@ -48,8 +48,8 @@ held to two cores of the design machine while other simulations shared it.
 |---|---|---|---|---|
 | function_typical | 0 LSB at code centres, typical | not measured in CI: the run stops with timestep too small at 2.04 us; a seven-level probe gives 1 LSB on four of five narrow centres (not met) | schematic | CI run; runs/function_typical |
 | function_corners | 1 LSB, every corner | 3 LSB at slow (codes 1 to 3 LSB low); typical and fast stop with timestep too small (not met) | schematic | CI run |
-| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | not measured (runs outside CI) | schematic | `make ramps` |
-| narrow_inl | 0.75 LSB | not measured (runs outside CI) | schematic | `make ramps` |
+| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | 0.92 LSB, 0, 13 at typical (not met) | schematic | wide ramp at typical, benches/ramps.toml (`make ramps`), outside CI |
+| narrow_inl | 0.75 LSB | 2.01 LSB at typical, 2 missing codes (not met) | schematic | narrow ramp at typical, benches/ramps.toml (`make ramps`), outside CI |
 | model_agreement | 0.25 LSB | no model yet | model | none |
 | offset_sigma_comp0 to comp4 | 3.5 mV | 1.47, 1.98, 2.56, 1.42, 2.00 mV | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, CI run |
 | decision_delay | 1.8 ns | 1.24 ns (-40 C), 1.39 ns (125 C) | schematic | delay bench at slow, CI run |
@@ -66,7 +66,7 @@ Block figures from the design benches (schematic, typical unless named): ladder 
 give the runs and corners.
 
 A conversion costs about 21 CPU seconds (about 1350 Newton iterations, measured at typical),
-so a ramp of 8 samples per code takes about 90 CPU minutes at each corner. The ramps run
+so a ramp of 8 samples per code takes 90 to 130 CPU minutes at each corner. The ramps run
 outside CI with `make ramps`, and the convert bench judges each code centre once on a one-code
 staircase, so that the sign-off run fits CI's two cores (doc/notes/converter.md).
 

@@ -27,7 +27,8 @@ The d_cosim bridges force a timepoint at every crossing of the ten decision line
 logic saved nothing and was dropped. Trapezoidal integration took 25 % less CPU, but gave
 different codes for the same levels, so gear stays.
 
-A ramp of 8 samples per code is 264 periods, about 90 CPU minutes at each corner. Six ramps and
+A ramp of 8 samples per code is 264 periods, about 90 CPU minutes at each corner (the wide and
+narrow ramps at typical took 130 while other simulations shared the machine). Six ramps and
 the convert bench at three corners would need about 12 CPU hours, where CI has 4 (two cores for
 120 minutes). The ramps therefore run outside CI, from benches/ramps.toml (`make ramps`), and
 their rows stay pending. The convert bench climbs the code centres one code at a time and
