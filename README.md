@@ -46,7 +46,7 @@ held to two cores of the design machine while other simulations shared it.
 
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
-| function_typical | 0 LSB at code centres, typical | not measured in CI: the run stops with timestep too small at 2.04 us; a seven-level probe gives 1 LSB on four of five narrow centres (not met) | schematic | CI run; runs/function_typical |
+| function_typical | 0 LSB at code centres, typical | CI run: stops with timestep too small at 2.04 us. With reltol 5e-4: 31 LSB (0 V converts to 31), centres 1 to 2 LSB low (not met) | schematic | CI run; runs/convert_reltol; runs/function_typical |
 | function_corners | 1 LSB, every corner | 3 LSB at slow (codes 1 to 3 LSB low); typical and fast stop with timestep too small (not met) | schematic | CI run |
 | wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | 0.92 LSB, 0, 13 at typical (not met) | schematic | wide ramp at typical, benches/ramps.toml (`make ramps`), outside CI |
 | narrow_inl | 0.75 LSB | 2.01 LSB at typical, 2 missing codes (not met) | schematic | narrow ramp at typical, benches/ramps.toml (`make ramps`), outside CI |

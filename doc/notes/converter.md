@@ -119,3 +119,13 @@ three reached 1.3 us. The deck stopped at 1.3 us instead of running the whole ra
 unchanged deck was not rerun in that form, so these runs do not show which change helps. The
 next step is a convert run at typical with the pad capacitances, which are in any real
 package, against the same run without them.
+
+Two runs of the whole convert bench at typical followed, to compare with the CI run that
+stopped at 2.04 us. With the pad capacitances it reached 2.31 us and then stopped at node pd,
+the next pin driven through a resistor alone. With reltol = 5e-4 it ran through in 2740 CPU
+seconds (runs/convert_reltol). That run shows the converter reading low at typical as well:
+nearly every wide centre 1 LSB low and every narrow centre 1 to 2 LSB low, about -15 mV at
+the input, against about -25 mV at slow. Conversions at 0 V give code 31 in both ranges, a
+failure of its own that the code-centre runs at the default tolerance never reached. Both
+are the next items, ahead of the preamplifier speed.
+
