@@ -83,7 +83,7 @@ check "a judged conversion without VALID is a full-scale error" [expr {[same $fi
 lassign [run_convert conversions_staircase.txt] status figures output
 check "a one-code step is judged at once" [expr {$status == 0 && [same $figures max_error_lsb 2]}] $output
 check "a larger step is recorded apart" [same $figures first_error_lsb 1]
-foreach case {conversions_truncated.txt conversions_garbled.txt conversions_not_held.txt conversions_unjudged_range.txt} {
+foreach case {conversions_truncated.txt conversions_garbled.txt conversions_not_held.txt conversions_unjudged_range.txt conversions_single_before_range.txt} {
     lassign [run_convert $case] status figures output
     check "$case fails" [expr {$status != 0 && [dict size $figures] == 0}] $output
 }

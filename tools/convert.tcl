@@ -30,7 +30,8 @@ proc lsb {range} {
 }
 
 proc ideal {input range} {
-    set code [expr {$range ? int(floor(($input - 0.6) / 0.009375)) : int(floor(($input - 0.45) / 0.01875))}]
+    set bottom [expr {$range ? 0.6 : 0.45}]
+    set code [expr {int(floor(($input - $bottom) / [lsb $range]))}]
     expr {max(0, min(31, $code))}
 }
 
@@ -41,9 +42,8 @@ set forced 0
 set margin_min 1e9
 set count [llength $records]
 set index 0
-set held 1
-set level_judged 0
-# held is 0 right after a first conversion, whose level the next conversion must repeat.
+set previous_step 0
+set previous_judged 0
 foreach record $records {
     lassign $record input range code valid margin
     set target [ideal $input $range]
@@ -55,24 +55,21 @@ foreach record $records {
         set step [expr {$range != $range_before || abs($input - $input_before) > 1.01 * [lsb $range]}]
         set repeated [expr {$range == $range_before && abs($input - $input_before) < 1e-6}]
     }
-    if {!$held && !$repeated} {
+    if {$previous_step && !$repeated} {
         fail "conversion $index: the level of conversion [expr {$index - 1}] is not held after its step"
     }
-    set held [expr {!$step}]
 
     # The capture after a RANGE change carries the conversion sampled just before it, flagged invalid.
     set before_change 0
     if {$index + 1 < $count} {
         set before_change [expr {[lindex $records [expr {$index + 1}] 1] != $range}]
     }
-    set judged [expr {!$step && !$before_change}]
-    if {$step} {
-        set level_judged 0
-    }
-    if {$before_change && !$level_judged} {
+    if {$before_change && !($repeated && $previous_judged)} {
         fail "conversion $index: its level is never judged before the RANGE change"
     }
-    set level_judged [expr {$level_judged || $judged}]
+    set judged [expr {!$step && !$before_change}]
+    set previous_step $step
+    set previous_judged $judged
     if {$judged} {
         if {!$valid} {
             incr invalid
@@ -89,7 +86,7 @@ foreach record $records {
               [expr {$range ? "narrow" : "wide  "}] $input $target $code $valid $margin $note]
     incr index
 }
-if {!$held} {
+if {$previous_step} {
     fail "the last level is not held after its step"
 }
 

@@ -14,21 +14,21 @@ set edge 100e-12
 proc centre {range code} {
     expr {$range ? 0.6 + ($code + 0.5) * 0.009375 : 0.45 + ($code + 0.5) * 0.01875}
 }
-set levels {}
-foreach range {0 1} {
-    lappend levels [list $range [centre $range 0] 2]
+proc staircase {range} {
+    set levels [list [list $range [centre $range 0] 2]]
     for {set code 1} {$code < 32} {incr code} {
         lappend levels [list $range [centre $range $code] 1]
     }
-    if {$range == 0} {
-        foreach code {8 31 0 31} {
-            lappend levels [list 0 [centre 0 $code] 2]
-        }
-        lappend levels {0 0.0 2} {0 vdd 3}
-    } else {
-        lappend levels {1 0.0 2} {1 vdd 2} [list 1 [centre 1 31] 2] [list 1 [centre 1 0] 2]
-    }
+    return $levels
 }
+
+set levels [staircase 0]
+foreach code {8 31 0 31} {
+    lappend levels [list 0 [centre 0 $code] 2]
+}
+lappend levels {0 0.0 2} {0 vdd 3}
+lappend levels {*}[staircase 1]
+lappend levels {1 0.0 2} {1 vdd 2} [list 1 [centre 1 31] 2] [list 1 [centre 1 0] 2]
 
 # SOURCES
 set points [list [format "0 %.6f" [centre 0 0]]]

@@ -1,7 +1,7 @@
 # convert with reltol 5e-4
 
-conversions.txt is the record of convert_reltol.sp, the convert bench with `.options
-reltol=5e-4` and nothing else changed, run at typical through `signoff sim` on commit
+conversions.txt is the record of benches/convert.sp with one line added before its record
+include, `.options reltol=5e-4`, run at typical through `signoff sim` on commit
 096fcfb (schematic). It ran through in 2740 CPU seconds, where the CI run of the unchanged
 bench stopped with timestep too small at 2.04 us. tools/convert.tcl reads it as
 max_error_lsb 31. Labelled by reading each record: nearly every wide centre reads 1 LSB low
