@@ -3,11 +3,12 @@ PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_CELLS := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+KIT_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all logic generated convert test unit signoff ramps design clean
+.PHONY: all logic generated convert test unit logic_test logic_reset signoff ramps design clean
 
 all: logic generated
 
@@ -21,25 +22,51 @@ build/logic/adc_ctrl.sp: rtl/adc_ctrl.sv tools/synth.tcl tools/logic_spice.tcl
 
 # GENERATED NETLISTS
 # Committed beside their scripts; the test target checks that they are current.
-generated: cells/trees.sp benches/convert_input.sp
+generated: cells/trees.sp benches/convert_input.sp benches/quick_input.sp benches/release_input.sp
 
 cells/trees.sp: tools/trees.tcl
 	tclsh tools/trees.tcl > $@
 
 benches/convert_input.sp: tools/levels.tcl
-	tclsh tools/levels.tcl > $@
+	tclsh tools/levels.tcl full > $@
+
+benches/quick_input.sp: tools/levels.tcl
+	tclsh tools/levels.tcl short > $@
+
+benches/release_input.sp: tools/levels.tcl
+	tclsh tools/levels.tcl release > $@
 
 # MAIN JOB
+# A short conversion run at one corner, printed as a table; the full staircase is the convert
+# bench of signoff/adc.toml.
 convert: all
-	signoff sim signoff/adc.toml convert --corner $(CORNER)
+	signoff sim benches/design.toml quick --corner $(CORNER)
 
 # TESTS
 test: all unit signoff
 
-unit:
+unit: logic
 	tclsh tools/trees.tcl | diff -q - cells/trees.sp
-	tclsh tools/levels.tcl | diff -q - benches/convert_input.sp
+	tclsh tools/levels.tcl full | diff -q - benches/convert_input.sp
+	tclsh tools/levels.tcl short | diff -q - benches/quick_input.sp
+	tclsh tools/levels.tcl release | diff -q - benches/release_input.sp
 	tclsh tests/post_test.tcl
+	$(MAKE) logic_test
+
+# The forcing rule and VALID, on the RTL and on the synthesised kit-cell netlist. The kit's
+# models make Icarus warn about their timing checks, so its messages go to a log.
+logic_test: logic
+	mkdir -p build/test
+	iverilog -g2012 -gspecify -o build/test/logic_rtl tests/logic_test.sv rtl/adc_ctrl.sv $(KIT_VERILOG) 2>build/test/rtl.log || { cat build/test/rtl.log; exit 1; }
+	vvp -n build/test/logic_rtl
+	iverilog -g2012 -gspecify -o build/test/logic_cells tests/logic_test.sv build/logic/adc_ctrl.v $(KIT_VERILOG) 2>build/test/cells.log || { cat build/test/cells.log; exit 1; }
+	vvp -n build/test/logic_cells
+
+# The reset test of the sign-off: the kit-cell netlist only, printing unknown_outputs
+logic_reset: logic
+	mkdir -p build/test
+	iverilog -g2012 -gspecify -o build/test/logic_cells tests/logic_test.sv build/logic/adc_ctrl.v $(KIT_VERILOG) 2>build/test/cells.log || { cat build/test/cells.log; exit 1; }
+	vvp -n build/test/logic_cells
 
 signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -52,7 +79,7 @@ ramps: all
 
 # DESIGN BENCHES
 design: all
-	for bench in ladder switch kickback memory sampling clocks; do \
+	for bench in ladder switch kickback memory sampling clocks release_table; do \
 	  signoff sim benches/design.toml $$bench --corner $(CORNER) || exit 1; done
 
 clean:

@@ -1,12 +1,13 @@
-// Capture, forcing rule, output register, power-down release and VALID of the converter.
+// Capture, deadline forcing rule, output register, power-down release and VALID of the converter.
 `timescale 1ns / 1ps
 
 module adc_ctrl (
     input  logic       CLK,
-    input  logic       PD,     // asynchronous, 1 powers down
+    input  logic       PD,        // asynchronous, 1 powers down
     input  logic       RANGE,
-    input  logic [4:0] q,      // comparator decisions, 1 = above threshold
-    input  logic [4:0] done,   // 1 once a comparator has decided
+    input  logic [4:0] q,         // comparator decisions, 1 = above threshold
+    input  logic [4:0] done,      // 1 once a comparator has decided
+    input  logic [4:0] deadline,  // clock chain taps, one rising edge per conversion each
     output logic [4:0] D,
     output logic       VALID
 );
@@ -33,8 +34,19 @@ module adc_ctrl (
       .GCLK(capture_clock)
   );
 
+  // DEADLINES
+  // Each done is sampled once, at its own tap, so a comparator that was only released late
+  // still has its whole slot. The taps stay quiet in power-down.
+  logic [4:0] late;
+
+  for (genvar k = 0; k < 5; k++) begin : sample
+    always_ff @(posedge deadline[k] or posedge PD)
+      if (PD) late[k] <= 1'b0;
+      else late[k] <= ~done[k];
+  end
+
   // FORCING RULE
-  // The highest comparator still pending at capture is forced to 1 and every bit below it to 0.
+  // The highest comparator that missed its deadline is forced to 1 and every bit below it to 0.
   logic [4:0] code;
   logic       forced;
 
@@ -43,7 +55,7 @@ module adc_ctrl (
     forced = 1'b0;
     for (int bit_index = 4; bit_index >= 0; bit_index--)
       if (forced) code[bit_index] = 1'b0;
-      else if (!done[bit_index]) begin
+      else if (late[bit_index]) begin
         code[bit_index] = 1'b1;
         forced          = 1'b1;
       end

@@ -81,11 +81,24 @@ check "smallest margin found when it comes last" [near $figures margin_min_ns 2.
 lassign [run_convert conversions_invalid.txt] status figures output
 check "a judged conversion without VALID is a full-scale error" [expr {[same $figures max_error_lsb 31] && [same $figures invalid_judged 1]}]
 lassign [run_convert conversions_staircase.txt] status figures output
-check "a one-code step is judged at once" [expr {$status == 0 && [same $figures max_error_lsb 2]}] $output
-check "a larger step is recorded apart" [same $figures first_error_lsb 1]
+check "a one-code step is judged on its second conversion" [expr {$status == 0 && [same $figures max_error_lsb 2]}] $output
+check "the first conversion after a one-code step is recorded apart" [same $figures first_error_lsb 3]
 foreach case {conversions_truncated.txt conversions_garbled.txt conversions_not_held.txt conversions_unjudged_range.txt conversions_single_before_range.txt} {
     lassign [run_convert $case] status figures output
     check "$case fails" [expr {$status != 0 && [dict size $figures] == 0}] $output
+}
+
+# RELEASE TABLE
+lassign [run_tool release_table.tcl release_worst_last.txt] status figures output
+check "release: smallest fraction found when it comes last" [expr {$status == 0 && [near $figures worst_fraction 0.5]}] $output
+check "release: the first conversion of a level is left out" [same $figures wrong_sign_releases 0]
+lassign [run_tool release_table.tcl release_worst_first.txt] status figures output
+check "release: smallest fraction found when it comes first" [expr {$status == 0 && [near $figures worst_fraction 0.5]}] $output
+lassign [run_tool release_table.tcl release_wrong_sign.txt] status figures output
+check "release: a wrong sign at release is counted" [expr {[same $figures wrong_sign_releases 1] && [near $figures worst_fraction -0.027]}] $output
+foreach case {release_truncated.txt release_garbled.txt no_such_file.txt} {
+    lassign [run_tool release_table.tcl $case] status figures output
+    check "release: $case fails" [expr {$status != 0 && [dict size $figures] == 0}] $output
 }
 
 puts "$passed passed, $failed failed"

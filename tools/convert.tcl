@@ -2,11 +2,10 @@
 # Usage: tclsh tools/convert.tcl RECORDS
 #
 # RECORDS is the conversions record of benches/record.sp, by default
-# $SIGNOFF_DIR/conversions.txt. A conversion is judged when its input moved by
-# at most one LSB since the conversion before, in the same range. The first
-# conversion after a larger step or a range change is recorded apart, and the
-# level must be held for the next conversion, which is judged. The conversion
-# captured after a RANGE change is recorded apart as well.
+# $SIGNOFF_DIR/conversions.txt. Every level is held for at least two conversions.
+# The first conversion of a level carries the memory of the step before it and is
+# recorded apart; the later ones are judged. The conversion captured after a RANGE
+# change is recorded apart as well.
 
 proc fail {message} {
     puts stderr "convert: $message"
@@ -52,11 +51,11 @@ foreach record $records {
     set repeated 0
     if {$index > 0} {
         lassign [lindex $records [expr {$index - 1}]] input_before range_before
-        set step [expr {$range != $range_before || abs($input - $input_before) > 1.01 * [lsb $range]}]
+        set step [expr {$range != $range_before || abs($input - $input_before) > 1e-6}]
         set repeated [expr {$range == $range_before && abs($input - $input_before) < 1e-6}]
     }
     if {$previous_step && !$repeated} {
-        fail "conversion $index: the level of conversion [expr {$index - 1}] is not held after its step"
+        fail "conversion $index: the level of conversion [expr {$index - 1}] is not held for a second conversion"
     }
 
     # The capture after a RANGE change carries the conversion sampled just before it, flagged invalid.
@@ -87,7 +86,7 @@ foreach record $records {
     incr index
 }
 if {$previous_step} {
-    fail "the last level is not held after its step"
+    fail "the last level is not held for a second conversion"
 }
 
 puts "max_error_lsb = $judged_error"

@@ -1,0 +1,7 @@
+llano-window quick convert: a few levels in both ranges, 0 V and VDD, at 40 MS/s
+.include quick_input.sp
+vpd pd_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
+.include fixture.sp
+xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
+.include record.sp
+.end
