@@ -5,15 +5,20 @@ bank decision delay at 5 mV behind its capacitor pairs
 .param vshift=0
 .param vbias={0.7*vdd+vshift}
 .param vbottom=0.75
-.param step4=0 step3=0 step2=0 step1=0 step0=0
+.param sample4=0.75 sample3=0.75 sample2=0.75 sample1=0.75 sample0=0.75
+.param level4=0.75 level3=0.75 level2=0.75 level1=0.75 level0=0.75
 .csparam vhalf={vdd/2}
 
 * SUPPLY AND CONTROLS
+* The top plates open at 0.5 ns, rst falls at 0.8 ns and con4 rises at 1 ns. Every later
+* event comes from the bank.
 Vdd VDD 0 {vdd}
-Vst st_source 0 pulse(0 {vdd} 0.5n 100p 100p 20n 40n)
+Vst st_source 0 pulse(0 {vdd} 0.5n 100p 100p 30n 60n)
 Rst st_source stn 500
-Vrst rst_source 0 pulse({vdd} 0 2n 100p 100p 20n 40n)
+Vrst rst_source 0 pulse({vdd} 0 0.8n 100p 100p 30n 60n)
 Rrst rst_source rst 500
+Vcon4 con4_source 0 pulse(0 {vdd} 1n 100p 100p 30n 60n)
+Rcon4 con4_source con4 500
 Vpd pd_source 0 0
 Rpd pd_source pd 500
 
@@ -23,52 +28,84 @@ Rvb vb_source vb 200
 Cvb vb 0 20p
 
 * BOTTOM PLATE SOURCES
-* The signal plate steps after sampling, as the tree does, through the tree and node resistance.
+* Each signal bottom holds its sample until its tree closes, on con4 for comparator 4 and on
+* the decision above for the others, and then moves to its threshold through 3 kohm.
 Vref_bottom ref_source 0 {vbottom}
-Vsig4 sig_source4 0 pulse({vbottom} {vbottom+step4} 0.6n 100p 100p 20n 40n)
-Vsig3 sig_source3 0 pulse({vbottom} {vbottom+step3} 0.6n 100p 100p 20n 40n)
-Vsig2 sig_source2 0 pulse({vbottom} {vbottom+step2} 0.6n 100p 100p 20n 40n)
-Vsig1 sig_source1 0 pulse({vbottom} {vbottom+step1} 0.6n 100p 100p 20n 40n)
-Vsig0 sig_source0 0 pulse({vbottom} {vbottom+step0} 0.6n 100p 100p 20n 40n)
+Vsample4 sample4 0 {sample4}
+Vsample3 sample3 0 {sample3}
+Vsample2 sample2 0 {sample2}
+Vsample1 sample1 0 {sample1}
+Vsample0 sample0 0 {sample0}
+Vlevel4 level4 0 {level4}
+Vlevel3 level3 0 {level3}
+Vlevel2 level2 0 {level2}
+Vlevel1 level1 0 {level1}
+Vlevel0 level0 0 {level0}
 
 * CAPACITOR PAIRS
-XRtree4 sig_source4 bsig4 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XRtree4 level4 tree4 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XMtree_n4 tree4 con4 bsig4 0 sg13_lv_nmos w=2u l=0.13u
+XMtree_p4 tree4 go_n4 bsig4 VDD sg13_lv_pmos w=2u l=0.13u
+XMhold_n4 sample4 go_n4 bsig4 0 sg13_lv_nmos w=2u l=0.13u
+XMhold_p4 sample4 con4 bsig4 VDD sg13_lv_pmos w=2u l=0.13u
+Xgo_invert4 go_n4 con4 VDD 0 sg13g2_inv_1
 XRdummy4 ref_source bref4 0 rppd w=2u l=4u $ 500 ohm dummy switch
 XCsig4 psig4 bsig4 cap_cmim w=10u l=10u
 XCref4 pref4 bref4 cap_cmim w=10u l=10u
 XSsig4 psig4 stn vb VDD sg13_lv_pmos w=2u l=0.13u
 XSref4 pref4 stn vb VDD sg13_lv_pmos w=2u l=0.13u
 
-XRtree3 sig_source3 bsig3 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XRtree3 level3 tree3 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XMtree_n3 tree3 done4 bsig3 0 sg13_lv_nmos w=2u l=0.13u
+XMtree_p3 tree3 go_n3 bsig3 VDD sg13_lv_pmos w=2u l=0.13u
+XMhold_n3 sample3 go_n3 bsig3 0 sg13_lv_nmos w=2u l=0.13u
+XMhold_p3 sample3 done4 bsig3 VDD sg13_lv_pmos w=2u l=0.13u
+Xgo_invert3 go_n3 done4 VDD 0 sg13g2_inv_1
 XRdummy3 ref_source bref3 0 rppd w=2u l=4u $ 500 ohm dummy switch
 XCsig3 psig3 bsig3 cap_cmim w=10u l=10u
 XCref3 pref3 bref3 cap_cmim w=10u l=10u
 XSsig3 psig3 stn vb VDD sg13_lv_pmos w=2u l=0.13u
 XSref3 pref3 stn vb VDD sg13_lv_pmos w=2u l=0.13u
 
-XRtree2 sig_source2 bsig2 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XRtree2 level2 tree2 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XMtree_n2 tree2 done3 bsig2 0 sg13_lv_nmos w=2u l=0.13u
+XMtree_p2 tree2 go_n2 bsig2 VDD sg13_lv_pmos w=2u l=0.13u
+XMhold_n2 sample2 go_n2 bsig2 0 sg13_lv_nmos w=2u l=0.13u
+XMhold_p2 sample2 done3 bsig2 VDD sg13_lv_pmos w=2u l=0.13u
+Xgo_invert2 go_n2 done3 VDD 0 sg13g2_inv_1
 XRdummy2 ref_source bref2 0 rppd w=2u l=4u $ 500 ohm dummy switch
 XCsig2 psig2 bsig2 cap_cmim w=10u l=10u
 XCref2 pref2 bref2 cap_cmim w=10u l=10u
 XSsig2 psig2 stn vb VDD sg13_lv_pmos w=2u l=0.13u
 XSref2 pref2 stn vb VDD sg13_lv_pmos w=2u l=0.13u
 
-XRtree1 sig_source1 bsig1 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XRtree1 level1 tree1 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XMtree_n1 tree1 done2 bsig1 0 sg13_lv_nmos w=2u l=0.13u
+XMtree_p1 tree1 go_n1 bsig1 VDD sg13_lv_pmos w=2u l=0.13u
+XMhold_n1 sample1 go_n1 bsig1 0 sg13_lv_nmos w=2u l=0.13u
+XMhold_p1 sample1 done2 bsig1 VDD sg13_lv_pmos w=2u l=0.13u
+Xgo_invert1 go_n1 done2 VDD 0 sg13g2_inv_1
 XRdummy1 ref_source bref1 0 rppd w=2u l=4u $ 500 ohm dummy switch
 XCsig1 psig1 bsig1 cap_cmim w=10u l=10u
 XCref1 pref1 bref1 cap_cmim w=10u l=10u
 XSsig1 psig1 stn vb VDD sg13_lv_pmos w=2u l=0.13u
 XSref1 pref1 stn vb VDD sg13_lv_pmos w=2u l=0.13u
 
-XRtree0 sig_source0 bsig0 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XRtree0 level0 tree0 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XMtree_n0 tree0 done1 bsig0 0 sg13_lv_nmos w=2u l=0.13u
+XMtree_p0 tree0 go_n0 bsig0 VDD sg13_lv_pmos w=2u l=0.13u
+XMhold_n0 sample0 go_n0 bsig0 0 sg13_lv_nmos w=2u l=0.13u
+XMhold_p0 sample0 done1 bsig0 VDD sg13_lv_pmos w=2u l=0.13u
+Xgo_invert0 go_n0 done1 VDD 0 sg13g2_inv_1
 XRdummy0 ref_source bref0 0 rppd w=2u l=4u $ 500 ohm dummy switch
 XCsig0 psig0 bsig0 cap_cmim w=10u l=10u
 XCref0 pref0 bref0 cap_cmim w=10u l=10u
 XSsig0 psig0 stn vb VDD sg13_lv_pmos w=2u l=0.13u
 XSref0 pref0 stn vb VDD sg13_lv_pmos w=2u l=0.13u
 
+
 * BANK
-Xbank VDD 0 psig4 psig3 psig2 psig1 psig0 pref4 pref3 pref2 pref1 pref0 rst pd
+Xbank VDD 0 psig4 psig3 psig2 psig1 psig0 pref4 pref3 pref2 pref1 pref0 rst con4 pd
 + q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0
 + done4 done3 done2 done1 done0 bank
 
@@ -100,7 +137,7 @@ XLdone0 done0 0 cparasitic c=2f
 .options method=gear reltol=1e-4
 
 .control
-save done4 done3 done2 done1 done0 rst xbank.rst3 xbank.rst2 xbank.rst1 xbank.rst0
+save done4 done3 done2 done1 done0 xbank.rst4 xbank.rst3 xbank.rst2 xbank.rst1 xbank.rst0
 + psig4 psig3 psig2 psig1 psig0 pref4 pref3 pref2 pref1 pref0
 setplot const
 let step = vector(5)*0
@@ -110,17 +147,17 @@ let slot = vector(8)*0
 let plate_used = vector(2)*0
 
 * CALIBRATION
-* Two runs at known steps give the plate difference as a line in the step.
+* Two runs at known thresholds give the settled plate difference as a line in the step.
 foreach run 0 1
-  let value = 0.012*$run - 0.006
+  let value = 0.75 + 0.012*$run - 0.006
   foreach k 0 1 2 3 4
-    alterparam step$k = $&value
+    alterparam level$k = $&value
   end
   reset
-  tran 20p 2n
+  tran 20p 20n
   foreach k 0 1 2 3 4
-    meas tran signal$k find v(psig$k) at=1.9n
-    meas tran reference$k find v(pref$k) at=1.9n
+    meas tran signal$k find v(psig$k) at=19.9n
+    meas tran reference$k find v(pref$k) at=19.9n
     let plate[$k + 5*$run] = reference$k - signal$k
   end
   destroy all
@@ -129,19 +166,20 @@ let slope = (plate[5,9] - plate[0,4])/0.012
 let plate_zero = (plate[0,4] + plate[5,9])/2
 
 * DECISIONS AT PLUS AND MINUS 5 MV
+* Each comparator is released by the bank's own chain, from con4 or from the decision above.
 foreach polarity 0 1
   let target = 0.005 - 0.01*$polarity
   let step = (target - plate_zero)/slope
   foreach k 0 1 2 3 4
-    let value = step[$k]
-    alterparam step$k = $&value
+    let value = 0.75 + step[$k]
+    alterparam level$k = $&value
   end
   reset
-  tran 20p 18n
-  meas tran signal4 find v(psig4) at=1.9n
-  meas tran reference4 find v(pref4) at=1.9n
+  tran 20p 20n
+  meas tran signal4 find v(psig4) at=19.9n
+  meas tran reference4 find v(pref4) at=19.9n
   let plate_used[$polarity] = 1000*(reference4 - signal4)
-  meas tran release4 when v(rst)=vhalf fall=1
+  meas tran release4 when v(xbank.rst4)=vhalf fall=1
   meas tran release3 when v(xbank.rst3)=vhalf fall=1
   meas tran release2 when v(xbank.rst2)=vhalf fall=1
   meas tran release1 when v(xbank.rst1)=vhalf fall=1

@@ -14,6 +14,9 @@ Vst st_source 0 pulse(0 {vdd} 0.5n 100p 100p 20n 40n)
 Rst st_source stn 500
 Vrst rst_source 0 pulse({vdd} 0 2n 100p 100p 20n 40n)
 Rrst rst_source rst 500
+* eq falls 0.6 ns ahead of the release, as in the bank's chain at typical
+Veq eq_source 0 pulse({vdd} 0 1.4n 100p 100p 20n 40n)
+Req eq_source eq 500
 Vpd pd_source 0 0
 Rpd pd_source pd 500
 
@@ -34,9 +37,10 @@ XSsig psig stn vb VDD sg13_lv_pmos w=2u l=0.13u
 XSref pref stn vb VDD sg13_lv_pmos w=2u l=0.13u
 
 * COMPARATOR AND DRIVERS
-Xcomparator VDD 0 pref psig rst pd latch_q latch_qb comparator
-Xdrive_q VDD 0 latch_q latch_qb q qn bank_driver wn=2.2u wp=3.36u
-Xdrive_qb VDD 0 latch_qb latch_q qb qbn bank_driver wn=2.2u wp=3.36u
+Xbias VDD 0 pd bias comparator_bias
+Xcomparator VDD 0 pref psig rst eq bias latch_q latch_qb comparator
+Xdrive_q VDD 0 latch_q latch_qb q qn sense_q bank_driver wn=2.2u wp=3.36u
+Xdrive_qb VDD 0 latch_qb latch_q qb qbn sense_qb bank_driver wn=2.2u wp=3.36u
 XLq q 0 cparasitic c=77f
 XLqn qn 0 cparasitic c=75f
 XLqb qb 0 cparasitic c=75f

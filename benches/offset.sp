@@ -4,19 +4,20 @@ bank offset, binary search per comparator behind its capacitor pairs
 
 .param vbias={0.7*vdd}
 .param vbottom=0.75
-* planted offsets in mV, for the sign check
-.param planted4=0 planted3=0 planted2=0 planted1=0 planted0=0
-.param step4=0 step3=0 step2=0 step1=0 step0=0
+.param sample4=0.75 sample3=0.75 sample2=0.75 sample1=0.75 sample0=0.75
+.param level4=0.75 level3=0.75 level2=0.75 level1=0.75 level0=0.75
 .csparam vhalf={vdd/2}
 
 * SUPPLY AND CONTROLS
+* The top plates open at 0.5 ns, rst falls at 0.8 ns and con4 rises at 1 ns. Every later
+* event comes from the bank.
 Vdd VDD 0 {vdd}
-Vst st_source 0 pulse(0 {vdd} 0.5n 100p 100p 20n 40n)
+Vst st_source 0 pulse(0 {vdd} 0.5n 100p 100p 30n 60n)
 Rst st_source stn 500
-* Release waits 4.4 ns after the step, so the preamplifier (time constant about 1.5 ns) has
-* settled and the search sees the static offset.
-Vrst rst_source 0 pulse({vdd} 0 5n 100p 100p 20n 40n)
+Vrst rst_source 0 pulse({vdd} 0 0.8n 100p 100p 30n 60n)
 Rrst rst_source rst 500
+Vcon4 con4_source 0 pulse(0 {vdd} 1n 100p 100p 30n 60n)
+Rcon4 con4_source con4 500
 Vpd pd_source 0 0
 Rpd pd_source pd 500
 
@@ -26,57 +27,84 @@ Rvb vb_source vb 200
 Cvb vb 0 20p
 
 * BOTTOM PLATE SOURCES
-* The signal plate steps after sampling, as the tree does, through the tree and node resistance.
+* Each signal bottom holds its sample until its tree closes, on con4 for comparator 4 and on
+* the decision above for the others, and then moves to its threshold through 3 kohm.
 Vref_bottom ref_source 0 {vbottom}
-Vsig4 sig_source4 0 pulse({vbottom} {vbottom+step4} 0.6n 100p 100p 20n 40n)
-Vsig3 sig_source3 0 pulse({vbottom} {vbottom+step3} 0.6n 100p 100p 20n 40n)
-Vsig2 sig_source2 0 pulse({vbottom} {vbottom+step2} 0.6n 100p 100p 20n 40n)
-Vsig1 sig_source1 0 pulse({vbottom} {vbottom+step1} 0.6n 100p 100p 20n 40n)
-Vsig0 sig_source0 0 pulse({vbottom} {vbottom+step0} 0.6n 100p 100p 20n 40n)
+Vsample4 sample4 0 {sample4}
+Vsample3 sample3 0 {sample3}
+Vsample2 sample2 0 {sample2}
+Vsample1 sample1 0 {sample1}
+Vsample0 sample0 0 {sample0}
+Vlevel4 level4 0 {level4}
+Vlevel3 level3 0 {level3}
+Vlevel2 level2 0 {level2}
+Vlevel1 level1 0 {level1}
+Vlevel0 level0 0 {level0}
 
 * CAPACITOR PAIRS
-XRtree4 sig_source4 bsig4 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XRtree4 level4 tree4 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XMtree_n4 tree4 con4 bsig4 0 sg13_lv_nmos w=2u l=0.13u
+XMtree_p4 tree4 go_n4 bsig4 VDD sg13_lv_pmos w=2u l=0.13u
+XMhold_n4 sample4 go_n4 bsig4 0 sg13_lv_nmos w=2u l=0.13u
+XMhold_p4 sample4 con4 bsig4 VDD sg13_lv_pmos w=2u l=0.13u
+Xgo_invert4 go_n4 con4 VDD 0 sg13g2_inv_1
 XRdummy4 ref_source bref4 0 rppd w=2u l=4u $ 500 ohm dummy switch
 XCsig4 psig4 bsig4 cap_cmim w=10u l=10u
 XCref4 pref4 bref4 cap_cmim w=10u l=10u
 XSsig4 psig4 stn vb VDD sg13_lv_pmos w=2u l=0.13u
 XSref4 pref4 stn vb VDD sg13_lv_pmos w=2u l=0.13u
-Vplant4 pref4 tref4 {planted4*1m}
 
-XRtree3 sig_source3 bsig3 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XRtree3 level3 tree3 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XMtree_n3 tree3 done4 bsig3 0 sg13_lv_nmos w=2u l=0.13u
+XMtree_p3 tree3 go_n3 bsig3 VDD sg13_lv_pmos w=2u l=0.13u
+XMhold_n3 sample3 go_n3 bsig3 0 sg13_lv_nmos w=2u l=0.13u
+XMhold_p3 sample3 done4 bsig3 VDD sg13_lv_pmos w=2u l=0.13u
+Xgo_invert3 go_n3 done4 VDD 0 sg13g2_inv_1
 XRdummy3 ref_source bref3 0 rppd w=2u l=4u $ 500 ohm dummy switch
 XCsig3 psig3 bsig3 cap_cmim w=10u l=10u
 XCref3 pref3 bref3 cap_cmim w=10u l=10u
 XSsig3 psig3 stn vb VDD sg13_lv_pmos w=2u l=0.13u
 XSref3 pref3 stn vb VDD sg13_lv_pmos w=2u l=0.13u
-Vplant3 pref3 tref3 {planted3*1m}
 
-XRtree2 sig_source2 bsig2 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XRtree2 level2 tree2 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XMtree_n2 tree2 done3 bsig2 0 sg13_lv_nmos w=2u l=0.13u
+XMtree_p2 tree2 go_n2 bsig2 VDD sg13_lv_pmos w=2u l=0.13u
+XMhold_n2 sample2 go_n2 bsig2 0 sg13_lv_nmos w=2u l=0.13u
+XMhold_p2 sample2 done3 bsig2 VDD sg13_lv_pmos w=2u l=0.13u
+Xgo_invert2 go_n2 done3 VDD 0 sg13g2_inv_1
 XRdummy2 ref_source bref2 0 rppd w=2u l=4u $ 500 ohm dummy switch
 XCsig2 psig2 bsig2 cap_cmim w=10u l=10u
 XCref2 pref2 bref2 cap_cmim w=10u l=10u
 XSsig2 psig2 stn vb VDD sg13_lv_pmos w=2u l=0.13u
 XSref2 pref2 stn vb VDD sg13_lv_pmos w=2u l=0.13u
-Vplant2 pref2 tref2 {planted2*1m}
 
-XRtree1 sig_source1 bsig1 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XRtree1 level1 tree1 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XMtree_n1 tree1 done2 bsig1 0 sg13_lv_nmos w=2u l=0.13u
+XMtree_p1 tree1 go_n1 bsig1 VDD sg13_lv_pmos w=2u l=0.13u
+XMhold_n1 sample1 go_n1 bsig1 0 sg13_lv_nmos w=2u l=0.13u
+XMhold_p1 sample1 done2 bsig1 VDD sg13_lv_pmos w=2u l=0.13u
+Xgo_invert1 go_n1 done2 VDD 0 sg13g2_inv_1
 XRdummy1 ref_source bref1 0 rppd w=2u l=4u $ 500 ohm dummy switch
 XCsig1 psig1 bsig1 cap_cmim w=10u l=10u
 XCref1 pref1 bref1 cap_cmim w=10u l=10u
 XSsig1 psig1 stn vb VDD sg13_lv_pmos w=2u l=0.13u
 XSref1 pref1 stn vb VDD sg13_lv_pmos w=2u l=0.13u
-Vplant1 pref1 tref1 {planted1*1m}
 
-XRtree0 sig_source0 bsig0 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XRtree0 level0 tree0 0 rppd w=1u l=11.5u $ 3 kohm tree and node
+XMtree_n0 tree0 done1 bsig0 0 sg13_lv_nmos w=2u l=0.13u
+XMtree_p0 tree0 go_n0 bsig0 VDD sg13_lv_pmos w=2u l=0.13u
+XMhold_n0 sample0 go_n0 bsig0 0 sg13_lv_nmos w=2u l=0.13u
+XMhold_p0 sample0 done1 bsig0 VDD sg13_lv_pmos w=2u l=0.13u
+Xgo_invert0 go_n0 done1 VDD 0 sg13g2_inv_1
 XRdummy0 ref_source bref0 0 rppd w=2u l=4u $ 500 ohm dummy switch
 XCsig0 psig0 bsig0 cap_cmim w=10u l=10u
 XCref0 pref0 bref0 cap_cmim w=10u l=10u
 XSsig0 psig0 stn vb VDD sg13_lv_pmos w=2u l=0.13u
 XSref0 pref0 stn vb VDD sg13_lv_pmos w=2u l=0.13u
-Vplant0 pref0 tref0 {planted0*1m}
+
 
 * BANK
-Xbank VDD 0 psig4 psig3 psig2 psig1 psig0 tref4 tref3 tref2 tref1 tref0 rst pd
+Xbank VDD 0 psig4 psig3 psig2 psig1 psig0 pref4 pref3 pref2 pref1 pref0 rst con4 pd
 + q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0
 + done4 done3 done2 done1 done0 bank
 
@@ -108,7 +136,8 @@ XLdone0 done0 0 cparasitic c=2f
 .options method=gear reltol=1e-4
 
 .control
-save q4 q3 q2 q1 q0 psig4 psig3 psig2 psig1 psig0 pref4 pref3 pref2 pref1 pref0
+save q4 q3 q2 q1 q0 xbank.rst4 xbank.rst3 xbank.rst2 xbank.rst1 xbank.rst0
++ psig4 psig3 psig2 psig1 psig0 pref4 pref3 pref2 pref1 pref0
 setplot const
 let low = vector(5)*0 - 0.02
 let high = vector(5)*0 + 0.02
@@ -119,20 +148,25 @@ let found_low = vector(5)*0
 let found_high = vector(5)*0
 
 * BINARY SEARCH
-* q is 1 when the reference plate is above the signal plate, so a larger step on the
-* signal plate pushes the comparator towards 0.
+* q is 1 when the reference plate is above the signal plate, so a higher threshold on the
+* signal bottom pushes the comparator towards 0. Each comparator is released by the bank's
+* own chain, so the search sees the converter's release timing. The plate difference is
+* read at the comparator's release, because the floating top plates drift by several mV
+* in the following 10 ns.
 repeat 8
   foreach k 0 1 2 3 4
     let middle[$k] = (low[$k] + high[$k])/2
-    let value = middle[$k]
-    alterparam step$k = $&value
+    let value = 0.75 + middle[$k]
+    alterparam level$k = $&value
   end
   reset
-  tran 20p 15n
+  tran 20p 20n
   foreach k 0 1 2 3 4
-    meas tran bit$k find v(q$k) at=14.9n
-    meas tran signal$k find v(psig$k) at=4.9n
-    meas tran reference$k find v(pref$k) at=4.9n
+    meas tran bit$k find v(q$k) at=19.9n
+    meas tran released$k when v(xbank.rst$k)=vhalf fall=1
+    let instant = released$k
+    meas tran signal$k find v(psig$k) at=$&instant
+    meas tran reference$k find v(pref$k) at=$&instant
     if bit$k > vhalf
       let low[$k] = middle[$k]
       let difference_low[$k] = reference$k - signal$k

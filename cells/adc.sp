@@ -15,7 +15,7 @@ xsample VDD VSS AIN n32 st stb sb sbb con4 con4b vbst pdi pdib
 + bsig3 bsig2 bsig1 bsig0 vb done4 done3 done2 done1 trackhold
 
 * COMPARATORS
-xbank VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst pdi
+xbank VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst con4 pdi
 + q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0
 + done4 done3 done2 done1 done0 bank
 

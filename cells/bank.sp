@@ -1,41 +1,53 @@
-.subckt bank VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst pd
+.subckt bank VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst con4 pd
 + q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0
 + done4 done3 done2 done1 done0
 
+* PREAMPLIFIER BIAS
+Xbias VDD VSS pd bias comparator_bias
+
 * COMPARATORS
-Xcomparator4 VDD VSS tref4 tsig4 rst pd latch_q4 latch_qb4 comparator
-Xcomparator3 VDD VSS tref3 tsig3 rst3 pd latch_q3 latch_qb3 comparator
-Xcomparator2 VDD VSS tref2 tsig2 rst2 pd latch_q2 latch_qb2 comparator
-Xcomparator1 VDD VSS tref1 tsig1 rst1 pd latch_q1 latch_qb1 comparator
-Xcomparator0 VDD VSS tref0 tsig0 rst0 pd latch_q0 latch_qb0 comparator
+Xcomparator4 VDD VSS tref4 tsig4 rst4 eq4 bias latch_q4 latch_qb4 comparator
+Xcomparator3 VDD VSS tref3 tsig3 rst3 eq3 bias latch_q3 latch_qb3 comparator
+Xcomparator2 VDD VSS tref2 tsig2 rst2 eq2 bias latch_q2 latch_qb2 comparator
+Xcomparator1 VDD VSS tref1 tsig1 rst1 eq1 bias latch_q1 latch_qb1 comparator
+Xcomparator0 VDD VSS tref0 tsig0 rst0 eq0 bias latch_q0 latch_qb0 comparator
 
 * OUTPUT DRIVERS
 * Final stage widths follow the tree load: 15, 7, 3 and 1 gates for bits 4 to 1.
-Xdrive_q4 VDD VSS latch_q4 latch_qb4 q4 q4n bank_driver wn=2.2u wp=3.36u
-Xdrive_qb4 VDD VSS latch_qb4 latch_q4 qb4 qb4n bank_driver wn=2.2u wp=3.36u
-Xdrive_q3 VDD VSS latch_q3 latch_qb3 q3 q3n bank_driver wn=1.48u wp=2.24u
-Xdrive_qb3 VDD VSS latch_qb3 latch_q3 qb3 qb3n bank_driver wn=1.48u wp=2.24u
-Xdrive_q2 VDD VSS latch_q2 latch_qb2 q2 q2n bank_driver wn=0.74u wp=1.12u
-Xdrive_qb2 VDD VSS latch_qb2 latch_q2 qb2 qb2n bank_driver wn=0.74u wp=1.12u
-Xdrive_q1 VDD VSS latch_q1 latch_qb1 q1 q1n bank_driver wn=0.74u wp=1.12u
-Xdrive_qb1 VDD VSS latch_qb1 latch_q1 qb1 qb1n bank_driver wn=0.74u wp=1.12u
-Xdrive_q0 VDD VSS latch_q0 latch_qb0 q0 bank_buffer
-Xdrive_qb0 VDD VSS latch_qb0 latch_q0 qb0 bank_buffer
+Xdrive_q4 VDD VSS latch_q4 latch_qb4 q4 q4n sense_q4 bank_driver wn=2.2u wp=3.36u
+Xdrive_qb4 VDD VSS latch_qb4 latch_q4 qb4 qb4n sense_qb4 bank_driver wn=2.2u wp=3.36u
+Xdrive_q3 VDD VSS latch_q3 latch_qb3 q3 q3n sense_q3 bank_driver wn=1.48u wp=2.24u
+Xdrive_qb3 VDD VSS latch_qb3 latch_q3 qb3 qb3n sense_qb3 bank_driver wn=1.48u wp=2.24u
+Xdrive_q2 VDD VSS latch_q2 latch_qb2 q2 q2n sense_q2 bank_driver wn=0.74u wp=1.12u
+Xdrive_qb2 VDD VSS latch_qb2 latch_q2 qb2 qb2n sense_qb2 bank_driver wn=0.74u wp=1.12u
+Xdrive_q1 VDD VSS latch_q1 latch_qb1 q1 q1n sense_q1 bank_driver wn=0.74u wp=1.12u
+Xdrive_qb1 VDD VSS latch_qb1 latch_q1 qb1 qb1n sense_qb1 bank_driver wn=0.74u wp=1.12u
+Xdrive_q0 VDD VSS latch_q0 latch_qb0 q0 sense_q0 bank_buffer
+Xdrive_qb0 VDD VSS latch_qb0 latch_q0 qb0 sense_qb0 bank_buffer
+
+* DECISIONS
+* done is taken from the sense nodes, one inverter ahead of the outputs, and stays low for as long
+* as both sense nodes are held high.
+Xdecided4 done4 sense_q4 sense_qb4 VDD VSS sg13g2_nand2_1
+Xdecided3 done3 sense_q3 sense_qb3 VDD VSS sg13g2_nand2_1
+Xdecided2 done2 sense_q2 sense_qb2 VDD VSS sg13g2_nand2_1
+Xdecided1 done1 sense_q1 sense_qb1 VDD VSS sg13g2_nand2_1
+Xdecided0 done0 sense_q0 sense_qb0 VDD VSS sg13g2_nand2_1
 
 * RELEASE CHAIN
-Xchain4 VDD VSS q4 qb4 rst rst3 done4 bank_chain
-Xchain3 VDD VSS q3 qb3 rst rst2 done3 bank_chain
-Xchain2 VDD VSS q2 qb2 rst rst1 done2 bank_chain
-Xchain1 VDD VSS q1 qb1 rst rst0 done1 bank_chain
-* unit kit gates, one input load each
-Xsame0 same0 q0 qb0 VDD VSS sg13g2_xnor2_1
-Xdone0 done0 same0 VDD VSS sg13g2_inv_1
+* Comparator 4 starts from con4, every other comparator from the decision above.
+Xrst_invert rstn rst VDD VSS sg13g2_inv_1
+Xchain4 VDD VSS con4 rst rstn eq4 rst4 bank_chain
+Xchain3 VDD VSS done4 rst rstn eq3 rst3 bank_chain
+Xchain2 VDD VSS done3 rst rstn eq2 rst2 bank_chain
+Xchain1 VDD VSS done2 rst rstn eq1 rst1 bank_chain
+Xchain0 VDD VSS done1 rst rstn eq0 rst0 bank_chain
 .ends bank
 
 * The sense device has its source on the opposite latch output, so it conducts only once
 * the outputs are apart by a threshold. A metastable latch lifts both outputs together
 * and leaves both buffered outputs low, whatever the corner.
-.subckt bank_driver VDD VSS in opposite out outn wn=0.74u wp=1.12u
+.subckt bank_driver VDD VSS in opposite out outn sense wn=0.74u wp=1.12u
 XMsense sense in opposite VSS sg13_lv_nmos w=1u l=0.13u $ 2x hold: wins once decided
 XMhold sense in VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ min: only holds sense high
 XMout_n out sense VSS VSS sg13_lv_nmos w={wn} l=0.13u $ tree load
@@ -44,22 +56,30 @@ XMcomplement_n outn out VSS VSS sg13_lv_nmos w={wn} l=0.13u $ tree load
 XMcomplement_p outn out VDD VDD sg13_lv_pmos w={wp} l=0.13u $ tree load
 .ends bank_driver
 
-.subckt bank_buffer VDD VSS in opposite out
+.subckt bank_buffer VDD VSS in opposite out sense
 XMsense sense in opposite VSS sg13_lv_nmos w=1u l=0.13u $ 2x hold: wins once decided
 XMhold sense in VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ min: only holds sense high
 XMout_n out sense VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ one logic input
 XMout_p out sense VDD VDD sg13_lv_pmos w=1.12u l=0.13u $ one logic input
 .ends bank_buffer
 
-* The delay sits before the OR and slows only the falling edge of same, so a rising rst
-* resets every comparator at once and only the release waits for the tree.
-.subckt bank_chain VDD VSS q qb rst release done
-* unit kit gates, one input load each
-Xsame same q qb VDD VSS sg13g2_xnor2_1
-Xdone done same VDD VSS sg13g2_inv_1
-XMslow_rise_n settling same VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ fast reset edge
-XMslow_rise_p settling same VDD VDD sg13_lv_pmos w=0.5u l=1.2u $ long L: release delay
-XMslow_fall_n settled settling VSS VSS sg13_lv_nmos w=0.5u l=2u $ long L: release delay
-XMslow_fall_p settled settling VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ fast reset edge
-Xrelease release rst settled VDD VSS sg13g2_or2_1 $ drives one latch clock
+* Two replica delays in series follow each start (con4 or the decision above). The first copies
+* the plate path (a transmission gate and rsil into the plate) and holds eq until the plate has
+* settled. The second copies the preamplifier output (its rppd load into a cmim and MOS load)
+* and holds the latch in reset while the preamplifier builds up from zero. Each replica node is
+* sensed by the gate that follows it, to keep kit gate delays, which do not track either
+* time constant, out of the chain. A rising rst resets the latch through the last gate.
+.subckt bank_chain VDD VSS start rst rstn eq release
+
+* PLATE REPLICA
+Xstart_gate startb start rstn VDD VSS sg13g2_nand2_2
+XRplate startb plate_replica VSS rsil w=0.5u l=200u $ tree and ladder node, about 2.8 kohm
+XCplate plate_replica VSS cap_cmim w=6.2u l=6.2u
+Xplate_sense settled plate_replica VDD VSS sg13g2_inv_1
+Xeq eq settled VDD VSS sg13g2_inv_1
+
+* PREAMPLIFIER REPLICA
+XRpreamp settled preamp_replica VSS rppd w=0.5u l=37u $ near the preamplifier load
+XCpreamp preamp_replica VSS cap_cmim w=3.5u l=3.5u
+Xrelease release rstn preamp_replica VDD VSS sg13g2_nand2_1 $ drives one latch clock
 .ends bank_chain

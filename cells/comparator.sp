@@ -1,29 +1,42 @@
-.subckt comparator VDD VSS inp inn rst pd q qb
+* The reference is shared by the bank. Each comparator mirrors it 5 to 1 into its own tail.
+.subckt comparator_bias VDD VSS pd bias
+XMswitch reference_top pd VDD VDD sg13_lv_pmos w=1u l=0.13u $ off in power-down
+XRreference reference_top bias VSS rppd w=0.5u l=650u
+XMdiode bias bias VSS VSS sg13_lv_nmos w=2u l=2u $ long L for mirror accuracy
+XMclamp bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds every tail off in power-down
+.ends comparator_bias
 
-* PREAMPLIFIER BIAS
-XMbias_switch bias_top pd VDD VDD sg13_lv_pmos w=1u l=0.13u $ off in power-down
-XRbias bias_top mirror VSS rppd w=0.5u l=560u $ 2.5 uA reference at typical
-XMmirror mirror mirror VSS VSS sg13_lv_nmos w=1u l=2u $ long L for mirror accuracy
-XMbias_clamp mirror pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds tail off in power-down
+.subckt comparator VDD VSS inp inn rst eq bias q qb
 
 * PREAMPLIFIER
-XMtail source mirror VSS VSS sg13_lv_nmos w=2.5u l=2u $ 2.5x reference, 7.5 uA
-XMinput_p preamp_n inp source VSS sg13_lv_nmos w=8u l=1.5u ng=2 $ 12 um2 for offset
-XMinput_n preamp_p inn source VSS sg13_lv_nmos w=8u l=1.5u ng=2 $ 12 um2 for offset
-XRload_p VDD preamp_p VSS rppd w=0.5u l=140u $ gain about 5
-XRload_n VDD preamp_n VSS rppd w=0.5u l=140u $ gain about 5
+XMtail source bias VSS VSS sg13_lv_nmos w=10u l=2u $ 5x the reference
+XMinput_p cascode_n inp source VSS sg13_lv_nmos w=8u l=1.5u ng=2 $ 12 um2 for offset
+XMinput_n cascode_p inn source VSS sg13_lv_nmos w=8u l=1.5u ng=2 $ 12 um2 for offset
+XMcascode_p preamp_n VDD cascode_n VSS sg13_lv_nmos w=1u l=0.3u $ small drain on the output
+XMcascode_n preamp_p VDD cascode_p VSS sg13_lv_nmos w=1u l=0.3u $ small drain on the output
+XRload_p VDD preamp_p VSS rppd w=0.5u l=56u
+XRload_n VDD preamp_n VSS rppd w=0.5u l=56u
+
+* EQUALISER
+* A plate step of 0.6 V drives one input device into triode and lifts its cascode source by
+* charge that the tail needs nanoseconds to remove. Shorting both output and cascode-source
+* pairs while eq is high clears it, so the output restarts from zero when eq falls.
+XMeq_invert_n eqb eq VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMeq_invert_p eqb eq VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMeq_output preamp_p eqb preamp_n VDD sg13_lv_pmos w=0.5u l=0.13u $ outputs sit near VDD
+XMeq_cascode cascode_p eq cascode_n VSS sg13_lv_nmos w=1u l=0.13u
 
 * LATCH CLOCK
 * near minimum, drives two gates
-XMrst_inv_n rstn rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMrst_inv_p rstn rst VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMrst_inv_n rstn rst VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMrst_inv_p rstn rst VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * LATCH FIRST STAGE
 XMfirst_tail latch_tail rstn VSS VSS sg13_lv_nmos w=0.5u l=0.4u $ weak: high gm/Id in the pair
-XMfirst_p fall_p preamp_p latch_tail VSS sg13_lv_nmos w=6u l=0.3u $ wide for gain before the trip
-XMfirst_n fall_n preamp_n latch_tail VSS sg13_lv_nmos w=6u l=0.3u $ wide for gain before the trip
-XMcharge_p fall_p rstn VDD VDD sg13_lv_pmos w=1u l=0.13u $ precharge within reset
-XMcharge_n fall_n rstn VDD VDD sg13_lv_pmos w=1u l=0.13u $ precharge within reset
+XMfirst_p fall_p preamp_p latch_tail VSS sg13_lv_nmos w=3u l=0.5u $ area for offset, width kept low for the preamplifier load
+XMfirst_n fall_n preamp_n latch_tail VSS sg13_lv_nmos w=3u l=0.5u $ area for offset, width kept low for the preamplifier load
+XMcharge_p fall_p rstn VDD VDD sg13_lv_pmos w=2u l=0.26u $ area: its turn-off sets when the pair starts
+XMcharge_n fall_n rstn VDD VDD sg13_lv_pmos w=2u l=0.26u $ area: its turn-off sets when the pair starts
 
 * LATCH SECOND STAGE
 * The clear devices must hold q and qb low against the second-stage pull-up until the
