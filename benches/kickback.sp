@@ -14,7 +14,7 @@ Vst st_source 0 pulse(0 {vdd} 0.5n 100p 100p 20n 40n)
 Rst st_source stn 500
 Vrst rst_source 0 pulse({vdd} 0 2n 100p 100p 20n 40n)
 Rrst rst_source rst 500
-* eq falls 0.6 ns ahead of the release, as in the bank's chain at typical
+* eq falls 0.6 ns ahead of the release, about as in the bank's chain
 Veq eq_source 0 pulse({vdd} 0 1.4n 100p 100p 20n 40n)
 Req eq_source eq 500
 Vpd pd_source 0 0

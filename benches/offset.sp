@@ -151,8 +151,7 @@ let found_high = vector(5)*0
 * q is 1 when the reference plate is above the signal plate, so a higher threshold on the
 * signal bottom pushes the comparator towards 0. Each comparator is released by the bank's
 * own chain, so the search sees the converter's release timing. The plate difference is
-* read at the comparator's release, because the floating top plates drift by several mV
-* in the following 10 ns.
+* read at the comparator's own release, the difference that it decides on.
 repeat 8
   foreach k 0 1 2 3 4
     let middle[$k] = (low[$k] + high[$k])/2

@@ -63,23 +63,24 @@ XMout_n out sense VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ one logic input
 XMout_p out sense VDD VDD sg13_lv_pmos w=1.12u l=0.13u $ one logic input
 .ends bank_buffer
 
-* Two replica delays in series follow each start (con4 or the decision above). The first copies
-* the plate path (a transmission gate and rsil into the plate) and holds eq until the plate has
-* settled. The second copies the preamplifier output (its rppd load into a cmim and MOS load)
-* and holds the latch in reset while the preamplifier builds up from zero. Each replica node is
-* sensed by the gate that follows it, to keep kit gate delays, which do not track either
-* time constant, out of the chain. A rising rst resets the latch through the last gate.
+* Two replica delays follow each start (con4, or the decision above). The plate replica is the
+* tree and node resistance in rsil into the capacitance that a bottom plate drives, and eq stays
+* high until it has settled. The preamplifier replica is two thirds of the load rppd into a cmim
+* of 1.5 times the output capacitance, so it lasts about two output time constants, and the latch
+* stays in reset until it has settled. Each replica node drives the next gate directly, which
+* keeps three kit gates in the path instead of six. A rising rst resets the latch through the
+* last gate, whatever the replicas hold.
 .subckt bank_chain VDD VSS start rst rstn eq release
 
 * PLATE REPLICA
 Xstart_gate startb start rstn VDD VSS sg13g2_nand2_2
 XRplate startb plate_replica VSS rsil w=0.5u l=200u $ tree and ladder node, about 2.8 kohm
-XCplate plate_replica VSS cap_cmim w=6.2u l=6.2u
+XCplate plate_replica VSS cap_cmim w=6.2u l=6.2u $ 58 fF, 150 fF plate in series with the top
 Xplate_sense settled plate_replica VDD VSS sg13g2_inv_1
 Xeq eq settled VDD VSS sg13g2_inv_1
 
 * PREAMPLIFIER REPLICA
-XRpreamp settled preamp_replica VSS rppd w=0.5u l=37u $ near the preamplifier load
-XCpreamp preamp_replica VSS cap_cmim w=3.5u l=3.5u
+XRpreamp settled preamp_replica VSS rppd w=0.5u l=37u $ two thirds of the load
+XCpreamp preamp_replica VSS cap_cmim w=3.5u l=3.5u $ 18 fF
 Xrelease release rstn preamp_replica VDD VSS sg13g2_nand2_1 $ drives one latch clock
 .ends bank_chain

@@ -2,62 +2,92 @@
 
 ## Design
 
-Each comparator is a static NMOS-input preamplifier followed by an NMOS-input double-tail latch. The preamplifier pair (8 um x 1.5 um each) sits at the top-plate common mode VB and drives two equal rppd loads of about 72 kohm for a gain of 4.5 at typical. Its tail is mirrored 2.5 to 1 from a 2.5 uA reference set by one rppd resistor from VDD, so each comparator draws about 10.4 uA at typical (12.5 uW). A PMOS switch in the reference branch and an NMOS clamp on the mirror gate turn it off when pd is high.
+Each comparator is a cascoded NMOS-input preamplifier followed by an NMOS-input double-tail latch. The input pair (8 um x 1.5 um each) sits at the top-plate common mode VB. Its cascodes have their gates at VDD and are small (1 um x 0.3 um), so the output sees only their drains, two rppd loads of about 30 kohm, a small equaliser and the latch's first-stage gates. The gain is about 4 at typical. One reference branch (an rppd resistor from VDD into a diode) serves the whole bank, and each comparator mirrors it 5 to 1 into its own tail. A PMOS switch in the reference branch and an NMOS clamp on the mirror gate turn every tail off when pd is high.
 
-The latch evaluates while rst is low. In reset both first-stage nodes are precharged high, which holds q and qb low through the clear devices, so every tree gate is off while its comparator is undecided. q is high when inp is above inn. The first stage has a weak tail and a wide pair, and the clear devices are twice as strong as the second-stage pull-up, so the first stage splits well before the cross pair can regenerate.
+A plate step of 0.6 V (AIN at 0 V or VDD) cannot be covered by the cascode alone. It drives one input device into triode, and its gate-source capacitance lifts the shared source node, which the tail then needs more than a nanosecond to pull back. We therefore equalise the preamplifier while each plate moves. While eq is high, a PMOS shorts the two outputs and an NMOS shorts the two cascode sources, so nothing that the step couples in survives as a difference. When eq falls the output builds up from zero with its own time constant, and the latch is released a fixed replica delay later.
 
-The bank contains five comparators, their output drivers and four chain stages. A chain stage takes the XNOR of the two buffered outputs, delays its falling edge by about 0.9 ns at typical with two long-channel inverters, and ORs the result with rst to form the next comparator's rst. The delay is placed ahead of the OR so that a rising rst resets every comparator within one gate delay, and the trees close before S_B opens. done_k is the inverted XNOR.
+The latch evaluates while its rst is low. In reset both first-stage nodes are precharged high, which holds q and qb low through the clear devices, so every tree gate is off while its comparator is undecided. q is high when inp is above inn. The bank drives inp of comparator k from tref_k and inn from tsig_k.
 
-Each driver starts with a sense device whose source is tied to the opposite latch output. It conducts only when its own output is a threshold above the other, so a metastable latch with both outputs near mid-supply leaves q_k and qb_k both low at every corner. Two inverters then give q_k and q_kn. Their widths are instance parameters (wn, wp) of bank_driver and follow the tree load of 15, 7, 3 and 1 gates. Comparator 0 has only q0 and the buffered qb0 for its XNOR.
+Each latch output goes through a driver whose first device (sense) has its source on the opposite latch output. It conducts only once its own output is a threshold above the other, so a latch that lingers near mid-supply leaves both sense nodes high and both buffered outputs low. done_k is the NAND of the two sense nodes. It is taken one inverter ahead of the outputs, which saves the XNOR and inverter of the first version (about 0.3 ns at slow and cold), and it can only rise once a sense node has fallen. The output inverters follow the tree load of 15, 7, 3 and 1 gates for bits 4 to 1. Comparator 0 has only q0 buffered for the logic.
+
+## Release chain
+
+Every comparator has its own chain stage. The stage of comparator 4 starts on con4, the others on the decision of the comparator above, because that decision closes their tree. A stage holds two replica delays in series:
+
+- The plate replica is 2.8 kohm of rsil (tree and ladder node) into a 58 fF cmim, the capacitance that a bottom plate drives through the 150 fF plate in series with the top. eq stays high until this node has settled.
+- The preamplifier replica is two thirds of the load rppd into an 18 fF cmim, so it lasts about two output time constants. The latch stays in reset until this node has settled.
+
+The replica nodes drive the next kit gate directly, so the path holds three kit gates (NAND of start and not-rst, inverter, NAND with not-rst) instead of six. Gate delays do not track the passives, and removing three of them brought the ratio between the slow and typical chain delays from about 1.75 down to about 1.6. A rising rst resets every latch through the last NAND at once, and a falling start clears both replicas through the first.
+
+eq timing, per comparator: eq rises within about 0.3 ns of the start falling (rst, or the decision above resetting) and stays high through track. It falls once the plate replica settles after the start rises, which is 0.50 ns after con4 or after done_(k+1) at typical and 0.84 to 0.89 ns at slow. The latch is released 0.49 ns (typical) and 0.70 ns (slow) after eq falls, about 1.6 and 2.2 output time constants. These figures come from a single run of the release bench's fixture at 4.69 mV, without mismatch, in which the decision of comparator 4 took 0.73 ns (typical) and 1.04 ns (slow) from release to done.
 
 ## Ports
 
 | Subcircuit | Ports |
 |---|---|
-| comparator | VDD VSS inp inn rst pd q qb |
-| bank | VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst pd q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0 done4 done3 done2 done1 done0 |
+| comparator_bias | VDD VSS pd bias |
+| comparator | VDD VSS inp inn rst eq bias q qb |
+| bank | VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst con4 pd q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0 done4 done3 done2 done1 done0 |
 
-The bank drives inp of comparator k from tref_k and inn from tsig_k.
+con4 is new. It must be low through reset and track and rise when node 32 is connected to the plate of comparator 4. The bank no longer needs rst to fall at any particular time, as long as it falls before con4 rises plus 1 ns.
 
 ## Testbenches
 
-Every bench drives the comparators through 150 fF cap_cmim pairs whose top plates are reset to VB by PMOS switches and released. The signal bottom plate sits behind a 3 kohm rppd (tree and node) and the reference bottom plate behind 500 ohm. The trees are represented by 5 fF per transmission-gate side and the logic by 2 fF per input.
+Every bench drives the bank through 150 fF cap_cmim pairs whose top plates are reset to VB by PMOS switches and released at 0.5 ns. rst falls at 0.8 ns and con4 rises at 1 ns. Each signal bottom plate holds its sample through a transmission gate until its own start (con4, or done of the comparator above) and then moves to its threshold through a second gate and 3 kohm of rppd. The reference bottom plate sits behind 500 ohm. Every release comes from the bank's own chain. The trees are represented by 5 fF per transmission-gate side and the logic by 2 fF per input.
 
 | Bench | What it prints |
 |---|---|
-| offset | offset_comp0_mv to offset_comp4_mv, signed, at the top plates, from an 8-step binary search per comparator |
-| delay | delay_comp*_plus_ns and delay_comp*_minus_ns from rst falling to done rising at +5 and -5 mV, delay_ns as the worst, slot_ns as the worst release-to-release time |
-| kickback | threshold at 0.2 kohm and its shift at 0.5, 1, 2, 4 and 8 kohm of signal-plate resistance, one comparator with its drivers |
+| offset | offset_comp0_mv to offset_comp4_mv, the plate difference at the threshold read at each comparator's release, from an 8-step binary search per comparator over plus and minus 20 mV of threshold |
+| delay | delay_comp*_plus_ns and delay_comp*_minus_ns from a comparator's release to its done at +5 and -5 mV of settled plate difference, delay_ns as the worst, slot_ns as the worst release-to-release time, plate_plus_mv and plate_minus_mv |
+| kickback | threshold at 0.2 kohm and its shift at 0.5, 1, 2, 4 and 8 kohm of signal-plate resistance, one comparator with its drivers, eq falling 0.6 ns before the release |
+| release | release4_ns (release of comparator 4 after con4) and slot3_ns to slot0_ns; ratio_comp*, the preamplifier output at release over its value 10 ns later, at half a narrow LSB (4.69 mV) above every threshold; ratio_zero_comp*, ratio_supply_comp*, bit_zero_comp* and bit_supply_comp* with samples of 0 V and VDD and the wide thresholds that the converter reaches from them; both_high_comp*, early_done_comp* and undecided_comp* from an 8-step search that brings every input within 0.2 mV of its threshold; supply_static_ua and supply_mean_ua |
 
-The offset bench searches the signal bottom-plate step over plus and minus 20 mV (about 16.6 mV at the plates) in 8 steps, a resolution of about 0.13 mV at the plates. It takes the threshold as the mean plate difference of the last trials that gave 1 and 0, so the attenuation of the capacitor pair need not be known. A comparator that never flips prints no figure, so the sample fails. With +3 mV planted in series with the reference plate of comparator 4 and -2 mV on comparator 0, the bench returned +2.97 and -1.94 mV against an unplanted run. Comparator 4 is released 4.4 ns after the bottom-plate step, because the preamplifier output time constant is about 1.5 ns. With an earlier release the search reads part of the preamplifier's lag as offset.
+In the search of the release bench a trial sets both_high when q and qb were above VDD/2 together at any time point, and early_done when done was above VDD/2 while the latch outputs were less than a fifth of VDD apart. undecided counts trials whose outputs were both low at 19.9 ns. Mismatch comes only from a row with samples, so the release bench was run with mismatch through a stretch row of 5 samples (seeds 1 to 5) in a scratch configuration that includes benches/design.toml.
 
 ## Results
 
 All figures come from the schematic, run through signoff with the kit's corners.
 
-| Figure | Corner | Value |
-|---|---|---|
-| offset sigma, comparators 0 to 4 | typical, 30 seeds | 1.48, 1.98, 2.57, 1.42, 2.00 mV |
-| delay_ns (worst comparator and polarity) | typical | 0.83 ns |
-| delay_ns | slow, -40 C | 1.26 ns |
-| delay_ns | slow, 125 C | 1.39 ns |
-| delay_ns, VB 0.15 V low | slow, -40 C | 1.26 ns |
-| slot_ns | typical / slow -40 C / slow 125 C | 1.72 / 2.30 / 2.84 ns |
-| threshold shift, 0.2 to 2 kohm | typical / slow | 1.05 / 0.78 mV |
-| threshold shift, 0.2 to 8 kohm | typical / slow | 4.78 / 3.95 mV |
-| bank supply current, one 25 ns conversion | typical | 109 uA (131 uW), 50.5 uA of it static |
+| Figure | Bench | Corner | Value |
+|---|---|---|---|
+| preamplifier gain | scratch deck, latch in reset | typical / slow / fast | 3.96 / 4.59 / 3.00 |
+| preamplifier output time constant (eq falling to 63 %) | scratch deck | typical / slow / fast | 0.30 / 0.31 / 0.33 ns |
+| preamplifier tail current | scratch deck | typical / slow | 19.7 / 16.2 uA per comparator |
+| offset sigma, comparators 4 to 0 | offset, 30 seeds | typical | 3.15, 2.97, 2.99, 2.17, 3.29 mV |
+| offset mean, comparators 4 to 0 | offset, 30 seeds | typical | +0.43, -0.13, -0.94, -0.55, -0.16 mV |
+| release4_ns | release | typical / slow / fast | 0.98 / 1.58 / 0.77 ns |
+| slot, worst of comparators 3 to 0 | release | typical / slow / fast | 1.73 / 2.58 / 1.42 ns |
+| ratio at release, half a narrow LSB | release | typical | 0.91 (comparator 4), 0.84 (3 to 0) |
+| ratio at release, half a narrow LSB | release | slow | 0.88 (comparator 4), 0.86 (3 to 0) |
+| ratio at release, half a narrow LSB | release | fast | 1.27 (comparator 4), 1.12 to 1.13 (3 to 0) |
+| preamplifier output at release, AIN at 0 V, comparators 4 to 0 | release | typical | -42, -124, -166, -187, -198 mV (settled about -400 mV), every bit 0 |
+| the same | release | slow | -142, -228, -235, -242, -248 mV, every bit 0 |
+| preamplifier output at release, AIN at VDD | release | typical / slow | +434 to +291 mV / +428 to +129 mV, every bit 1 |
+| both_high, early_done, undecided at near-zero overdrive | release, 5 seeds | typical / slow / fast | 0, 0 and 0 in every trial (5 seeds, 5 comparators, 8 trials each) |
+| delay_ns | delay | slow, -40 / 125 C | 0.98 / 1.18 ns, comparator 4 |
+| slot_ns | delay | slow, -40 / 125 C | 2.52 / 2.69 ns |
+| threshold shift, 0.2 to 8 kohm | kickback | typical | 0.15 mV |
+| bank supply current, static / mean over the 20 ns run | release | typical | 101 / 158 uA |
+| the same | release | slow / fast | 83 / 129 uA, 121 / 198 uA |
 
-The worst delay is always comparator 4 at +5 mV. Comparator 4 is released 1.4 ns after its bottom-plate step, so its preamplifier has not fully settled. The 1.2 ns target is missed by 0.06 ns cold and 0.19 ns hot, while the 1.8 ns row holds at both ends.
+The 80 % criterion holds for every comparator at every corner at the code-centre overdrive. At fast the output at release exceeds its settled value, by 2.3 mV on 8.4 mV for comparator 4. Referred to the converter input that part is 1.3 mV, below a quarter of a narrow LSB (2.34 mV). The release figures above are from runs without mismatch. With mismatch (5 seeds) release4_ns stayed within 0.97 to 1.00 ns at typical and 1.56 to 1.62 ns at slow, but the slots of the timing run spread to 3.4 ns at slow, because an offset of a few mV leaves some comparators near zero overdrive at the bench's 4.69 mV input. For the 0 V and VDD steps the preamplifier is saturated, and at release it holds between 10 % and 60 % of its saturated output at the settled sign, at least 42 mV, against a latch offset of a few mV at the preamplifier output. What sets the recovery there is the common-mode charge on the shared source node, which the equaliser does not remove.
 
-The systematic offset at typical is about +0.8 mV with 3 kohm behind the signal plate. Most of it is kickback, which the preamplifier reduces but does not remove. Between comparator 4 (about 1.7 kohm) and comparator 0 (about 3.2 kohm) the threshold moves by about 1 mV, twice the 0.05 narrow-LSB line of the error budget.
+Power is above the share of the plan. The five tails draw about 20 uA each at typical (16 uA at slow), so the static bank current is 101 uA (122 uW), against about 50 uA for the five preamplifiers in the budget. The mean over the release bench's 20 ns adds the switching of the drivers, the chain and the bench's own gates and plate loads. The whole-converter power bench was not rerun.
 
 ## Failures met on the way
 
 - The first offset run failed its operating point with a singular matrix. The bench tied the resistor bulks to a net named VSS that exists only inside the cells. They now go to ground.
-- The kit delay gate sg13g2_dlygate4sd3_1 gave only 0.45 ns from a decision to the next release at typical. It was replaced by two inverters with long-channel devices on the release edge, which give about 0.9 ns with four devices instead of eight.
+- The kit delay gate sg13g2_dlygate4sd3_1 gave only 0.45 ns from a decision to the next release at typical. It was replaced by long-channel inverters, and these in turn by the replica stages.
 - A skewed inverter cannot hold its switching point far enough above the metastable level at 1.08 V, because the trip point stays below VDD minus the PMOS threshold. The sense device on the opposite output replaced it.
-- With 36 kohm loads the preamplifier gain was only 2.6 (gm/Id about 15 at 4.7 uA). The loads went to 72 kohm.
-- Widening the input pair to 16 um x 0.5 um for more gm/Id added drain capacitance. The slow and cold decision rose from 1.33 to 1.40 ns and the kickback did not fall, so the pair went back to L = 1 um.
-- The first mismatch run gave an offset sigma of about 6 mV for every comparator, and the search range was too narrow for six samples. Single-comparator runs with mismatch switched off per group (mm_ok=0) showed 2.0 mV from the preamplifier and 7.9 mV from the latch's second stage alone. The second-stage pull-up (3 um tail, 1.5 um cross PMOS) overpowered the 1 um clear devices, so the cross pair regenerated on its own mismatch before the first stage had split. Clear devices of 3 um, a 1.5 um tail, 1 um cross PMOS and a weak first-stage tail (0.5 um x 0.4 um) with a 6 um pair brought the single comparator to 2.6 mV, and a 12 um2 preamplifier pair to 2.4 mV.
-- The planted-offset check first returned +3.64 mV for a planted +3 mV on comparator 4, because comparator 4 was released only 1.4 ns after the step. Delaying its release in the bench brought it to +2.97 mV.
-- In ngspice control scripts, `plate$run[$k]` is read as an index into the variable run, a vector of length one cannot be indexed, and a whole-vector `let` after a transient creates a copy in the transient plot that `destroy all` removes. The benches keep their search state as elements of vectors in the const plot.
+- The first mismatch run gave an offset sigma of about 6 mV, because the second-stage pull-up overpowered the clear devices and the cross pair regenerated on its own mismatch. Clear devices of 3 um, a 1.5 um tail, 1 um cross PMOS and a weak first-stage tail fixed it.
+- In ngspice control scripts, `plate$run[$k]` is read as an index into the variable run, `$k.preamp_p` is read as a variable named k.preamp_p (write `{$k}.preamp_p`), and a vector named time replaces the scale of the transient plot. The benches keep their search state in vectors of the const plot.
+- The first cascoded preamplifier (6 um x 0.3 um latch pair on its outputs) had an output time constant of 0.39 ns at slow. The latch pair went to 3 um x 0.5 um, which brought it to 0.30 ns with slightly less area.
+- With gate-built detection the chain delays were 1.75 times longer at slow than at typical, while the preamplifier's time constant hardly changes. Slots came out at 2.0 ns (typical) and 2.8 ns (slow). Driving the next gate from each replica node, taking done from the sense nodes and dropping the transmission gate from the plate replica brought them to 1.73 and 2.58 ns.
+- With the cross pair, clear devices and second-stage tail at twice the length and width, the offset sigma fell from about 3.0 to 2.4 mV on 6 seeds, but the decision at slow slowed by 0.2 ns and every slot at slow passed 3 ns. The sizes went back. Doubling the input pair area, raising the preamplifier gain from 3.6 to 4.8, widening the loads and reading the plates at release instead of at the end each moved the 6-seed offsets by less than 0.4 mV, so the remaining offset is not from the input pair, the loads or the latch's first stage.
+
+## Open
+
+- The offset sigma is 2.2 to 3.3 mV at typical, which meets the 3.5 mV row but not the 2.5 mV design target. The source was not found. The second stage contributes, as its upsizing showed, and every fix that reduces it costs slot time at slow.
+- The replica delays scale by about 1.6 from typical to slow because three kit gates remain in each stage. The slot at slow is within 0.02 ns of its 2.6 ns contract. Slow and hot was not run.
+- The release table has not been made on the whole converter, and no converter bench was rerun with this bank.
+- Power: 122 uW static at typical for the bank against a share of about 100 uW.
