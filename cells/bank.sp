@@ -84,3 +84,11 @@ XRpreamp settled preamp_replica VSS rppd w=0.5u l=37u $ two thirds of the load
 XCpreamp preamp_replica VSS cap_cmim w=3.5u l=3.5u $ 18 fF
 Xrelease release rstn preamp_replica VDD VSS sg13g2_nand2_1 $ drives one latch clock
 .ends bank_chain
+
+* The reference is shared by the bank. Each comparator mirrors it 5 to 1 into its own tail.
+.subckt comparator_bias VDD VSS pd bias
+XMswitch reference_top pd VDD VDD sg13_lv_pmos w=1u l=0.13u $ off in power-down
+XRreference reference_top bias VSS rppd w=0.5u l=650u
+XMdiode bias bias VSS VSS sg13_lv_nmos w=2u l=2u $ long L for mirror accuracy
+XMclamp bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds every tail off in power-down
+.ends comparator_bias

@@ -1,11 +1,3 @@
-* The reference is shared by the bank. Each comparator mirrors it 5 to 1 into its own tail.
-.subckt comparator_bias VDD VSS pd bias
-XMswitch reference_top pd VDD VDD sg13_lv_pmos w=1u l=0.13u $ off in power-down
-XRreference reference_top bias VSS rppd w=0.5u l=650u
-XMdiode bias bias VSS VSS sg13_lv_nmos w=2u l=2u $ long L for mirror accuracy
-XMclamp bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds every tail off in power-down
-.ends comparator_bias
-
 .subckt comparator VDD VSS inp inn rst eq bias q qb
 
 * PREAMPLIFIER

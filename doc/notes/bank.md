@@ -67,12 +67,14 @@ All figures come from the schematic, run through signoff with the kit's corners.
 | delay_ns | delay | slow, -40 / 125 C | 0.98 / 1.18 ns, comparator 4 |
 | slot_ns | delay | slow, -40 / 125 C | 2.52 / 2.69 ns |
 | threshold shift, 0.2 to 8 kohm | kickback | typical | 0.15 mV |
+| converter power, wide range, full-scale sine | power (whole converter) | typical | 393 uW |
+| codes for AIN at 0 V, VDD and 0.76 V (wide) | scratch deck of 8 conversions, whole converter | typical | 0, 31 and 16 |
 | bank supply current, static / mean over the 20 ns run | release | typical | 101 / 158 uA |
 | the same | release | slow / fast | 83 / 129 uA, 121 / 198 uA |
 
 The 80 % criterion holds for every comparator at every corner at the code-centre overdrive. At fast the output at release exceeds its settled value, by 2.3 mV on 8.4 mV for comparator 4. Referred to the converter input that part is 1.3 mV, below a quarter of a narrow LSB (2.34 mV). The release figures above are from runs without mismatch. With mismatch (5 seeds) release4_ns stayed within 0.97 to 1.00 ns at typical and 1.56 to 1.62 ns at slow, but the slots of the timing run spread to 3.4 ns at slow, because an offset of a few mV leaves some comparators near zero overdrive at the bench's 4.69 mV input. For the 0 V and VDD steps the preamplifier is saturated, and at release it holds between 10 % and 60 % of its saturated output at the settled sign, at least 42 mV, against a latch offset of a few mV at the preamplifier output. What sets the recovery there is the common-mode charge on the shared source node, which the equaliser does not remove.
 
-Power is above the share of the plan. The five tails draw about 20 uA each at typical (16 uA at slow), so the static bank current is 101 uA (122 uW), against about 50 uA for the five preamplifiers in the budget. The mean over the release bench's 20 ns adds the switching of the drivers, the chain and the bench's own gates and plate loads. The whole-converter power bench was not rerun.
+Power is above the share of the plan. The five tails draw about 20 uA each at typical (16 uA at slow), so the static bank current is 101 uA (122 uW), against about 50 uA for the five preamplifiers in the budget. The mean over the release bench's 20 ns adds the switching of the drivers, the chain and the bench's own gates and plate loads. The whole-converter power bench gives 393 uW at typical with this bank, within the 400 uW row by 7 uW.
 
 ## Failures met on the way
 
@@ -81,6 +83,7 @@ Power is above the share of the plan. The five tails draw about 20 uA each at ty
 - A skewed inverter cannot hold its switching point far enough above the metastable level at 1.08 V, because the trip point stays below VDD minus the PMOS threshold. The sense device on the opposite output replaced it.
 - The first mismatch run gave an offset sigma of about 6 mV, because the second-stage pull-up overpowered the clear devices and the cross pair regenerated on its own mismatch. Clear devices of 3 um, a 1.5 um tail, 1 um cross PMOS and a weak first-stage tail fixed it.
 - In ngspice control scripts, `plate$run[$k]` is read as an index into the variable run, `$k.preamp_p` is read as a variable named k.preamp_p (write `{$k}.preamp_p`), and a vector named time replaces the scale of the transient plot. The benches keep their search state in vectors of the const plot.
+- The first whole-converter run with the new bank stopped on an unknown subcircuit. The shared bias sat in cells/comparator.sp, from which signoff takes only the comparator, so comparator_bias now lives in cells/bank.sp.
 - The first cascoded preamplifier (6 um x 0.3 um latch pair on its outputs) had an output time constant of 0.39 ns at slow. The latch pair went to 3 um x 0.5 um, which brought it to 0.30 ns with slightly less area.
 - With gate-built detection the chain delays were 1.75 times longer at slow than at typical, while the preamplifier's time constant hardly changes. Slots came out at 2.0 ns (typical) and 2.8 ns (slow). Driving the next gate from each replica node, taking done from the sense nodes and dropping the transmission gate from the plate replica brought them to 1.73 and 2.58 ns.
 - With the cross pair, clear devices and second-stage tail at twice the length and width, the offset sigma fell from about 3.0 to 2.4 mV on 6 seeds, but the decision at slow slowed by 0.2 ns and every slot at slow passed 3 ns. The sizes went back. Doubling the input pair area, raising the preamplifier gain from 3.6 to 4.8, widening the loads and reading the plates at release instead of at the end each moved the 6-seed offsets by less than 0.4 mV, so the remaining offset is not from the input pair, the loads or the latch's first stage.
@@ -89,5 +92,5 @@ Power is above the share of the plan. The five tails draw about 20 uA each at ty
 
 - The offset sigma is 2.2 to 3.3 mV at typical, which meets the 3.5 mV row but not the 2.5 mV design target. The source was not found. The second stage contributes, as its upsizing showed, and every fix that reduces it costs slot time at slow.
 - The replica delays scale by about 1.6 from typical to slow because three kit gates remain in each stage. The slot at slow is within 0.02 ns of its 2.6 ns contract. Slow and hot was not run.
-- The release table has not been made on the whole converter, and no converter bench was rerun with this bank.
-- Power: 122 uW static at typical for the bank against a share of about 100 uW.
+- The release table has not been made on the whole converter. Of the converter benches only power was rerun, with a scratch deck of 8 conversions at 0 V, VDD and 0.76 V.
+- Power: 122 uW static at typical for the bank against a share of about 100 uW, which leaves the converter 7 uW below its row.
