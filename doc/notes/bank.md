@@ -19,7 +19,7 @@ Every comparator has its own chain stage. The stage of comparator 4 starts on co
 
 The replica nodes drive the next kit gate directly, so the path holds three kit gates (NAND of start and not-rst, inverter, NAND with not-rst) instead of six. Gate delays do not track the passives, and removing three of them brought the ratio between the slow and typical chain delays from about 1.75 down to about 1.6. A rising rst resets every latch through the last NAND at once, and a falling start clears both replicas through the first.
 
-eq timing, per comparator: eq rises within about 0.3 ns of the start falling (rst, or the decision above resetting) and stays high through track. It falls once the plate replica settles after the start rises, which is 0.50 ns after con4 or after done_(k+1) at typical and 0.84 to 0.89 ns at slow. The latch is released 0.49 ns (typical) and 0.70 ns (slow) after eq falls, about 1.6 and 2.2 output time constants. These figures come from a single run of the release bench's fixture at 4.69 mV, without mismatch, in which the decision of comparator 4 took 0.73 ns (typical) and 1.04 ns (slow) from release to done.
+The eq timing is the same for every stage. eq rises within about 0.3 ns of the start falling (rst, or the decision above resetting) and stays high through track. It falls once the plate replica settles after the start rises, which is 0.50 ns after con4 or after done_(k+1) at typical and 0.84 to 0.89 ns at slow. The latch is released 0.49 ns (typical) and 0.70 ns (slow) after eq falls, about 1.6 and 2.2 output time constants. These figures come from a single run of the release bench's fixture at 4.69 mV, without mismatch, in which the decision of comparator 4 took 0.73 ns (typical) and 1.04 ns (slow) from release to done.
 
 ## Ports
 
@@ -29,7 +29,7 @@ eq timing, per comparator: eq rises within about 0.3 ns of the start falling (rs
 | comparator | VDD VSS inp inn rst eq bias q qb |
 | bank | VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst con4 pd q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0 done4 done3 done2 done1 done0 |
 
-con4 is new. It must be low through reset and track and rise when node 32 is connected to the plate of comparator 4. The bank no longer needs rst to fall at any particular time, as long as it falls before con4 rises plus 1 ns.
+con4 is new. It must be low through reset and track and rise when node 32 is connected to the plate of comparator 4. rst may fall at any time before release4 (con4 plus 1.0 ns at typical and 1.6 ns at slow), since a late fall would hold comparator 4 in reset.
 
 ## Testbenches
 
@@ -50,9 +50,9 @@ All figures come from the schematic, run through signoff with the kit's corners.
 
 | Figure | Bench | Corner | Value |
 |---|---|---|---|
-| preamplifier gain | scratch deck, latch in reset | typical / slow / fast | 3.96 / 4.59 / 3.00 |
-| preamplifier output time constant (eq falling to 63 %) | scratch deck | typical / slow / fast | 0.30 / 0.31 / 0.33 ns |
-| preamplifier tail current | scratch deck | typical / slow | 19.7 / 16.2 uA per comparator |
+| preamplifier gain | single-comparator deck with ideal inputs, latch in reset, not kept in the project | typical / slow / fast | 3.96 / 4.59 / 3.00 |
+| preamplifier output time constant (eq falling to 63 %, including the eq inverter) | the same deck | typical / slow / fast | 0.30 / 0.31 / 0.33 ns |
+| preamplifier tail current | the same deck | typical / slow | 19.7 / 16.2 uA per comparator |
 | offset sigma, comparators 4 to 0 | offset, 30 seeds | typical | 3.15, 2.97, 2.99, 2.17, 3.29 mV |
 | offset mean, comparators 4 to 0 | offset, 30 seeds | typical | +0.43, -0.13, -0.94, -0.55, -0.16 mV |
 | release4_ns | release | typical / slow / fast | 0.98 / 1.58 / 0.77 ns |
@@ -68,7 +68,7 @@ All figures come from the schematic, run through signoff with the kit's corners.
 | slot_ns | delay | slow, -40 / 125 C | 2.52 / 2.69 ns |
 | threshold shift, 0.2 to 8 kohm | kickback | typical | 0.15 mV |
 | converter power, wide range, full-scale sine | power (whole converter) | typical | 393 uW |
-| codes for AIN at 0 V, VDD and 0.76 V (wide) | scratch deck of 8 conversions, whole converter | typical | 0, 31 and 16 |
+| codes for AIN at 0 V, VDD and 0.76 V (wide, 16.5 LSB, not a code centre) | deck of 8 conversions of the whole converter, not kept in the project | typical / slow / fast | 0, 31, 16 / 0, 31, 16 / 0, 31, 17 |
 | bank supply current, static / mean over the 20 ns run | release | typical | 101 / 158 uA |
 | the same | release | slow / fast | 83 / 129 uA, 121 / 198 uA |
 
@@ -92,5 +92,5 @@ Power is above the share of the plan. The five tails draw about 20 uA each at ty
 
 - The offset sigma is 2.2 to 3.3 mV at typical, which meets the 3.5 mV row but not the 2.5 mV design target. The source was not found. The second stage contributes, as its upsizing showed, and every fix that reduces it costs slot time at slow.
 - The replica delays scale by about 1.6 from typical to slow because three kit gates remain in each stage. The slot at slow is within 0.02 ns of its 2.6 ns contract. Slow and hot was not run.
-- The release table has not been made on the whole converter. Of the converter benches only power was rerun, with a scratch deck of 8 conversions at 0 V, VDD and 0.76 V.
+- The release table has not been made on the whole converter. Of the converter benches only power was rerun, with a deck of 8 conversions at 0 V, VDD and 0.76 V at the three corners.
 - Power: 122 uW static at typical for the bank against a share of about 100 uW, which leaves the converter 7 uW below its row.
