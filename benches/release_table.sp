@@ -5,7 +5,9 @@ vpd pd_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
 xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
 
 * One line per conversion and comparator in release.txt for tools/release_table.tcl. The
-* settled value is read 1 ns before the capture, when every plate has long stopped moving.
+* preamplifier is read 80 ps before its latch clock crosses mid-supply, ahead of the latch's own
+* kick, and again 1 ns before the capture, when every plate has long stopped moving. The sample
+* is the bottom plate 0.2 ns before S_B opens.
 .control
 save v(input_source) v(range_source) v(xadc.xcore.con4) v(D4) v(D3) v(D2) v(D1) v(D0)
 save v(xadc.xcore.xbank.rst4) v(xadc.xcore.xbank.rst3) v(xadc.xcore.xbank.rst2) v(xadc.xcore.xbank.rst1) v(xadc.xcore.xbank.rst0)
@@ -16,6 +18,7 @@ save v(xadc.xcore.xbank.xcomparator1.preamp_p) v(xadc.xcore.xbank.xcomparator1.p
 save v(xadc.xcore.xbank.xcomparator0.preamp_p) v(xadc.xcore.xbank.xcomparator0.preamp_n)
 save v(xadc.xcore.xsample.bsig4) v(xadc.xcore.bsig3) v(xadc.xcore.bsig2) v(xadc.xcore.bsig1) v(xadc.xcore.bsig0)
 run
+write release_table.raw
 rusage all
 
 let period = 25n
@@ -42,20 +45,21 @@ while index < conversions
   let code = 16 * (bit4 gt half) + 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
   let narrow_bit = selected gt half
   meas tran connect when v(xadc.xcore.con4)=$&half rise=1 td=$&sampled
-  let held_at = connect - 50p
+  let held_at = sampled - 0.2n
   foreach k 4 3 2 1 0
     let release = 0
-    meas tran release when v(xadc.xcore.xbank.rst$k)=$&half fall=1 td=$&connect
-    meas tran plus_release find v(xadc.xcore.xbank.xcomparator$k.preamp_p) at=$&release
-    meas tran minus_release find v(xadc.xcore.xbank.xcomparator$k.preamp_n) at=$&release
-    meas tran plus_settled find v(xadc.xcore.xbank.xcomparator$k.preamp_p) at=$&settled_at
-    meas tran minus_settled find v(xadc.xcore.xbank.xcomparator$k.preamp_n) at=$&settled_at
+    meas tran release when v(xadc.xcore.xbank.rst{$k})=$&half fall=1 td=$&connect
+    let before_release = release - 80p
+    meas tran plus_release find v(xadc.xcore.xbank.xcomparator{$k}.preamp_p) at=$&before_release
+    meas tran minus_release find v(xadc.xcore.xbank.xcomparator{$k}.preamp_n) at=$&before_release
+    meas tran plus_settled find v(xadc.xcore.xbank.xcomparator{$k}.preamp_p) at=$&settled_at
+    meas tran minus_settled find v(xadc.xcore.xbank.xcomparator{$k}.preamp_n) at=$&settled_at
     if $k eq 4
       meas tran sample find v(xadc.xcore.xsample.bsig4) at=$&held_at
       meas tran threshold find v(xadc.xcore.xsample.bsig4) at=$&settled_at
     else
-      meas tran sample find v(xadc.xcore.bsig$k) at=$&held_at
-      meas tran threshold find v(xadc.xcore.bsig$k) at=$&settled_at
+      meas tran sample find v(xadc.xcore.bsig{$k}) at=$&held_at
+      meas tran threshold find v(xadc.xcore.bsig{$k}) at=$&settled_at
     end
     let at_mv = (plus_release - minus_release) * 1000
     let settled_mv = (plus_settled - minus_settled) * 1000
