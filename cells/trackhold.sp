@@ -61,6 +61,33 @@ xbref2 bref2 referencegate2 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 xbref1 bref1 referencegate1 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 xbref0 bref0 referencegate0 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 
+* reference plate loads
+* Each reference bottom carries what its signal bottom carries apart from S_B, which its own
+* switch stands for: the tree root or connect switch, off, and the 10 fF of wire from the tree
+* root. The top plates then share an S_T kick alike while both bottoms float. The PMOS sources go
+* to VSS so that the off devices see no drain-source voltage, as the tree roots do. The sizes
+* copy the tree roots and must follow them.
+xload4n bref4 VSS VSS VSS sg13_lv_nmos w=4u l=0.13u $ xconn
+xload4p bref4 VDD VSS VDD sg13_lv_pmos w=4u l=0.13u $ xconp
+xload3n bref3 VSS VSS VSS sg13_lv_nmos w=2u l=0.13u $ tree 3 root
+xload3p bref3 VDD VSS VDD sg13_lv_pmos w=6u l=0.13u ng=2
+xload3w bref3 VSS cap_cmim w=2.6u l=2.6u $ 10 fF, tree root wire
+xload2n1 bref2 VSS VSS VSS sg13_lv_nmos w=3u l=0.13u $ tree 2 root
+xload2n2 bref2 VSS VSS VSS sg13_lv_nmos w=3u l=0.13u
+xload2p1 bref2 VDD VSS VDD sg13_lv_pmos w=3u l=0.13u
+xload2p2 bref2 VDD VSS VDD sg13_lv_pmos w=3u l=0.13u
+xload2w bref2 VSS cap_cmim w=2.6u l=2.6u
+xload1n1 bref1 VSS VSS VSS sg13_lv_nmos w=4u l=0.13u $ tree 1 root
+xload1n2 bref1 VSS VSS VSS sg13_lv_nmos w=4u l=0.13u
+xload1p1 bref1 VDD VSS VDD sg13_lv_pmos w=4u l=0.13u
+xload1p2 bref1 VDD VSS VDD sg13_lv_pmos w=4u l=0.13u
+xload1w bref1 VSS cap_cmim w=2.6u l=2.6u
+xload0n1 bref0 VSS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ tree 0 root
+xload0n2 bref0 VSS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xload0p1 bref0 VDD VSS VDD sg13_lv_pmos w=6u l=0.13u ng=2
+xload0p2 bref0 VDD VSS VDD sg13_lv_pmos w=6u l=0.13u ng=2
+xload0w bref0 VSS cap_cmim w=2.6u l=2.6u
+
 * reference gates, sb or the plate's drive or pd
 * pd keeps the reference plates at VSS in power-down, where the operating point fails at slow with
 * both plates of a pair floating
@@ -112,9 +139,10 @@ xrelease bmiddle sbb VSS VSS sg13_lv_nmos w=4u l=0.13u
 xmiddleup bmiddle sbb VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ minimum, no load in track
 
 * S_B gate
-* The S_B gates hang on boost through a resistor and are pulled down by their own cascode as sb
-* falls, ahead of the boost release. The release drains the boost capacitor through xtop and
-* drags AIN by up to 0.17 V, and this keeps that disturbance out of the sample.
+* The S_B gates and the capacitor's input switch hang on boost through a resistor and are pulled
+* down by their own cascode as sb falls. The boost release waits for st, a tap later, because it
+* drains the boost capacitor through xtop and would drag AIN and the bottom plates through any
+* S_B still on.
 xgatefeed boost switchgate VSS rppd w=0.5u l=19u $ 10 kohm, 0.15 ns with five S_B gates
 xgatecascode switchgate VDD gatemiddle VSS sg13_lv_nmos w=2u l=0.13u $ S_B off within 50 ps
 xgaterelease gatemiddle sbn VSS VSS sg13_lv_nmos w=2u l=0.13u

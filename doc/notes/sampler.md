@@ -8,7 +8,32 @@ We sample on the bottom plates. sb falls first, S_B and the reference switches o
 
 The clock chain (cells/clockgen.sp) gates CLK with PD at its first NAND and then drives a line of six long-channel inverter pairs, which gives taps about 0.15 ns apart at typical. Kit NAND, NOR and inverter cells combine the taps into st, sb, con4 and rst. sb falls with the clock, st with tap2, con4 rises with tap4 and rst falls with tap6. The start-up timer charges 4.5 pF of MOS capacitance through 56 kohm of rppd, and PD empties it.
 
-Note that sbb is not the exact complement of sb. It rises about 0.1 ns after sb falls, so that the bootstrap can turn its top device off before the gates are released.
+Note that sbb is not the exact complement of sb. It is NOR(sb, st), so it rises only once st has fallen, a tap after sb. By then the S_B gates are low (0.32 to 0.35 ns ahead at typical, 0.40 to 0.43 ns at slow, sampling testbench), and the collapse of boost can no longer reach AIN or the bottom plates through S_B.
+
+Each reference bottom plate carries a copy of the load on its signal bottom plate, apart from S_B, for which its own switch stands: the tree root devices (or the connect switch for pair 4), off, and a 10 fF cap_cmim for the wire from the tree root. Both plates of a pair then float with nearly equal capacitance while S_T opens, so the S_T charge moves both tops alike. The copies follow the tree roots of the trees block and must change with them.
+
+### Sampling order
+
+We keep sb first and st a tap later. The sampling testbench was run with both orders at typical, with the loads above, and the order with S_T first left each pair 1.4 to 3.3 mV apart before its tree closed (-0.5 to -1.6 mV with sb first) at the same sampled error (0.6 mV). With S_T first, S_B opens onto a plate whose top floats, and every femtocoulomb of S_B charge that the reference switch does not match stays on the plate until the tree closes.
+
+### Deadline taps
+
+clockgen gives five deadline taps, dl4 to dl0, on which the logic samples each done bit. A chain of five RC stages starts from con4. Each stage charges a 100 fF cap_cmim through rsil from a PMOS of L = 0.2 um and is sensed by a kit inverter, so its delay follows both the passives of the plate path and the transistors. The first stage (18.6 kohm) gives the release and one slot, the others (12.2 kohm) one slot each. All stages are emptied at once while con4 is low, and a NOR with the clock clears every tap at the capture edge. The chain charges 500 fF once per conversion, about 29 uW at typical.
+
+| Port | Direction | Function |
+|---|---|---|
+| dl4 to dl0 | output | deadline of comparator k, rising once per conversion, low from capture to its edge and in power-down |
+
+| Figure (clocks testbench, schematic) | typical | slow | fast |
+|---|---|---|---|
+| con4 rise after CLK rise (ns) | 7.17 | 7.49 | 7.05 |
+| dl4 after con4 (ns) | 3.66 | 4.67 | 3.37 |
+| slots dl4 to dl1 (ns) | 2.27 to 2.30 | 2.95 to 2.98 | 2.07 to 2.12 |
+| dl0 after con4 (ns) | 12.69 | 16.36 | 11.67 |
+| dl0 before the next CLK rise (ns) | 5.14 | 1.15 | 6.28 |
+| taps cleared after CLK rise (ns) | 0.21 | 0.33 | 0.16 |
+
+These figures are from the run before sbb moved to st; the final run is in the results below.
 
 ## Failures met on the way
 
@@ -34,6 +59,11 @@ Note that sbb is not the exact complement of sb. It rises about 0.1 ns after sb 
   closes on done of comparator k+1, when its tree closes, so trackhold takes done4 to done1. The
   design testbenches tie those inputs to con4, which keeps their figures comparable with the
   earlier ones.
+
+- **Boost released before the S_B gates were off.** With sbb rising about 0.1 ns after sb, boost started to fall 0.05 to 0.06 ns before the S_B gates were off at typical, and AIN was dragged 133 mV below its source (sampling testbench, 1 kohm source). The release of switchgate waited for the slow sbn inverter under the five reference gates. sbb is now NOR(sb, st), which puts the release 0.32 ns after S_B is off at typical.
+- **Separate gate for the capacitor's input switch.** We tried to turn xinput off before the S_B gates, on its own gate fed from boost through 100 kohm and released by sb directly, with the S_B release four gates later. At slow with 1.05 V the weak feed left the bootstrap unsettled after 19 ns of track, and the sample came out 18 mV low. At typical the later S_B release came within 0.1 ns of st and the sampled error rose to 5 mV. It was taken out, so xinput still shares switchgate with S_B.
+- **Deadline stages too slow at slow.** The first chain used driver PMOS of L = 0.3 and 0.5 um. Slow over typical was 1.31, and dl0 came after the next rising CLK edge at slow. L = 0.2 um with more rsil gives 1.29 and leaves 1.15 ns at slow.
+- **Reference plates lighter than signal plates.** Before the load copies, the reference bottom carried one switch against about 17 fF of wire, S_B and tree-root junctions on the signal bottom (the design review, L2). With the copies, pairs 3 to 0 are -1.7 to +1.6 mV apart at the top plates before their trees close, from 0 V to VDD at typical and slow.
 
 ## Open points
 
