@@ -2,9 +2,9 @@
 
 ## Design
 
-The track-and-hold (cells/trackhold.sp) has five pairs of 150 fF cap_cmim capacitors. All ten top plates go to VB through PMOS switches of 8 um, gated by stb, and each top plate carries a 4 um PMOS dummy gated by st. The signal bottom plates go to AIN through 1 um bootstrapped NMOS switches (S_B), which share one bootstrap. Their gates (switchgate) hang on boost through 10 kohm of rppd and have their own cascode release, driven by the local complement of sb. Each reference bottom plate goes to VSS through a 2.5 um NMOS whose gate is sb or con4 (or pd), so it opens with S_B and closes again with con4. VB is an rppd divider at 0.69 VDD (12.5 uA at typical) with two NMOS decoupling devices of 1000 um2 each, and a start-up divider of about 0.8 kohm that vbst enables.
+The track-and-hold (cells/trackhold.sp) has five pairs of 150 fF cap_cmim capacitors. All ten top plates go to VB through PMOS switches of 8 um, gated by stb, and each top plate carries a 4 um PMOS dummy gated by st. The signal bottom plates go to AIN through 1 um bootstrapped NMOS switches (S_B), which share one bootstrap. Their gates (switchgate) hang on boost through 10 kohm of rppd and have their own cascode release, driven by the local complement of sb. Each reference bottom plate goes to VSS through a 2.5 um NMOS whose gate combines sb, the pair's own release (con4 or a done bit) and pd. VB is an rppd divider at 0.69 VDD (12.5 uA at typical) with two NMOS decoupling devices of 1000 um2 each, and a start-up divider of about 0.8 kohm that vbst enables.
 
-We sample on the bottom plates. sb falls first, S_B and the reference switches open while S_T still holds the top plates at VB, and st falls a tap later. con4 then connects node 32, and the reference switches close again at the same edge. Each kick that lands while the tops are held is stored, so the reference switch is sized to store the same kick as S_B.
+We sample on the bottom plates. sb falls first, S_B and the reference switches open while S_T still holds the top plates at VB, and st falls a tap later. con4 then connects node 32 and closes the reference switch of pair 4, and the reference switches of pairs 3 to 0 close as their trees close (on done of the comparator above). Each kick that lands while the tops are held is stored, so the reference switch is sized to store the same kick as S_B.
 
 The clock chain (cells/clockgen.sp) gates CLK with PD at its first NAND and then drives a line of six long-channel inverter pairs, which gives taps about 0.15 ns apart at typical. Kit NAND, NOR and inverter cells combine the taps into st, sb, con4 and rst. sb falls with the clock, st with tap2, con4 rises with tap4 and rst falls with tap6. The start-up timer charges 4.5 pF of MOS capacitance through 56 kohm of rppd, and PD empties it.
 
@@ -28,12 +28,29 @@ clockgen gives five deadline taps, dl4 to dl0, on which the logic samples each d
 |---|---|---|---|
 | con4 rise after CLK rise (ns) | 7.17 | 7.49 | 7.05 |
 | dl4 after con4 (ns) | 3.66 | 4.67 | 3.37 |
-| slots dl4 to dl1 (ns) | 2.27 to 2.30 | 2.95 to 2.98 | 2.07 to 2.12 |
-| dl0 after con4 (ns) | 12.69 | 16.36 | 11.67 |
-| dl0 before the next CLK rise (ns) | 5.14 | 1.15 | 6.28 |
+| slots dl4 to dl0 (ns) | 2.26 to 2.30 | 2.88 to 2.98 | 2.07 to 2.12 |
+| dl0 after con4 (ns) | 12.76 | 16.43 | 11.74 |
+| dl0 before the next CLK rise (ns) | 5.08 | 1.08 | 6.22 |
 | taps cleared after CLK rise (ns) | 0.21 | 0.33 | 0.16 |
+| highest tap in power-down, and before con4 (mV) | 0.03, 5.1 | 0.04, 4.1 | 0.05, 7.6 |
 
-These figures are from the run before sbb moved to st; the final run is in the results below.
+The timing contract asks for con4 + 1.3 + (5 - k) 2.3 ns at typical and con4 + 1.6 + (5 - k) 2.9 ns at slow, so dl0 comes 0.04 ns early at typical and 0.33 ns late at slow.
+
+## Results
+
+The sampling testbench holds each input level for two periods with the 1 kohm source and measures the second, with the wire and tree roots of every signal bottom plate and a fixed closing time per tree (schematic, sb first).
+
+| Figure (sampling testbench) | typical | slow |
+|---|---|---|
+| sampled error, 0.45 to 1.05 V (mV, limit 4.7) | 0.84 | 2.14 |
+| sampled error, 0 V and VDD (mV) | 0.86 | 2.46 |
+| pairs 3 to 0 before their trees close (mV) | -1.84 to 0.00 | -2.03 to +1.68 |
+| pair 4 just before con4 (mV) | 0.71 to 3.62 | 2.0 to 7.1 |
+| S_B off before sbb rises (ns) | 0.32 | 0.40 |
+| AIN below its source until S_B is off (mV) | 76 | 45 |
+| S_B resistance, worst level (kohm) | 2.03 | 7.36 |
+
+The stress testbench at fast gives max_vgs_v 1.63, max_vgd_v 1.63, max_vds_v 1.81, max_vgb_off_v 1.57, max_junction_v 2.45 and max_stress_v 2.45 V over the whole converter (schematic). The VDS, VGS and VGD maxima lie in the bank and the tree boosters. A device counts as off while its gate is less than 0.3 V beyond both source and drain.
 
 ## Failures met on the way
 
@@ -63,13 +80,16 @@ These figures are from the run before sbb moved to st; the final run is in the r
 - **Boost released before the S_B gates were off.** With sbb rising about 0.1 ns after sb, boost started to fall 0.05 to 0.06 ns before the S_B gates were off at typical, and AIN was dragged 133 mV below its source (sampling testbench, 1 kohm source). The release of switchgate waited for the slow sbn inverter under the five reference gates. sbb is now NOR(sb, st), which puts the release 0.32 ns after S_B is off at typical.
 - **Separate gate for the capacitor's input switch.** We tried to turn xinput off before the S_B gates, on its own gate fed from boost through 100 kohm and released by sb directly, with the S_B release four gates later. At slow with 1.05 V the weak feed left the bootstrap unsettled after 19 ns of track, and the sample came out 18 mV low. At typical the later S_B release came within 0.1 ns of st and the sampled error rose to 5 mV. It was taken out, so xinput still shares switchgate with S_B.
 - **Deadline stages too slow at slow.** The first chain used driver PMOS of L = 0.3 and 0.5 um. Slow over typical was 1.31, and dl0 came after the next rising CLK edge at slow. L = 0.2 um with more rsil gives 1.29 and leaves 1.15 ns at slow.
-- **Reference plates lighter than signal plates.** Before the load copies, the reference bottom carried one switch against about 17 fF of wire, S_B and tree-root junctions on the signal bottom (the design review, L2). With the copies, pairs 3 to 0 are -1.7 to +1.6 mV apart at the top plates before their trees close, from 0 V to VDD at typical and slow.
+- **Reference plates lighter than signal plates.** Before the load copies, the reference bottom carried one switch against about 17 fF of wire, S_B and tree-root junctions on the signal bottom (the design review, L2). With the copies, pairs 3 to 0 are -1.8 to 0.0 mV apart at the top plates before their trees close at typical and -2.0 to +1.7 mV at slow, from 0 V to VDD.
 
 ## Open points
 
 - The closing kicks of con4 (or a tree gate) and of the reference switch still leave a wrong-sign difference of up to about 10 mV at the top plates for 0.3 to 0.5 ns after con4 at typical, largest at 1.05 V input. rst falls 0.42 ns after con4.
 - S_B at 1 um carries up to 1.9 kohm at typical and 6.3 kohm at slow (AIN at VDD, 6.0 kohm at 1.05 V), three times the 2 kohm that the 0.4 % memory term allows. The bottom plate after a full-scale step is 1.88 LSB off at slow (0.48 LSB at typical), and 0.11 LSB on the second conversion. The gate drive at high input needs a look before S_B is widened again, because 1 um should give about 1.9 kohm from the 4 um figures.
-- The largest gate, drain or source pair in the bootstrap is now 1.81 V at typical and 1.72 V at slow (sampling testbench), against 1.73 V and 1.65 V before. Fast was not run.
 - The sampling testbench needs rshunt=1e9 to find its operating point at slow. The whole converter may need the same.
-- Gates on boost or switchgate (S_B, xinput, xcontrolfollow) and the cascode drains face the substrate with up to 2.44 V at fast with AIN at VDD. The gate oxide sees only the gate-to-channel voltage because these devices are on whenever boost is high, but the rule on any two terminals is not met literally.
+- The stress testbench (whole converter, AIN at 0 V and VDD in both ranges, fast, schematic) gives max_stress_v = 2.45 V against 1.65 V. In the track-and-hold and the clock chain the only figures above 1.65 V are the drain junctions of xcascode and xgatecascode (2.45 V), whose drains sit on boost and switchgate. Every NMOS that pulls a bootstrapped node to VSS in a p-substrate sees this, so meeting the row needs an isolated p-well for these two devices or a release path without an NMOS drain on the boosted nodes. Their largest VDS is 1.64 V (xgatecascode), VGS and VGD at most 1.56 V (top-plate dummies), VGB while off at most 1.39 V. S_B gates face the substrate with 2.4 V only while the devices conduct, which the row does not judge.
+- The design review (V4) judges junctions against the kit's rating, while the stress row holds them to 1.65 V. The lv model cards carry a junction breakdown parameter of 10 V, which is not a rating.
+- xinput shares switchgate with S_B, so the capacitor's bottom starts to move while xinput is still turning off. AIN falls up to 76 mV below its source at typical before S_B is off (45 mV at slow), and the sampled error stays within 0.86 mV at typical and 2.5 mV at slow. A separate gate (see the failures above) did not work out.
+- Pair 4 is 0.7 to 3.6 mV apart at typical (2.0 to 7.1 mV at slow) just before con4. con4 drives its signal plate with the whole step from the input to node 32, so this matters only near node 32.
+- The deadline taps were run at typical, slow and fast, not at the slow and hot crossing, where the slot budget is 2.9 ns and dl0 must still come 0.5 ns before the next rising edge.
 - The top-plate switch is a PMOS with its well at VDD. From a plate at 0.44 V it carries 5.9 kohm at slow (chord to VB), and 2.3 kohm in small signal at VB.
