@@ -85,7 +85,7 @@ The stress testbench at fast gives max_vgs_v 1.63, max_vgd_v 1.63, max_vds_v 1.8
 ## Open points
 
 - The closing kicks of con4 (or a tree gate) and of the reference switch still leave a wrong-sign difference of up to about 10 mV at the top plates for 0.3 to 0.5 ns after con4 at typical, largest at 1.05 V input. rst falls 0.42 ns after con4.
-- S_B at 1 um carries up to 1.9 kohm at typical and 6.3 kohm at slow (AIN at VDD, 6.0 kohm at 1.05 V), three times the 2 kohm that the 0.4 % memory term allows. The bottom plate after a full-scale step is 1.88 LSB off at slow (0.48 LSB at typical), and 0.11 LSB on the second conversion. The gate drive at high input needs a look before S_B is widened again, because 1 um should give about 1.9 kohm from the 4 um figures.
+- S_B at 1 um carries up to 2.0 kohm at typical and 7.4 kohm at slow (AIN at VDD, sampling testbench with the final bootstrap timing), well above the 2 kohm that the 0.4 % memory term allows. The bottom plate after a full-scale step is 1.88 LSB off at slow (0.48 LSB at typical), and 0.11 LSB on the second conversion. The gate drive at high input needs a look before S_B is widened again, because 1 um should give about 1.9 kohm from the 4 um figures.
 - The sampling testbench needs rshunt=1e9 to find its operating point at slow. The whole converter may need the same.
 - The stress testbench (whole converter, AIN at 0 V and VDD in both ranges, fast, schematic) gives max_stress_v = 2.45 V against 1.65 V. In the track-and-hold and the clock chain the only figures above 1.65 V are the drain junctions of xcascode and xgatecascode (2.45 V), whose drains sit on boost and switchgate. Every NMOS that pulls a bootstrapped node to VSS in a p-substrate sees this, so meeting the row needs an isolated p-well for these two devices or a release path without an NMOS drain on the boosted nodes. Their largest VDS is 1.64 V (xgatecascode), VGS and VGD at most 1.56 V (top-plate dummies), VGB while off at most 1.39 V. S_B gates face the substrate with 2.4 V only while the devices conduct, which the row does not judge.
 - The design review (V4) judges junctions against the kit's rating, while the stress row holds them to 1.65 V. The lv model cards carry a junction breakdown parameter of 10 V, which is not a rating.
