@@ -70,22 +70,32 @@ rqb1n qb1n_drive qb1n 500
 * BOTTOM PLATES
 * Precharged 60 mV above the selected tap while the trees are open, as S_B would
 * leave them, then released at 7 ns. A 2 uA step at 18 ns gives the path resistance.
+* Each top plate is reset to 0.7 VDD with its bottom plate and then floats on 64 fF, the
+* preamplifier input and top-plate wiring at an attenuation of 0.7, as in the converter.
 bprecharge precharge 0 v = {vrefn} + {lsb} * (v(range_drive) > {vdd / 2} ? 16 + v(code) : 2 * v(code)) + 0.06
 bcode code 0 v = 16 * v(bit4) + 8 * v(bit3) + 4 * v(bit2) + 2 * v(bit1) + 1
 vsample sample 0 pulse(0 1 1n 100p 100p 5.8n {period})
 .model sample_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 vtop top 0 {0.7 * vdd}
 s3 precharge bsig3 sample 0 sample_switch
-xplate3 top bsig3 cap_cmim w=10u l=10u
+stop3 top top3 sample 0 sample_switch
+xplate3 top3 bsig3 cap_cmim w=10u l=10u
+xinput3 top3 0 cparasitic c=64f
 xwire3 bsig3 0 cparasitic c=20f
 s2 precharge bsig2 sample 0 sample_switch
-xplate2 top bsig2 cap_cmim w=10u l=10u
+stop2 top top2 sample 0 sample_switch
+xplate2 top2 bsig2 cap_cmim w=10u l=10u
+xinput2 top2 0 cparasitic c=64f
 xwire2 bsig2 0 cparasitic c=20f
 s1 precharge bsig1 sample 0 sample_switch
-xplate1 top bsig1 cap_cmim w=10u l=10u
+stop1 top top1 sample 0 sample_switch
+xplate1 top1 bsig1 cap_cmim w=10u l=10u
+xinput1 top1 0 cparasitic c=64f
 xwire1 bsig1 0 cparasitic c=20f
 s0 precharge bsig0 sample 0 sample_switch
-xplate0 top bsig0 cap_cmim w=10u l=10u
+stop0 top top0 sample 0 sample_switch
+xplate0 top0 bsig0 cap_cmim w=10u l=10u
+xinput0 top0 0 cparasitic c=64f
 xwire0 bsig0 0 cparasitic c=20f
 iinject 0 bsig0 pulse(0 2u 18n 100p 100p 6.7n {period})
 
@@ -120,10 +130,18 @@ let lsb = (top - bottom) / 64
 let supply = v(VDD)[0]
 
 * PER TAP
+* The root of comparator 0 closes on q1 or qb1 at 11 ns. The line delay runs from that
+* edge at VDD/2 to its boosted line at VDD. Tau is read from the plate's own decay, from
+* half of the step to half of it over e, so it excludes the delay. The 80 % time runs
+* from the edge to a fifth of the step left. Each is the last crossing, because the kick of
+* the closing gates can carry the plate through a level and back first.
 let worst_resistance = 0
 let worst_tau = 0
+let worst_delay = 0
+let worst_eighty = 0
 let worst_error = 0
 let case = 0
+let half_supply = supply / 2
 while case < 32
   let start = warmup + case * period
   let code = 2 * (case % 16) + 1
@@ -132,22 +150,54 @@ while case < 32
   else
     let node = 16 + code
   end
+  if case % 2 eq 1
+    set drive = q1
+  else
+    set drive = qb1
+  end
   let ideal = bottom + node * lsb
+  * failed measures leave these values, far outside any target
+  let edge = -1
+  let boosted = 2
+  let crossing_half = 3
+  let crossing_tail = 5
+  let crossing_eighty = 7
   meas tran before find v(bsig0) at=$&start+10.95n
   meas tran settled find v(bsig0) at=$&start+17.9n
   meas tran loaded find v(bsig0) at=$&start+24.7n
-  let level = settled + (before - settled) / exp(1)
-  meas tran crossing when v(bsig0)=$&level fall=1 td=$&start+11n
+  meas tran edge when v($drive)=$&half_supply rise=1 td=$&start+10.9n
+  meas tran boosted when v(xtrees.boost_$drive)=$&supply rise=1 td=$&start+10.9n
+  let step = before - settled
+  let level_half = settled + step / 2
+  let level_tail = settled + step / (2 * exp(1))
+  let level_eighty = settled + step / 5
+  meas tran crossing_half when v(bsig0)=$&level_half fall=last from=$&start+11n to=$&start+17.9n
+  meas tran crossing_tail when v(bsig0)=$&level_tail fall=last from=$&start+11n to=$&start+17.9n
+  meas tran crossing_eighty when v(bsig0)=$&level_eighty fall=last from=$&start+11n to=$&start+17.9n
   let resistance = (loaded - settled) / 2u
-  let tau = (crossing - start - 11.05n) * 1e9
+  let tau = (crossing_tail - crossing_half) * 1e9
+  let delay = (boosted - edge) * 1e9
+  let eighty = (crossing_eighty - edge) * 1e9
   let error = abs(settled - ideal) * 1e3
-  echo "case $&case tap $&node: path $&resistance ohm, tau $&tau ns, tap error $&error mV"
+  echo "case $&case tap $&node: path $&resistance ohm, line delay $&delay ns, tau $&tau ns, 80 % after $&eighty ns, tap error $&error mV"
+  * RANGE rises 0.5 ns before case 16, whose capture the converter flags as invalid, so it
+  * is printed but kept out of the maxima
+  if case eq 16
+    let case = case + 1
+    continue
+  end
   if resistance > worst_resistance
     let worst_resistance = resistance
     let worst_node = node
   end
   if tau > worst_tau
     let worst_tau = tau
+  end
+  if delay > worst_delay
+    let worst_delay = delay
+  end
+  if eighty > worst_eighty
+    let worst_eighty = eighty
   end
   if error > worst_error
     let worst_error = error
@@ -156,7 +206,9 @@ while case < 32
 end
 echo "path_resistance_max_ohm = $&worst_resistance"
 echo "path_worst_tap = $&worst_node"
+echo "line_delay_max_ns = $&worst_delay"
 echo "settle_tau_max_ns = $&worst_tau"
+echo "settle_80_max_ns = $&worst_eighty"
 echo "tap_error_max_mv = $&worst_error"
 
 * BOOSTED LINES

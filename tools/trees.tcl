@@ -10,6 +10,12 @@ set nodes 64
 array set tree_width {4 2u 3 3u 2 4u 1 6u}
 set leaf_pmos_width 6u
 
+# Dummy leaves. A leaf that opens at reset gives only part of its channel charge back to
+# the threshold node and leaves the rest on the open tree, so full-width twins overshoot.
+# Half for NMOS and three quarters for PMOS came out best in the ladder_transient bench.
+set dummy_nmos_width 1u
+set dummy_pmos_width 4.5u
+
 # booster capacitors, about 1.2x the line they lift
 array set booster_side {4 8u 3 7u 2 5.5u 1 4u}
 
@@ -25,9 +31,6 @@ set select_table {
     0.76 1.8e8 10065   0.80 1.1e9 8316    0.84 6.7e9 7081     0.88 4.1e10 6171
     0.92 2.5e11 5477   0.96 1.5e12 4934   1.00 9.6e12 4499    1.04 6.0e13 4144
 }
-
-# reservoir capacitor on every threshold node, 486 fF of cap_cmim
-set reservoir_side 18u
 
 proc tap_voltage {node} {
     global refn refp nodes
@@ -147,6 +150,7 @@ put "* over the corners. Only the tree NMOS gates, the booster capacitor, the ch
 put "* PMOS and the cascode see it, and none of them has a gate-source or gate-drain"
 put "* voltage above VDD."
 booster boost_qb4 qb4 qb4n boost_qb4 $booster_side(4)
+booster boost_qb4n qb4n qb4 boost_qb4n $booster_side(4)
 foreach bit {3 2 1} {
     booster boost_q$bit q$bit q${bit}n boost_q$bit $booster_side($bit)
     booster boost_qb$bit qb$bit qb${bit}n boost_qb$bit $booster_side($bit)
@@ -172,16 +176,22 @@ for {set j 1} {$j < 32} {incr j} {
     }
 }
 
-# THRESHOLD RESERVOIRS
+# DUMMY LEAVES
 
 put ""
-put "* THRESHOLD RESERVOIRS"
-put "* A tree that closes shares the bottom plate's charge with this capacitor first, so the"
-put "* plate jumps most of the way to its threshold and the comparator sees the right sign"
-put "* at once. It also takes the gate kick of the leaves that switch with q4, which"
-put "* otherwise pulls the ladder nodes down by about 0.1 V."
+put "* DUMMY LEAVES"
+put "* Every leaf has a shorted twin on its threshold node, gated by the line that moves the"
+put "* other way, so the channel and overlap charge of a leaf that closes or opens is returned"
+put "* at once instead of settling out through the string. The twins of the boosted NMOS"
+put "* leaves need a boosted line that falls as boost_qb4 rises, hence boost_qb4n."
 for {set j 1} {$j < 32} {incr j} {
-    put "xreservoir_$j [threshold_net $j] VSS cap_cmim w=$reservoir_side l=$reservoir_side"
+    if {$j == 16} continue
+    set net [threshold_net $j]
+    if {$j < 16} {
+        nmos dummy_$j $net boost_qb4n $net $dummy_nmos_width
+    } else {
+        pmos dummy_$j $net q4 $net VDD $dummy_pmos_width
+    }
 }
 
 # TREES

@@ -2,32 +2,61 @@
 
 ## Ladder
 
-The string is 64 rsil units (w=2u, l=42u, b=0), 149 ohm each at typical including both heads. The end units are shortened by the resistance outside the string, so the bottom unit is 100 ohm and the top unit 67 ohm. The power-down switch is an 80 um PMOS in 16 fingers at REFP, about 32 ohm when on. When off its gate sits at VDD above REFP, so its VSG is negative and its leakage is far below the 0.5 uA share.
+The string is 64 rsil units (w=3u, l=41.7u, b=0), 100 ohm each at typical including both heads. The end units are shortened by the resistance outside the string, so the bottom unit is 50 ohm and the top unit 18 ohm. The power-down switch is an 80 um PMOS in 16 fingers at REFP, about 32 ohm when on. When off its gate sits at VDD above REFP, so its VSG is negative and its leakage is far below the 0.5 uA share.
+
+The units were 149 ohm until the threshold reservoirs were removed (see "Reference settling"). Without reservoirs the node capacitance is mostly the channel of the range selects, up to 157 fF on a node near REFN, and the slowest mode of the string still took about 3 ns at 149 ohm. At 100 ohm the string settles a reset kick within the 6 ns before the sampling instant, for 57 uW of reference power at typical.
 
 Figures from the ladder bench (schematic, with the trees attached in reset and 50 ohm at each reference pin):
 
 | Corner | Wide node error (wide LSB) | Narrow node error (narrow LSB) | Current (uA) | Reference power (uW) | Switch (ohm) |
 |---|---|---|---|---|---|
-| typical | 0.0013 | 0.0019 | 62.9 | 37.7 | 31.6 |
-| slow | 0.032 | 0.040 | 69.2 | 41.5 | 33.7 |
-| fast | 0.043 | 0.072 | 55.4 | 33.2 | 27.7 |
+| typical | 0.0076 | 0.015 | 94.7 | 56.9 | 31.7 |
+| slow | 0.053 | 0.077 | 104.2 | 62.6 | 33.8 |
+| fast | 0.059 | 0.076 | 83.6 | 50.1 | 27.8 |
 
-The worst node is always at a range end, because the 50 ohm sources do not follow the rsil corner and temperature.
+The worst node is always at a range end, because the 50 ohm sources do not follow the rsil corner and temperature. With shorter units this error grows in proportion, and it is most of what the transient bench reports at slow and fast.
 
 ## Trees and selects
 
 The trees pass the lower taps through NMOS gates driven above VDD. Every NMOS line (qb4, q3, qb3, q2, qb2, q1, qb1) has its own bootstrapped driver. The driver charges the line to VDD through a PMOS, then lifts it through a cap_cmim of about 1.2 times the line. That same PMOS, with VDD on its gate, bleeds the line back towards VDD + |Vtp|, which keeps it near 1.5 to 1.7 V. The leaves on the q4 side pass taps above threshold 16 and are PMOS only. The selects are static transmission gates at L = 0.25 um, sized from a DC table for 700 ohm at slow.
 
-Figures from the switch bench (schematic, comparator 0 through all 16 taps of each range, 150 fF cap_cmim plus 20 fF on each bottom plate):
+Every leaf has a dummy on its threshold node with source and drain shorted, gated by the line that moves the other way:
 
-| Corner | Largest path (ohm) | Worst tap | Largest tau (ns) | Boosted line peak (V) | Trees power (uW) |
-|---|---|---|---|---|---|
-| slow | 7881 | node 34 | 2.35 | 1.63 | 32.8 |
-| typical | 7324 | node 33 | 1.66 | 1.73 | 39.8 |
+- each PMOS leaf (6 um, gate q4n) has a 4.5 um PMOS dummy on q4;
+- each NMOS leaf (2 um, gate boost_qb4) has a 1 um NMOS dummy on boost_qb4n, a boosted copy of qb4n from its own driver, so that the dummy swings as far as the leaf.
 
-The path figure is from a 2 uA step into the settled bottom plate and includes the ladder node. Tau is the time to 1/e of a 60 mV step, counted from the q1 edge at the trees' input, so it includes the booster's delay. The 0.5 ns target for tau is not met. The worst path is the PMOS-only leaf on the q4 side near 0.77 V, right at the 8 kohm budget.
+When the leaves close or open, the dummies take or return the same charge, so the 15 thresholds of one half are no longer pulled together and the string has no slow mode to settle. Full-width dummies overshoot, because a leaf that opens at reset leaves part of its channel charge on the open tree. The widths above gave the lowest error in the transient bench at typical.
 
-The effective capacitance that each line presents (switched charge over VDD, typical) is 97 fF on q4n, 34 and 32 fF on q3n and qb3n, 22 and 20 fF on q2n and qb2n, 12 and 11 fF on q1n and qb1n, 4 fF on qb4n, and 13 fF on each of qb4, q3, qb3, q2, qb2, q1 and qb1. The q4 line drives nothing here.
+Note that boost_qb4n is lifted only on a rising edge of qb4n. After a long run of conversions in the upper half it droops by leakage, and the first conversion in the lower half is then less well cancelled. It is also unboosted from power-up until the first conversion in the lower half has been reset.
+
+The switch bench drives comparator 0 through all 16 taps of each range (schematic, 150 fF cap_cmim with 20 fF on each bottom plate). Each top plate is reset to 0.7 VDD with its bottom plate and then floats on 64 fF, which stands for the preamplifier input and top-plate wiring at the attenuation of 0.7 given in the architecture. The path is from a 2 uA step into the settled plate and includes the ladder node. The line delay runs from q1 or qb1 at VDD/2 to its boosted line at VDD. Tau is read from the plate's own decay between half and half over e of its 60 mV step, so it excludes the line delay. The 80 % time runs from the same q1 edge to a fifth of the step left. Case 16 comes 0.5 ns after RANGE rises and is printed but left out of the maxima.
+
+| Corner | Largest path (ohm) | Worst tap | Line delay (ns) | Largest tau (ns) | Largest 80 % time (ns) | Boosted line peak (V) | Trees power (uW) |
+|---|---|---|---|---|---|---|---|
+| slow | 7032 | node 31 | 0.50 | 1.11 | 1.82 | 1.63 | 39.5 |
+| typical | 5546 | node 34 | 0.43 | 0.96 | 1.30 | 1.73 | 48.2 |
+
+The path is within 8 kohm at slow. The tau of 0.5 ns and the 80 % within about 1 ns are not met. At slow, tau lies between 0.22 and 0.80 ns on every tap but node 62, where the plate reaches 80 % in 1.10 ns and the largest figure comes from the ladder node's own recovery after the jump. The slowest taps are the NMOS-only leaves near 0.73 V (nodes 30 and 31), whose boosted gate leaves them about 0.1 V of overdrive at slow. With the top plate held at 0.7 VDD, which loads the bottom plate with the whole 150 fF, every figure is about twice as large. The fast corner was run only on a wider trial (see below) and not on the final sizes.
+
+The effective capacitance that each line presents (switched charge over VDD, switch bench at typical) is 99 fF on q4n, 84 fF on q4, 34 and 32 fF on q3n and qb3n, 22 and 20 fF on q2n and qb2n, 12 and 11 fF on q1n and qb1n, 17 fF on each of qb4 and qb4n, and 13 fF on each of q3, qb3, q2, qb2, q1 and qb1. The q4 line now drives the PMOS dummies, and qb4n drives the boost_qb4n driver.
+
+## Reference settling
+
+The transient bench (ladder_transient) drives the ladder, selects and trees through output stages like the bank's, with the estimated wire loads of the top level and 150 fF cap_cmim plus 10 fF on every bottom plate, tops held at 0.7 VDD. Plate 4 is joined to node 32 from 7.0 ns through a transmission gate like the connect switch. Conversions alternate between 0.45 V (code 0, every tree on the qb side) and 1.05 V (code 31), with the decisions on the slow corner's slots at every corner (8.6, 11.2, 13.8 and 16.4 ns) and the reset at 25.3 ns. It prints every threshold against its ideal value at the sampling instant (6.4 ns after the edge) after a low and after a high conversion in each range, in narrow LSB.
+
+| Corner | Worst error, wide range (narrow LSB) | Worst error, narrow range (narrow LSB) |
+|---|---|---|
+| typical | 0.034 | 0.018 |
+| slow | 0.108 | 0.074 |
+| fast | 0.120 | 0.103 |
+
+At slow and fast nearly all of it is the static range-end error of the ladder bench, which appears as the same ramp after a low and after a high conversion. The same bench on the previous design (486 fF reservoirs, 149 ohm units, no dummies) gives 0.295 and 0.428 at typical and 0.189 and 0.355 at slow. The bench does not cover inputs of 0 V and VDD, where the plate steps are larger.
+
+## Timestep too small
+
+The whole-converter convert bench at fast, unchanged and at its default tolerances, stopped at 1.4874 us with "timestep too small", reported at refp, as in the CI run. We saved every node from 1.40 us. Up to the last accepted point the step was 40 to 90 ps, comparator 1 had just been released and was regenerating, and the boost_qb2 driver had just lifted its line. No node in the ladder or the trees stood outside its usual range. The step then fell to 6e-22 s without a further accepted point.
+
+At such a step every capacitor is stiff, and the only mode of the ladder and trees that is still active is that of each cap_cmim, which the kit models as 55 mohm in series with the capacitor. For a 486 fF reservoir this is a 27 fs time constant, 31 times over. The same bench on the new ladder and trees (no reservoirs, 100 ohm units, dummy leaves) ran through all 87 conversions at fast in 1143 s, with 8137 of 32222 timepoints rejected.
 
 ## Failures on the way
 
@@ -39,4 +68,9 @@ The effective capacitance that each line presents (switched charge over VDD, typ
 - Wide single-finger devices misbehave in the kit model here. A 42 um PMOS in one finger measured 466 kohm where eight fingers of the same total width give 775 ohm. The generator now puts every device wider than 5 um in fingers of at most 5 um.
 - The first long delay device (NMOS, L = 3 um) kicked its own output to 1.77 V at fast when q rose, through its gate capacitance. A 1 um by 1 um NMOS load on that node and L = 2 um hold the kick to 1.46 V.
 - RANGE buffers of 1 um left 3.6 pF of select gates settling for about 40 ns at slow, so the two conversions after a RANGE change used the old taps. The buffers are now 16 um and 12 um (PMOS).
-- In the benches, `.param` values are not visible inside `.control`, `max(a, b)` of two scalars is not valid, and a `.save` list hides every vector not named in it.
+- A 486 fF reservoir on every threshold node took the leaf kicks and gave the plates a quick first step, but made the string an RC line with a slowest mode of 15 to 25 ns. The transient bench read up to 0.43 narrow LSB at the sampling instant at typical. The dummy leaves now cancel the kicks where they start and the reservoirs are gone.
+- Full-width dummy leaves turned the error after a low conversion from -0.2 to +0.28 narrow LSB at typical, and half-width PMOS dummies left +0.33 after a high one. The widths are now half (NMOS) and three quarters (PMOS) of the leaf.
+- Without reservoirs and with 149 ohm units, the select channels still held a 3 ns mode, and a reset kick of 15 to 20 mV had not settled at the sampling instant. The units are now 100 ohm.
+- A charge PMOS of 8 um in the boosted drivers, to reach VDD sooner, bled the lines down faster and lowered their peak from 1.63 to 1.52 V at slow. Tau rose to 1.2 ns, and the change was dropped.
+- Leaves and upper gates about 1.5 times wider (3 um and 9 um leaves, 4, 6 and 8 um gates) cut the largest path at slow from 7.0 to 5.9 kohm but tau only from 0.80 to 0.73 ns. The larger tree nodes, which keep the previous conversion's voltage, then dumped more charge on the upper half of the ladder when q4 rose (up to 4 mV left at the tap 10 ns later at slow), with its driver enlarged to an 11 um capacitor the qb4 line reached 1.80 V at fast, and q4n grew to 142 fF. The change was dropped.
+- In the benches, `.param` values are not visible inside `.control`, `max(a, b)` of two scalars is not valid, a `.save` list hides every vector not named in it, a vector is written with `compose`, not `( ... )`, and a closing gate can kick the plate through a measuring level, so plate crossings are taken as the last one in their window.
