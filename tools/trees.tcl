@@ -10,6 +10,12 @@ set nodes 64
 array set tree_width {4 2u 3 3u 2 4u 1 6u}
 set leaf_pmos_width 6u
 
+# Low thresholds from this one up sit at 0.64 V or more in both ranges, where the boosted
+# NMOS leaf is left with little overdrive at slow, so their leaves get a PMOS on qb4n too.
+set low_pmos_from 10
+set low_pmos_width 4u
+set low_pmos_dummy_width 3u
+
 # Dummy leaves. A leaf that opens at reset gives only part of its channel charge back to
 # the threshold node and leaves the rest on the open tree, so full-width twins overshoot.
 # Half for NMOS and three quarters for PMOS came out best in the ladder_transient bench.
@@ -189,6 +195,9 @@ for {set j 1} {$j < 32} {incr j} {
     set net [threshold_net $j]
     if {$j < 16} {
         nmos dummy_$j $net boost_qb4n $net $dummy_nmos_width
+        if {$j >= $low_pmos_from} {
+            pmos dummy_${j}_p $net qb4 $net VDD $low_pmos_dummy_width
+        }
     } else {
         pmos dummy_$j $net q4 $net VDD $dummy_pmos_width
     }
@@ -222,6 +231,9 @@ for {set k 3} {$k >= 0} {incr k -1} {
         set low [expr {$code * (1 << ($k + 1)) + (1 << $k)}]
         set high [expr {$low + 16}]
         nmos tree${k}_leaf_${bits}0 $node boost_qb4 [threshold_net $low] $tree_width(4)
+        if {$low >= $low_pmos_from} {
+            pmos tree${k}_leaf_${bits}0_p $node qb4n [threshold_net $low] VDD $low_pmos_width
+        }
         pmos tree${k}_leaf_${bits}1 $node q4n [threshold_net $high] VDD $leaf_pmos_width
     }
 

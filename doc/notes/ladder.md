@@ -18,12 +18,13 @@ The worst node is always at a range end, because the 50 ohm sources do not follo
 
 ## Trees and selects
 
-The trees pass the lower taps through NMOS gates driven above VDD. Every NMOS line (qb4, q3, qb3, q2, qb2, q1, qb1) has its own bootstrapped driver. The driver charges the line to VDD through a PMOS, then lifts it through a cap_cmim of about 1.2 times the line. That same PMOS, with VDD on its gate, bleeds the line back towards VDD + |Vtp|, which keeps it near 1.5 to 1.7 V. The leaves on the q4 side pass taps above threshold 16 and are PMOS only. The selects are static transmission gates at L = 0.25 um, sized from a DC table for 700 ohm at slow.
+The trees pass the lower taps through NMOS gates driven above VDD. Every NMOS line (qb4, q3, qb3, q2, qb2, q1, qb1) has its own bootstrapped driver. The driver charges the line to VDD through a PMOS, then lifts it through a cap_cmim of about 1.2 times the line. That same PMOS, with VDD on its gate, bleeds the line back towards VDD + |Vtp|, which keeps it near 1.5 to 1.7 V. The leaves on the q4 side pass taps above threshold 16 and are PMOS only. The boosted NMOS leaves of thresholds 10 to 15 keep only about 0.1 V of overdrive at slow, so they get a PMOS in parallel. The selects are static transmission gates at L = 0.25 um, sized from a DC table for 700 ohm at slow.
 
 Every leaf has a dummy on its threshold node with source and drain shorted, gated by the line that moves the other way:
 
 - each PMOS leaf (6 um, gate q4n) has a 4.5 um PMOS dummy on q4;
-- each NMOS leaf (2 um, gate boost_qb4) has a 1 um NMOS dummy on boost_qb4n, a boosted copy of qb4n from its own driver, so that the dummy swings as far as the leaf.
+- each NMOS leaf (2 um, gate boost_qb4) has a 1 um NMOS dummy on boost_qb4n, a boosted copy of qb4n from its own driver, so that the dummy swings as far as the leaf;
+- the leaves of thresholds 10 to 15, at 0.64 V or more in both ranges, also have a 4 um PMOS on qb4n, with a 3 um PMOS dummy on qb4.
 
 When the leaves close or open, the dummies take or return the same charge, so the 15 thresholds of one half are no longer pulled together and the string has no slow mode to settle. Full-width dummies overshoot, because a leaf that opens at reset leaves part of its channel charge on the open tree. The widths above gave the lowest error in the transient bench at typical.
 
@@ -33,12 +34,12 @@ The switch bench drives comparator 0 through all 16 taps of each range (schemati
 
 | Corner | Largest path (ohm) | Worst tap | Line delay (ns) | Largest tau (ns) | Largest 80 % time (ns) | Boosted line peak (V) | Trees power (uW) |
 |---|---|---|---|---|---|---|---|
-| slow | 7032 | node 31 | 0.50 | 1.11 | 1.82 | 1.63 | 39.5 |
-| typical | 5546 | node 34 | 0.43 | 0.96 | 1.30 | 1.73 | 48.2 |
+| slow | 6727 | node 34 | 0.50 | 1.11 | 1.59 | 1.63 | 40.0 |
+| typical | 5528 | node 34 | 0.43 | 0.96 | 1.18 | 1.73 | 48.9 |
 
-The path is within 8 kohm at slow. The tau of 0.5 ns and the 80 % within about 1 ns are not met. At slow, tau lies between 0.22 and 0.80 ns on every tap but node 62, where the plate reaches 80 % in 1.10 ns and the largest figure comes from the ladder node's own recovery after the jump. The slowest taps are the NMOS-only leaves near 0.73 V (nodes 30 and 31), whose boosted gate leaves them about 0.1 V of overdrive at slow. With the top plate held at 0.7 VDD, which loads the bottom plate with the whole 150 fF, every figure is about twice as large. The fast corner was run only on a wider trial (see below) and not on the final sizes.
+The path is within 8 kohm at slow. The tau of 0.5 ns and the 80 % within about 1 ns are not met. At slow, tau lies between 0.22 and 0.65 ns on every tap but node 62, where the plate reaches 80 % in 1.10 ns and the largest figure comes from the ladder node's own recovery after the jump. The 80 % time is 1.10 to 1.59 ns after the q1 edge, of which 0.50 ns is the boosted line's own delay. The PMOS on the low leaves took nodes 30 and 31 from 6.9 and 7.0 kohm to 5.4 and 5.3 kohm, and node 30 from 1.82 to 1.59 ns. The largest path is now the PMOS-only leaf of node 34 (0.77 V). With the top plate held at 0.7 VDD, which loads the bottom plate with the whole 150 fF, every figure is about twice as large. The fast corner was run only on a wider trial (see below) and not on the final sizes.
 
-The effective capacitance that each line presents (switched charge over VDD, switch bench at typical) is 99 fF on q4n, 84 fF on q4, 34 and 32 fF on q3n and qb3n, 22 and 20 fF on q2n and qb2n, 12 and 11 fF on q1n and qb1n, 17 fF on each of qb4 and qb4n, and 13 fF on each of q3, qb3, q2, qb2, q1 and qb1. The q4 line now drives the PMOS dummies, and qb4n drives the boost_qb4n driver.
+The effective capacitance that each line presents (switched charge over VDD, switch bench at typical) is 99 fF on q4n, 84 fF on q4, 46 fF on qb4n, 38 fF on qb4, 33 and 32 fF on q3n and qb3n, 22 and 20 fF on q2n and qb2n, 12 and 11 fF on q1n and qb1n, and 13 fF on each of q3, qb3, q2, qb2, q1 and qb1. Before the dummies, q4 drove nothing and qb4n and qb4 presented 4 and 13 fF.
 
 ## Reference settling
 
@@ -46,17 +47,28 @@ The transient bench (ladder_transient) drives the ladder, selects and trees thro
 
 | Corner | Worst error, wide range (narrow LSB) | Worst error, narrow range (narrow LSB) |
 |---|---|---|
-| typical | 0.034 | 0.018 |
-| slow | 0.108 | 0.074 |
-| fast | 0.120 | 0.103 |
+| typical | 0.035 | 0.019 |
+| slow | 0.108 | 0.062 |
+| fast | 0.121 | 0.104 |
 
 At slow and fast nearly all of it is the static range-end error of the ladder bench, which appears as the same ramp after a low and after a high conversion. The same bench on the previous design (486 fF reservoirs, 149 ohm units, no dummies) gives 0.295 and 0.428 at typical and 0.189 and 0.355 at slow. The bench does not cover inputs of 0 V and VDD, where the plate steps are larger.
 
 ## Timestep too small
 
-The whole-converter convert bench at fast, unchanged and at its default tolerances, stopped at 1.4874 us with "timestep too small", reported at refp, as in the CI run. We saved every node from 1.40 us. Up to the last accepted point the step was 40 to 90 ps, comparator 1 had just been released and was regenerating, and the boost_qb2 driver had just lifted its line. No node in the ladder or the trees stood outside its usual range. The step then fell to 6e-22 s without a further accepted point.
+As far as four runs show, the element that stops the solver is the set of threshold reservoirs, 31 cap_cmim of 486 fF. The kit models cap_cmim as 55 mohm in series with the capacitor, which gives each reservoir an internal node with a 27 fs time constant. The reservoirs are gone from the design (see "Reference settling").
 
-At such a step every capacitor is stiff, and the only mode of the ladder and trees that is still active is that of each cap_cmim, which the kit models as 55 mohm in series with the capacitor. For a 486 fF reservoir this is a 27 fs time constant, 31 times over. The same bench on the new ladder and trees (no reservoirs, 100 ohm units, dummy leaves) ran through all 87 conversions at fast in 1143 s, with 8137 of 32222 timepoints rejected.
+We ran the convert bench (87 conversions, kit-cell logic, default tolerances, schematic) at fast on four circuits, saving every node from 1.40 us:
+
+| Circuit | Result at fast | Rejected / all timepoints | Analysis time (s) |
+|---|---|---|---|
+| previous design, reservoirs as cap_cmim | timestep too small at 1.4874 us, reported at refp | 4899 / 19514 | 705 |
+| the same, reservoirs removed | ran through | 7826 / 31432 | 1011 |
+| the same, reservoirs as plain 486 fF capacitors (probe only) | ran through | 7852 / 31517 | 964 |
+| new ladder and trees (before the PMOS on the low leaves) | ran through | 8137 / 32222 | 1143 |
+
+The first run stops at the same time as the CI run. Up to the last accepted point the step was 40 to 90 ps, comparator 1 had just been released and was regenerating, and the boost_qb2 driver had just lifted its line. No node in the ladder or the trees stood outside its usual range. The step then fell to 6e-22 s without a further accepted point. Only the reservoirs differ between the first three runs, and plain capacitors of the same value run through, so the runs point to the model's series resistance with the large capacitor rather than to the added charge. Refp and pd are only the first nodes in order that have no source of their own, as the design review noted in L7.
+
+Each finding rests on one run per circuit, and a change elsewhere can move a failure of this kind. A quarter of all timepoints is still rejected in every run, so that part of L7 stays open. None of these runs covers typical or slow.
 
 ## Failures on the way
 
