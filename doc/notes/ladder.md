@@ -4,7 +4,7 @@
 
 The string is 64 rsil units (w=3u, l=41.7u, b=0), 100 ohm each at typical including both heads. The end units are shortened by the resistance outside the string, so the bottom unit is 50 ohm and the top unit 18 ohm. The power-down switch is an 80 um PMOS in 16 fingers at REFP, about 32 ohm when on. When off its gate sits at VDD above REFP, so its VSG is negative and its leakage is far below the 0.5 uA share.
 
-The units were 149 ohm until the threshold reservoirs were removed (see "Reference settling"). Without reservoirs the node capacitance is mostly the channel of the range selects, up to 157 fF on a node near REFN, and the slowest mode of the string still took about 3 ns at 149 ohm. At 100 ohm the string settles a reset kick within the 6 ns before the sampling instant, for 57 uW of reference power at typical.
+The units were 149 ohm until the threshold reservoirs were removed (see "Reference settling"). Without reservoirs the node capacitance is mostly the channel of the range selects (about 150 fF by hand for the 45 um select of node 17), and the slowest mode of the string still took about 3 ns at 149 ohm. At 100 ohm the string settles a reset kick within the 6 ns before the sampling instant, for 57 uW of reference power at typical.
 
 Figures from the ladder bench (schematic, with the trees attached in reset and 50 ohm at each reference pin):
 
@@ -36,8 +36,9 @@ The switch bench drives comparator 0 through all 16 taps of each range (schemati
 |---|---|---|---|---|---|---|---|
 | slow | 6727 | node 34 | 0.50 | 1.11 | 1.59 | 1.63 | 40.0 |
 | typical | 5528 | node 34 | 0.43 | 0.96 | 1.18 | 1.73 | 48.9 |
+| fast | 5181 | node 34 | 0.44 | 0.76 | 0.82 | 1.72 | 61.6 |
 
-The path is within 8 kohm at slow. The tau of 0.5 ns and the 80 % within about 1 ns are not met. At slow, tau lies between 0.22 and 0.65 ns on every tap but node 62, where the plate reaches 80 % in 1.10 ns and the largest figure comes from the ladder node's own recovery after the jump. The 80 % time is 1.10 to 1.59 ns after the q1 edge, of which 0.50 ns is the boosted line's own delay. The PMOS on the low leaves took nodes 30 and 31 from 6.9 and 7.0 kohm to 5.4 and 5.3 kohm, and node 30 from 1.82 to 1.59 ns. The largest path is now the PMOS-only leaf of node 34 (0.77 V). With the top plate held at 0.7 VDD, which loads the bottom plate with the whole 150 fF, every figure is about twice as large. The fast corner was run only on a wider trial (see below) and not on the final sizes.
+The path is within 8 kohm at slow. The tau of 0.5 ns and the 80 % within about 1 ns are not met. At slow, tau lies between 0.22 and 0.65 ns on every tap but node 62, where the plate reaches 80 % in 1.10 ns and the largest figure comes from the ladder node's own recovery after the jump. The 80 % time is 1.10 to 1.59 ns after the q1 edge, of which 0.50 ns is the boosted line's own delay. The PMOS on the low leaves took nodes 30 and 31 from 6.9 and 7.0 kohm to 5.4 and 5.3 kohm, and node 30 from 1.82 to 1.59 ns. The largest path is now the PMOS-only leaf of node 34 (0.77 V). These measures were not run with the top plate held at 0.7 VDD, which would load the bottom plate with the whole 150 fF.
 
 The effective capacitance that each line presents (switched charge over VDD, switch bench at typical) is 99 fF on q4n, 84 fF on q4, 46 fF on qb4n, 38 fF on qb4, 33 and 32 fF on q3n and qb3n, 22 and 20 fF on q2n and qb2n, 12 and 11 fF on q1n and qb1n, and 13 fF on each of q3, qb3, q2, qb2, q1 and qb1. Before the dummies, q4 drove nothing and qb4n and qb4 presented 4 and 13 fF.
 
@@ -83,6 +84,6 @@ Each finding rests on one run per circuit, and a change elsewhere can move a fai
 - A 486 fF reservoir on every threshold node took the leaf kicks and gave the plates a quick first step, but made the string an RC line with a slowest mode of 15 to 25 ns. The transient bench read up to 0.43 narrow LSB at the sampling instant at typical. The dummy leaves now cancel the kicks where they start and the reservoirs are gone.
 - Full-width dummy leaves turned the error after a low conversion from -0.2 to +0.28 narrow LSB at typical, and half-width PMOS dummies left +0.33 after a high one. The widths are now half (NMOS) and three quarters (PMOS) of the leaf.
 - Without reservoirs and with 149 ohm units, the select channels still held a 3 ns mode, and a reset kick of 15 to 20 mV had not settled at the sampling instant. The units are now 100 ohm.
-- A charge PMOS of 8 um in the boosted drivers, to reach VDD sooner, bled the lines down faster and lowered their peak from 1.63 to 1.52 V at slow. Tau rose to 1.2 ns, and the change was dropped.
-- Leaves and upper gates about 1.5 times wider (3 um and 9 um leaves, 4, 6 and 8 um gates) cut the largest path at slow from 7.0 to 5.9 kohm but tau only from 0.80 to 0.73 ns. The larger tree nodes, which keep the previous conversion's voltage, then dumped more charge on the upper half of the ladder when q4 rose (up to 4 mV left at the tap 10 ns later at slow), with its driver enlarged to an 11 um capacitor the qb4 line reached 1.80 V at fast, and q4n grew to 142 fF. The change was dropped.
+- A charge PMOS of 8 um in the boosted drivers, to reach VDD sooner, bled the lines down faster. On the wider trial below it lowered the peak of the root line from 1.67 to 1.42 V at slow, tau rose from 0.73 to 1.24 ns, and the change was dropped.
+- Leaves and upper gates about 1.5 times wider (3 um and 9 um leaves, 4, 6 and 8 um gates) cut the largest path at slow from 7.0 to 5.9 kohm but tau only from 0.80 to 0.73 ns. The larger tree nodes, which keep the previous conversion's voltage, then dumped more charge on the upper half of the ladder when q4 rose (up to 4 mV left at the tap 10 ns later at slow). With its driver enlarged to an 11 um capacitor the qb4 line reached 1.80 V at fast, and q4n grew to 142 fF. The change was dropped.
 - In the benches, `.param` values are not visible inside `.control`, `max(a, b)` of two scalars is not valid, a `.save` list hides every vector not named in it, a vector is written with `compose`, not `( ... )`, and a closing gate can kick the plate through a measuring level, so plate crossings are taken as the last one in their window.
