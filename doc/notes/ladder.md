@@ -18,7 +18,7 @@ The worst node is always at a range end, because the 50 ohm sources do not follo
 
 ## Trees and selects
 
-The trees pass the lower taps through NMOS gates driven above VDD. Every NMOS line (qb4, q3, qb3, q2, qb2, q1, qb1) has its own bootstrapped driver. The driver charges the line to VDD through a PMOS, then lifts it through a cap_cmim of about 1.2 times the line. That same PMOS, with VDD on its gate, bleeds the line back towards VDD + |Vtp|, which keeps it near 1.5 to 1.7 V. The leaves on the q4 side pass taps above threshold 16 and are PMOS only. The boosted NMOS leaves of thresholds 10 to 15 keep only about 0.1 V of overdrive at slow, so they get a PMOS in parallel. The selects are static transmission gates at L = 0.25 um, sized from a DC table for 700 ohm at slow.
+The trees pass the lower taps through NMOS gates driven above VDD. Every NMOS line (qb4, q3, qb3, q2, qb2, q1, qb1) has its own bootstrapped driver. The driver charges the line to VDD through a PMOS, then lifts it through a cap_cmim of about 1.2 times the line. That same PMOS, with VDD on its gate, bleeds the line back towards VDD + |Vtp|, which keeps it near 1.5 to 1.7 V. The leaves on the q4 side pass taps above threshold 16 and are PMOS only. The boosted NMOS leaves of thresholds 10 to 15 (0.64 V and up) are left with little overdrive at slow, so they get a PMOS in parallel. The selects are static transmission gates at L = 0.25 um, sized from a DC table for 700 ohm at slow.
 
 Every leaf has a dummy on its threshold node with source and drain shorted, gated by the line that moves the other way:
 
@@ -38,7 +38,7 @@ The switch bench drives comparator 0 through all 16 taps of each range (schemati
 | typical | 5528 | node 34 | 0.43 | 0.96 | 1.18 | 1.73 | 48.9 |
 | fast | 5181 | node 34 | 0.44 | 0.76 | 0.82 | 1.72 | 61.6 |
 
-The path is within 8 kohm at slow. The tau of 0.5 ns and the 80 % within about 1 ns are not met. At slow, tau lies between 0.22 and 0.65 ns on every tap but node 62, where the plate reaches 80 % in 1.10 ns and the largest figure comes from the ladder node's own recovery after the jump. The 80 % time is 1.10 to 1.59 ns after the q1 edge, of which 0.50 ns is the boosted line's own delay. The PMOS on the low leaves took nodes 30 and 31 from 6.9 and 7.0 kohm to 5.4 and 5.3 kohm, and node 30 from 1.82 to 1.59 ns. The largest path is now the PMOS-only leaf of node 34 (0.77 V). These measures were not run with the top plate held at 0.7 VDD, which would load the bottom plate with the whole 150 fF.
+The path is within 8 kohm at slow. The tau of 0.5 ns and the 80 % within about 1 ns are not met. At slow, tau lies between 0.22 and 0.65 ns on every tap but node 62, where the plate reaches 80 % in 1.10 ns and the largest figure comes from the ladder node's own recovery after the jump. The 80 % time is 1.10 to 1.59 ns after the q1 edge, of which 0.50 ns is the boosted line's own delay. The PMOS on the low leaves took nodes 30 and 31 from 6.9 and 7.0 kohm to 5.4 and 5.3 kohm, and node 30 from 1.82 to 1.59 ns. The largest path is now the PMOS-only leaf of node 34 (0.77 V). The plate is still 2.1 to 2.3 mV from its tap 6.9 ns after the q1 edge on nodes 33 and 34 at slow (up to 3.1 mV at fast), the first taps after b4 changes, and within 1.2 mV elsewhere. We have not separated the share of the tree nodes, which keep the previous conversion's voltage, from the ladder's own recovery. These measures were not run with the top plate held at 0.7 VDD, which would load the bottom plate with the whole 150 fF.
 
 The effective capacitance that each line presents (switched charge over VDD, switch bench at typical) is 99 fF on q4n, 84 fF on q4, 46 fF on qb4n, 38 fF on qb4, 33 and 32 fF on q3n and qb3n, 22 and 20 fF on q2n and qb2n, 12 and 11 fF on q1n and qb1n, and 13 fF on each of q3, qb3, q2, qb2, q1 and qb1. Before the dummies, q4 drove nothing and qb4n and qb4 presented 4 and 13 fF.
 
