@@ -69,7 +69,7 @@ We ran the convert bench (87 conversions, kit-cell logic, default tolerances, sc
 
 The first run stops at the same time as the CI run. Up to the last accepted point the step was 40 to 90 ps, comparator 1 had just been released and was regenerating, and the boost_qb2 driver had just lifted its line. No node in the ladder or the trees stood outside its usual range. The step then fell to 6e-22 s without a further accepted point. Only the reservoirs differ between the first three runs, and plain capacitors of the same value run through, so the runs point to the model's series resistance with the large capacitor rather than to the added charge. Refp and pd are only the first nodes in order that have no source of their own, as the design review noted in L7.
 
-The final ladder and trees ran the whole convert bench through at fast (1311 s, 8037 of 32039 timepoints rejected) and at typical (1408 s, 7656 of 31227 rejected), where the CI run of the previous design stopped at 2.04 us. At typical 29 of 87 codes are exact, 44 are 1 LSB off, 10 are 2 to 4 LSB off and the four conversions at 0 V give 30 or 31, close to the reltol 5e-4 run of the previous design (23 exact, 46 and 14 at 1 and 2 LSB). At fast 30 conversions were forced and the codes are up to 8 LSB off in the narrow range. We did not look into either result, and the previous design has no fast figure to compare.
+The final ladder and trees ran the whole convert bench through at fast (1311 s, 8037 of 32039 timepoints rejected) and at typical (1408 s, 7656 of 31227 rejected), where the CI run of the previous design stopped at 2.04 us. At typical 29 of 87 codes are exact, 44 are 1 LSB off, 10 are 2 to 4 LSB off and the four conversions at 0 V give 30 or 31, close to the reltol 5e-4 run of the previous design (23 exact, 46 and 14 at 1 and 2 LSB). At fast 30 conversions were forced, and code centres are up to 4 LSB off in the wide range and 7 LSB in the narrow range. We did not look into either result, and the previous design has no fast figure to compare.
 
 Each finding rests on one run per circuit, and a change elsewhere can move a failure of this kind. A quarter of all timepoints is still rejected in every run, so that part of L7 stays open. Slow was not run.
 
