@@ -51,6 +51,7 @@ unit: logic
 	tclsh tools/levels.tcl short | diff -q - benches/quick_input.sp
 	tclsh tools/levels.tcl release | diff -q - benches/release_input.sp
 	tclsh tests/post_test.tcl
+	tclsh tests/stress_test.tcl
 	$(MAKE) logic_test
 
 # The forcing rule and VALID, on the RTL and on the synthesised kit-cell netlist. The kit's

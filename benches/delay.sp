@@ -154,10 +154,10 @@ foreach run 0 1
     alterparam level$k = $&value
   end
   reset
-  tran 20p 20n
+  tran 20p 30n
   foreach k 0 1 2 3 4
-    meas tran signal$k find v(psig$k) at=19.9n
-    meas tran reference$k find v(pref$k) at=19.9n
+    meas tran signal$k find v(psig$k) at=29.9n
+    meas tran reference$k find v(pref$k) at=29.9n
     let plate[$k + 5*$run] = reference$k - signal$k
   end
   destroy all
@@ -175,9 +175,9 @@ foreach polarity 0 1
     alterparam level$k = $&value
   end
   reset
-  tran 20p 20n
-  meas tran signal4 find v(psig4) at=19.9n
-  meas tran reference4 find v(pref4) at=19.9n
+  tran 20p 30n
+  meas tran signal4 find v(psig4) at=29.9n
+  meas tran reference4 find v(pref4) at=29.9n
   let plate_used[$polarity] = 1000*(reference4 - signal4)
   meas tran release4 when v(xbank.rst4)=vhalf fall=1
   meas tran release3 when v(xbank.rst3)=vhalf fall=1

@@ -38,10 +38,14 @@ Xdecided0 done0 sense_q0 sense_qb0 VDD VSS sg13g2_nand2_1
 * Comparator 4 starts from con4, every other comparator from the decision above.
 Xrst_invert rstn rst VDD VSS sg13g2_inv_1
 Xchain4 VDD VSS con4 rst rstn eq4 rst4 bank_chain
-Xchain3 VDD VSS done4 rst rstn eq3 rst3 bank_chain
-Xchain2 VDD VSS done3 rst rstn eq2 rst2 bank_chain
-Xchain1 VDD VSS done2 rst rstn eq1 rst1 bank_chain
-Xchain0 VDD VSS done1 rst rstn eq0 rst0 bank_chain
+Xlift4 VDD VSS done4 lifted4 bank_lift
+Xlift3 VDD VSS done3 lifted3 bank_lift
+Xlift2 VDD VSS done2 lifted2 bank_lift
+Xlift1 VDD VSS done1 lifted1 bank_lift
+Xchain3 VDD VSS lifted4 rst rstn eq3 rst3 bank_chain
+Xchain2 VDD VSS lifted3 rst rstn eq2 rst2 bank_chain
+Xchain1 VDD VSS lifted2 rst rstn eq1 rst1 bank_chain
+Xchain0 VDD VSS lifted1 rst rstn eq0 rst0 bank_chain
 .ends bank
 
 * The sense device has its source on the opposite latch output, so it conducts only once
@@ -70,6 +74,22 @@ XMout_p out sense VDD VDD sg13_lv_pmos w=1.12u l=0.13u $ one logic input
 * stays in reset until it has settled. Each replica node drives the next gate directly, which
 * keeps three kit gates in the path instead of six. A rising rst resets the latch through the
 * last gate, whatever the replicas hold.
+* A tree's boosted NMOS gates conduct fully only once their line booster has lifted, about
+* 0.6 ns after the decision at typical. This copies the booster's delay and gap stages, so the
+* plate replica of comparators 3 to 0 starts with the lift and tracks it over the corners.
+.subckt bank_lift VDD VSS start lifted
+XMdelay_p late_n start VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as the line booster
+XMdelay_n late_n start VSS VSS sg13_lv_nmos w=0.5u l=1.2u $ as the line booster
+XMdelay_load VSS late_n VSS VSS sg13_lv_nmos w=1u l=1u $ as the line booster
+XMlate_p late late_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as the line booster
+XMlate_n late late_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMgap_p gap late VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as the line booster
+XMgap_n gap late VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMlift_p lifted gap VDD VDD sg13_lv_pmos w=2u l=0.13u $ as the lift driver
+XMlift_n lifted gap VSS VSS sg13_lv_nmos w=1u l=0.13u
+XClift lifted VSS cap_cmim w=5u l=5u $ part of the booster plate
+.ends bank_lift
+
 .subckt bank_chain VDD VSS start rst rstn eq release
 
 * PLATE REPLICA
@@ -80,7 +100,7 @@ Xplate_sense settled plate_replica VDD VSS sg13g2_inv_1
 Xeq eq settled VDD VSS sg13g2_inv_1
 
 * PREAMPLIFIER REPLICA
-XRpreamp settled preamp_replica VSS rppd w=0.5u l=37u $ two thirds of the load
+XRpreamp settled preamp_replica VSS rppd w=0.5u l=84u $ the load, 88 % at release
 XCpreamp preamp_replica VSS cap_cmim w=3.5u l=3.5u $ 18 fF
 Xrelease release rstn preamp_replica VDD VSS sg13g2_nand2_1 $ drives one latch clock
 .ends bank_chain
@@ -88,7 +108,7 @@ Xrelease release rstn preamp_replica VDD VSS sg13g2_nand2_1 $ drives one latch c
 * The reference is shared by the bank. Each comparator mirrors it 5 to 1 into its own tail.
 .subckt comparator_bias VDD VSS pd bias
 XMswitch reference_top pd VDD VDD sg13_lv_pmos w=1u l=0.13u $ off in power-down
-XRreference reference_top bias VSS rppd w=0.5u l=650u
+XRreference reference_top bias VSS rppd w=0.5u l=1040u $ 12 uA tails at typical, for the power row
 XMdiode bias bias VSS VSS sg13_lv_nmos w=2u l=2u $ long L for mirror accuracy
 XMclamp bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds every tail off in power-down
 .ends comparator_bias

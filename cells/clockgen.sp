@@ -58,46 +58,47 @@ xrstn rstn clock tap6 pdi VDD VSS sg13g2_nor3_1
 xrst rst rstn VDD VSS sg13g2_inv_4 $ 60 fF of latch resets and chain gates
 
 * DEADLINE TAPS
-* Each stage charges a cap_cmim through rsil from a PMOS of moderate length, so its delay follows
-* both the passives of the plate path and the transistors (slow over typical about 1.29 for the
-* slots). The stages start from con4 and are emptied in parallel while con4 is low, and clock
-* clears every tap at capture before the emptying has run through.
-xrise4p drive4 con4b VDD VDD sg13_lv_pmos w=1u l=0.2u $ first interval 3.6 ns, release and one slot
+* Each stage charges a 25 fF cap_cmim through rppd from a PMOS of moderate length, so its delay
+* follows the passives of the preamplifier replica as well as the transistors. The stages start
+* from con4 and are emptied in parallel while con4 is low, and clock clears every tap at capture
+* before the emptying has run through. At slow the chain of the bank is slower than these taps
+* allow for, and dl1 and dl0 come after the capture.
+xrise4p drive4 con4b VDD VDD sg13_lv_pmos w=1u l=0.2u $ first interval 4.2 ns, release and one slot
 xrise4n drive4 con4b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xramp4r drive4 ramp4 VSS rsil w=0.5u l=1330u $ 18.6 kohm
-xramp4c ramp4 VSS cap_cmim w=8.2u l=8.2u $ 100 fF
+xramp4r drive4 ramp4 VSS rppd w=0.5u l=216u $ 113 kohm
+xramp4c ramp4 VSS cap_cmim w=4.1u l=4.1u $ 25 fF, 7 uW for five taps
 xempty4 ramp4 con4b VSS VSS sg13_lv_nmos w=1u l=0.13u
 xlate4 late4b ramp4 VDD VSS sg13g2_inv_1
 xdl4 dl4 late4b clock VDD VSS sg13g2_nor2_1
 
-xrise3p drive3 late4b VDD VDD sg13_lv_pmos w=1u l=0.2u $ one slot, 2.3 ns at typical
+xrise3p drive3 late4b VDD VDD sg13_lv_pmos w=1u l=0.2u $ one slot and 0.2 ns, 2.75 ns at typical
 xrise3n drive3 late4b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xramp3r drive3 ramp3 VSS rsil w=0.5u l=870u $ 12.2 kohm
-xramp3c ramp3 VSS cap_cmim w=8.2u l=8.2u
+xramp3r drive3 ramp3 VSS rppd w=0.5u l=159u
+xramp3c ramp3 VSS cap_cmim w=4.1u l=4.1u
 xempty3 ramp3 con4b VSS VSS sg13_lv_nmos w=1u l=0.13u
 xlate3 late3b ramp3 VDD VSS sg13g2_inv_1
 xdl3 dl3 late3b clock VDD VSS sg13g2_nor2_1
 
 xrise2p drive2 late3b VDD VDD sg13_lv_pmos w=1u l=0.2u
 xrise2n drive2 late3b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xramp2r drive2 ramp2 VSS rsil w=0.5u l=870u
-xramp2c ramp2 VSS cap_cmim w=8.2u l=8.2u
+xramp2r drive2 ramp2 VSS rppd w=0.5u l=159u
+xramp2c ramp2 VSS cap_cmim w=4.1u l=4.1u
 xempty2 ramp2 con4b VSS VSS sg13_lv_nmos w=1u l=0.13u
 xlate2 late2b ramp2 VDD VSS sg13g2_inv_1
 xdl2 dl2 late2b clock VDD VSS sg13g2_nor2_1
 
 xrise1p drive1 late2b VDD VDD sg13_lv_pmos w=1u l=0.2u
 xrise1n drive1 late2b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xramp1r drive1 ramp1 VSS rsil w=0.5u l=870u
-xramp1c ramp1 VSS cap_cmim w=8.2u l=8.2u
+xramp1r drive1 ramp1 VSS rppd w=0.5u l=159u
+xramp1c ramp1 VSS cap_cmim w=4.1u l=4.1u
 xempty1 ramp1 con4b VSS VSS sg13_lv_nmos w=1u l=0.13u
 xlate1 late1b ramp1 VDD VSS sg13g2_inv_1
 xdl1 dl1 late1b clock VDD VSS sg13g2_nor2_1
 
 xrise0p drive0 late1b VDD VDD sg13_lv_pmos w=1u l=0.2u
 xrise0n drive0 late1b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xramp0r drive0 ramp0 VSS rsil w=0.5u l=900u $ no next stage on late0b
-xramp0c ramp0 VSS cap_cmim w=8.2u l=8.2u
+xramp0r drive0 ramp0 VSS rppd w=0.5u l=164u $ no next stage on late0b
+xramp0c ramp0 VSS cap_cmim w=4.1u l=4.1u
 xempty0 ramp0 con4b VSS VSS sg13_lv_nmos w=1u l=0.13u
 xlate0 late0b ramp0 VDD VSS sg13g2_inv_1
 xdl0 dl0 late0b clock VDD VSS sg13g2_nor2_1

@@ -4,7 +4,9 @@ Design review of the converter plan
 The plan was read before any design work by three reviewers who had no part in it, each
 working concrete cases by hand: normal operation, limits and mode changes, and the budgets.
 Every finding below was accepted and the plan carries its fix. No requirement was eased.
-A second reading of the plan later added S1 to S3.
+A second reading of the plan later added S1 to S3, a reading of the first whole converter's
+netlists and waveforms added L1 to L8, and a reading of the plan as revised after them added
+V1 to V5.
 
 The "Cover" column names the testbench or run that exercises the finding, and what it has
 shown so far. Figures are from the schematic with estimated wire loads.
@@ -144,3 +146,130 @@ Second reading
        outputs stay low while the latch is undecided.
      - Built into the bank's drivers. No run at near-zero overdrive with driver mismatch has
        been made yet, so the case stays on the pending list.
+
+First landing
+-------------
+
+The first whole converter was read as netlists and as waveforms of conversions at typical,
+and its CI run was repeated on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - AIN at 0 V, typical. Connecting node 32 lifts the signal top plate of comparator 4 by
+       0.57 V, the preamplifier's other input device cuts off and the Miller path lifts the
+       driven output. At release the preamplifier shows +14 mV against a settled -524 mV, so
+       every bit comes out 1 and 0 V converts to 31.
+     - high
+     - Cascoded input pair, and the preamplifier outputs and cascode sources equalised from
+       each plate step until a fixed time before release (V2).
+     - COVER_L1
+   * - L2
+     - Comparator 1 at the centre of wide code 18, 9.4 mV above its threshold. As S_T opens
+       the signal top moves -23 mV and the reference top -27 mV, because the signal bottom
+       carries about 17 fF of wire and junctions and the reference bottom one switch. The
+       4 mV wrong-sign difference stays until the tree closes.
+     - high
+     - Each reference bottom plate carries a replica of its signal bottom plate's load.
+     - COVER_L2
+   * - L3
+     - The preamplifier's output time constant was about 1.5 ns, and releases came 0.4 to
+       0.8 ns after the plate moved. At code 18 comparator 1 was released with +3.7 mV at its
+       plates and -4.6 mV at its preamplifier output.
+     - high
+     - A preamplifier with an output time constant of at most 0.4 ns at slow, and each release
+       timed from the last disturbance of its plate.
+     - COVER_L3
+   * - L4
+     - In the code-18 period the S_B gates were still at 1.26 V while the boost had fallen to
+       1.50 V. AIN was dragged 82 mV low and the bottom plates opened 10 mV below AIN.
+     - high
+     - The boost is released only once the S_B gates are low.
+     - COVER_L4
+   * - L5
+     - 149 ohm units with 486 fF on 32 threshold nodes have a slowest mode of 15 ns (wide) and
+       25 ns (narrow). After a 0 V conversion node 32 is 7.6 mV low at the next sampling
+       instant, 0.8 narrow LSB.
+     - medium
+     - Cancel the tree's leaf kicks where they start, then shrink or remove the reservoirs.
+     - COVER_L5
+   * - L6
+     - The offset and delay benches released each comparator 4.4 ns after its plate step,
+       while the converter releases 0.4 to 1.3 ns after it, so both rows judged a comparator
+       that the converter never runs.
+     - high
+     - Release each comparator in those benches through the bank's own chain and the clock
+       chain's timing.
+     - COVER_L6
+   * - L7
+     - Long runs stop with "timestep too small" at REFP, which is only the first node that no
+       source holds. A quarter of all timepoints are rejected, and the operating point needs
+       source stepping.
+     - high
+     - Find the element that does not converge and mend it in the circuit.
+     - COVER_L7
+   * - L8
+     - The bootstrap saw 1.81 V between two terminals of one device at typical, and the boost
+       release cascode 1.79 V from drain to source at fast with AIN at VDD.
+     - medium
+     - Split the stress or re-sequence the bootstrap.
+     - COVER_L8
+
+Revised plan
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - Narrow range at ss, 1.08 V, 125 C, AIN just above node 32. Settling every release to a
+       quarter LSB needs 3.4 ns for comparator 3 in a 2.9 ns slot, so it is forced and 16
+       converts to 24.
+     - high
+     - The plate's own approach to its threshold never changes the sign, so it need only reach
+       80 % of the overdrive. Only the parts that do not scale with the overdrive must decay to
+       a quarter LSB.
+     - COVER_V1
+   * - V2
+     - AIN at 0 V lifts the signal top of comparator 4 by 0.57 V. A cascode would need its gate
+       near 1.4 V at slow to keep the driven device saturated, so 12 to 25 fC reach the
+       cascode source and take 1.2 to 2.5 ns to leave.
+     - high
+     - Equalise the preamplifier outputs and cascode sources from each plate step until a fixed
+       time before release.
+     - COVER_V2
+   * - V3
+     - With kit-cell logic in every conversion the ramps and convert at three corners take
+       about 118 minutes on two cores before any other bench.
+     - high
+     - Code centres and ramps run the logic's RTL through d_cosim; the kit-cell logic stays in
+       the benches that need it.
+     - Not built yet: it comes with the ramps at every corner, and the pending list holds it.
+   * - V4
+     - At fast with AIN at VDD the S_B gate sits at 2.64 V, so a stress row on any two
+       terminals could never be met, although the channel limits the oxide to VDD.
+     - medium
+     - The stress row reads VGS, VGD and VDS, VGB only while the device is off, and junction
+       voltages.
+     - COVER_V4
+   * - V5
+     - At fast the preamplifier is slower relative to the gates, so a gate-built delay that
+       gives 2 time constants at typical gives 1.3 at fast, and a 14 mV kick leaves 0.42
+       narrow LSB.
+     - medium
+     - The release criterion holds at every corner, and the delays are built from replicas of
+       the plate path and the preamplifier.
+     - COVER_V5
