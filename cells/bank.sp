@@ -108,7 +108,7 @@ Xrelease release rstn preamp_replica VDD VSS sg13g2_nand2_1 $ drives one latch c
 * The reference is shared by the bank. Each comparator mirrors it 5 to 1 into its own tail.
 .subckt comparator_bias VDD VSS pd bias
 XMswitch reference_top pd VDD VDD sg13_lv_pmos w=1u l=0.13u $ off in power-down
-XRreference reference_top bias VSS rppd w=0.5u l=1040u $ 12 uA tails at typical, for the power row
+XRreference reference_top bias VSS rppd w=0.5u l=1200u $ 10.5 uA tails at typical, for the power row
 XMdiode bias bias VSS VSS sg13_lv_nmos w=2u l=2u $ long L for mirror accuracy
 XMclamp bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds every tail off in power-down
 .ends comparator_bias

@@ -85,16 +85,17 @@ shown so far. Figures are from the schematic with estimated wire loads.
      - A conversion costs about 21 CPU seconds with the kit-cell logic, and the RTL through
        d_cosim saved nothing (its bridges add timepoints), so both fallbacks fall short. The
        ramps run outside CI from benches/ramps.toml with 8 samples per code, and their rows
-       stay pending. convert judges each code centre once on a one-code staircase (87
-       conversions) and runs at every corner in CI. Costs are in doc/notes/converter.md.
+       stay pending. convert holds every level for two conversions (149 conversions) and runs at
+       every corner in CI, at about 20 CPU seconds a period. Costs are in doc/notes/converter.md.
    * - R8
      - VALID neither waits for the references after release nor falls in power-down.
      - medium
      - PD clears the synchroniser, the VALID counter and the capture register asynchronously.
        The synchroniser runs on the ungated CLK and VALID rises on the fourth capture after the
        synchronised release.
-     - pdrelease with release 1 ns before and 1 ns after a rising edge. The Icarus case that
-       sweeps the PD edges is not built yet.
+     - pdrelease with release 1 ns before and 1 ns after a rising edge. tests/logic_test.sv
+       releases PD 1 ns before an edge and enters power-down during a conversion; a sweep of
+       the PD edge across the period is not built yet.
    * - R9
      - At ss, 1.08 V and 125 C the chain is slower than the cold timing table, so comparator 0
        is forced on every conversion.
@@ -122,12 +123,11 @@ Second reading
        pending one is forced although its input is far from its threshold. With comparator 4
        resolving at 24 ns the code is 24 where 15 or 16 is right.
      - medium
-     - Sample each done bit at its own deadline and force the highest comparator that missed
-       its deadline. This needs deadline strobes from the clock chain and is not built yet.
-       The rule in the logic today is the plan's.
-     - Open, on the pending list. Note that the failing case needs a metastable interval of
-       many regeneration time constants, so its rate is very low, but the plan's one-LSB
-       claim does not hold for it.
+     - Each done bit is sampled at its own deadline, a tap of the clock chain, and the highest
+       comparator that missed its deadline is forced to 1 and every bit below it to 0.
+     - tests/logic_test.sv in Icarus, on the RTL and on the kit cells: comparator 4 resolving at
+       24 ns gives 16, comparators 1 and 0 out of time give 18, and each comparator late,
+       just in time and never deciding gives the code of the rule (113 checks, all passed).
    * - S2
      - The crossings ran only slow-hot and fast-cold. Fast transistors with slow passives have
        gate-based delays as short as at fast and RC products 1.6 times larger, where the tree
@@ -135,7 +135,7 @@ Second reading
      - medium
      - Add ff with wcs passives, ss with bcs passives, and ff at 1.08 V and 125 C to the
        crossings, and run convert with small overdrives at the first.
-     - Not run yet; the crossings are on the pending list.
+     - Not run yet; the crossings are on the pending list and come with the corners.
    * - S3
      - A metastable latch lifts q and qb together towards mid-supply, and drivers that differ
        by 20 mV in threshold can read it as a decision, release the next comparator and
@@ -144,8 +144,11 @@ Second reading
      - Each driver's first stage is a sense device whose source sits on the opposite latch
        output, so it conducts only once the outputs are a threshold apart. Both buffered
        outputs stay low while the latch is undecided.
-     - Built into the bank's drivers. No run at near-zero overdrive with driver mismatch has
-       been made yet, so the case stays on the pending list.
+     - Release bench (benches/design.toml, release) with mismatch on 5 seeds at typical, slow
+       and fast: every comparator brought within 0.2 mV of its threshold in 8 trials, and q and
+       qb were never high together, done never rose before the latch had split, and no latch
+       stayed undecided (schematic, on the bank as first built with 20 uA tails; not rerun on
+       the present bank).
 
 First landing
 -------------
@@ -170,7 +173,10 @@ and its CI run was repeated on a clean clone.
      - high
      - Cascoded input pair, and the preamplifier outputs and cascode sources equalised from
        each plate step until a fixed time before release (V2).
-     - COVER_L1
+     - Convert bench with 0 V and VDD in both ranges, judged on the second conversion. The short
+       convert run and the release table at typical give 0 and 31 for both in both ranges, with
+       the preamplifier at the settled sign at every release (schematic). At slow the chain is
+       too slow and the comparators below are forced (open, on the pending list).
    * - L2
      - Comparator 1 at the centre of wide code 18, 9.4 mV above its threshold. As S_T opens
        the signal top moves -23 mV and the reference top -27 mV, because the signal bottom
@@ -178,7 +184,9 @@ and its CI run was repeated on a clean clone.
        4 mV wrong-sign difference stays until the tree closes.
      - high
      - Each reference bottom plate carries a replica of its signal bottom plate's load.
-     - COVER_L2
+     - Sampling bench at typical and slow: each pair 0.00 to -1.84 mV apart just before its tree
+       closes at typical, -2.03 to +1.68 mV at slow; pair 4 0.71 to 3.62 mV (typical) and 2.0 to
+       7.1 mV (slow) before con4 (schematic).
    * - L3
      - The preamplifier's output time constant was about 1.5 ns, and releases came 0.4 to
        0.8 ns after the plate moved. At code 18 comparator 1 was released with +3.7 mV at its
@@ -186,20 +194,29 @@ and its CI run was repeated on a clean clone.
      - high
      - A preamplifier with an output time constant of at most 0.4 ns at slow, and each release
        timed from the last disturbance of its plate.
-     - COVER_L3
+     - Release table from the whole converter (benches/design.toml, release_table). At typical
+       every comparator holds 0.81 to 1.03 of its settled output at release on codes 0 and 31 of
+       both ranges. The slow table was run on an earlier chain only and the present one stopped
+       with timestep too small, so slow stays open (doc/notes/bank.md).
    * - L4
      - In the code-18 period the S_B gates were still at 1.26 V while the boost had fallen to
        1.50 V. AIN was dragged 82 mV low and the bottom plates opened 10 mV below AIN.
      - high
      - The boost is released only once the S_B gates are low.
-     - COVER_L4
+     - Sampling bench: sampled error 0.84 mV (typical) and 2.14 mV (slow) from 0.45 to 1.05 V,
+       0.86 and 2.46 mV at 0 V and VDD, against 4.7 mV. sbb is now the NOR of sb and st. The
+       input switch of the boost capacitor still shares its gate with S_B and drags AIN by up to
+       76 mV before S_B is off (doc/notes/sampler.md).
    * - L5
      - 149 ohm units with 486 fF on 32 threshold nodes have a slowest mode of 15 ns (wide) and
        25 ns (narrow). After a 0 V conversion node 32 is 7.6 mV low at the next sampling
        instant, 0.8 narrow LSB.
      - medium
      - Cancel the tree's leaf kicks where they start, then shrink or remove the reservoirs.
-     - COVER_L5
+     - Transient ladder bench (benches/design.toml, ladder_transient): worst threshold error at
+       the next sampling instant 0.035 / 0.019 wide / narrow LSB at typical, 0.108 / 0.062 at
+       slow, 0.121 / 0.104 at fast, with 100 ohm units. The units went back to 149 ohm for the
+       power row and the bench was not rerun with them.
    * - L6
      - The offset and delay benches released each comparator 4.4 ns after its plate step,
        while the converter releases 0.4 to 1.3 ns after it, so both rows judged a comparator
@@ -207,20 +224,28 @@ and its CI run was repeated on a clean clone.
      - high
      - Release each comparator in those benches through the bank's own chain and the clock
        chain's timing.
-     - COVER_L6
+     - The offset and delay benches now release every comparator through the bank's own chain
+       from con4. Offset sigma at 30 seeds, typical: 2.89, 1.90, 2.59, 2.61, 2.86 mV
+       (comparators 0 to 4); decision delay at slow 1.02 ns (-40 C) and 1.19 ns (125 C)
+       (schematic). The clock chain's own timing is not in these benches yet.
    * - L7
      - Long runs stop with "timestep too small" at REFP, which is only the first node that no
        source holds. A quarter of all timepoints are rejected, and the operating point needs
        source stepping.
      - high
      - Find the element that does not converge and mend it in the circuit.
-     - COVER_L7
+     - The element was the threshold reservoirs on the kit's cap_cmim model: the convert bench at
+       fast ran through once they were removed (ladder notes). The present circuit still stopped
+       once, in the release table at slow at 0.297 us, and a quarter of the timepoints are still
+       rejected, so the finding stays open.
    * - L8
      - The bootstrap saw 1.81 V between two terminals of one device at typical, and the boost
        release cascode 1.79 V from drain to source at fast with AIN at VDD.
      - medium
      - Split the stress or re-sequence the bootstrap.
-     - COVER_L8
+     - Stress bench, a row of signoff/adc.toml at fast (max_stress_v, 1.65 V): 2.45 V, from the
+       drain junctions of the two release cascodes of the bootstrap, which sit on boosted nodes.
+       Open, on the pending list.
 
 Revised plan
 ------------
@@ -242,7 +267,8 @@ Revised plan
      - The plate's own approach to its threshold never changes the sign, so it need only reach
        80 % of the overdrive. Only the parts that do not scale with the overdrive must decay to
        a quarter LSB.
-     - COVER_V1
+     - Release table at typical: every comparator at 0.81 or more of its settled output at release.
+       The slow-hot crossing is not run.
    * - V2
      - AIN at 0 V lifts the signal top of comparator 4 by 0.57 V. A cascode would need its gate
        near 1.4 V at slow to keep the driven device saturated, so 12 to 25 fC reach the
@@ -250,7 +276,9 @@ Revised plan
      - high
      - Equalise the preamplifier outputs and cascode sources from each plate step until a fixed
        time before release.
-     - COVER_V2
+     - The comparator equalises its outputs and cascode sources while eq is high. Release table at
+       typical: at 0 V and VDD every release carries the settled sign, with 0.42 to 0.88 of the
+       saturated output, and every bit is right.
    * - V3
      - With kit-cell logic in every conversion the ramps and convert at three corners take
        about 118 minutes on two cores before any other bench.
@@ -264,7 +292,8 @@ Revised plan
      - medium
      - The stress row reads VGS, VGD and VDS, VGB only while the device is off, and junction
        voltages.
-     - COVER_V4
+     - The stress bench reads VGS, VGD and VDS of every MOS, VGB only while it is off, and the
+       junctions (tools/stress.tcl with tests/stress_test.tcl).
    * - V5
      - At fast the preamplifier is slower relative to the gates, so a gate-built delay that
        gives 2 time constants at typical gives 1.3 at fast, and a 14 mV kick leaves 0.42
@@ -272,4 +301,5 @@ Revised plan
      - medium
      - The release criterion holds at every corner, and the delays are built from replicas of
        the plate path and the preamplifier.
-     - COVER_V5
+     - The release and the deadlines are timed from rsil, rppd and cap_cmim replicas. The release
+       table exists at typical only for the present circuit, so slow and fast stay open.

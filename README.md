@@ -11,8 +11,10 @@ difference of its own two top plates. Comparator 4 compares the sample with the 
 Each decision then closes one branch of a transmission-gate tree, which pulls the next
 comparator's signal bottom plate from the sampled input to its reference tap. Evaluation is
 self-timed: the XNOR of a latch's outputs falls when it has decided, and an OR with the reset
-clock, followed by a settling delay, releases the next latch. At the rising CLK edge the logic
-captures the bits; a comparator still pending is forced to 1 and every bit below it to 0.
+clock, followed by a delay that copies the tree, the plate and the preamplifier, releases the
+next latch. Each done is sampled at its own deadline, a tap of the clock chain, and at the
+rising CLK edge the logic captures the bits: the highest comparator that missed its deadline is
+forced to 1 and every bit below it to 0.
 
 ```
  AIN ─S_B (bootstrapped)─ C4..C0 bottom plates          top plates ─ preamp ─ latch ─┐  bank
@@ -72,10 +74,15 @@ staircase, so that the sign-off run fits CI's two cores (doc/notes/converter.md)
 
 ## Commands
 
-The main job converts the code centres of both ranges, the steps and the range change at the
-typical corner and prints every code:
+The main job converts a few levels of both ranges at the typical corner (the centre of wide
+code 21, 0 V and VDD, then the centre of narrow code 10 and 0 V), each held for two
+conversions, and prints a table of levels, ideal codes and codes. It takes about 6 minutes on
+one core:
 
     make convert
+
+The full staircase of code centres, steps and the range change is the convert bench of the
+sign-off.
 
 The tests run the project's own tests and then `signoff run` on every configuration in signoff/:
 
@@ -91,7 +98,9 @@ The ramps are too long for CI and run from benches/ramps.toml at one corner at a
     make ramps CORNER=typical
 
 The design benches that cover the design review (ladder, switch, kickback, memory, sampling,
-clocks) run with `make design CORNER=typical` or `CORNER=slow`.
+clocks, release_table) run with `make design CORNER=typical` or `CORNER=slow`; the others in
+benches/design.toml (release, ladder_transient, quick) run one at a time with
+`signoff sim benches/design.toml BENCH --corner typical`.
 
 ## Tools
 
@@ -100,6 +109,7 @@ clocks) run with `make design CORNER=typical` or `CORNER=slow`.
 | signoff | sign-off of every row (only SIGNOFF PASS is signed off) |
 | ngspice 45 with the IHP SG13G2 PSP models | every bench |
 | Yosys with read_slang, and ABC | synthesis of rtl/adc_ctrl.sv to kit cells |
+| Icarus Verilog 13 | the test of the logic (tests/logic_test.sv) on the RTL and the kit cells |
 | tclsh 8.6 with tcllib | the netlist scripts, the ramp and conversion post-processing, the tests |
 
 ## Repository

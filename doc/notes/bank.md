@@ -15,7 +15,7 @@ Each latch output goes through a driver whose first device (sense) has its sourc
 Every comparator has its own chain stage. The stage of comparator 4 starts on con4, the others on the decision of the comparator above, because that decision closes their tree. A stage holds two replica delays in series:
 
 - The plate replica is 2.8 kohm of rsil (tree and ladder node) into a 58 fF cmim, the capacitance that a bottom plate drives through the 150 fF plate in series with the top. eq stays high until this node has settled.
-- The preamplifier replica is two thirds of the load rppd into an 18 fF cmim, so it lasts about two output time constants. The latch stays in reset until this node has settled.
+- The preamplifier replica is an rppd as long as the load into an 18 fF cmim, so it lasts about two output time constants. The latch stays in reset until this node has settled.
 
 The replica nodes drive the next kit gate directly, so the path holds three kit gates (NAND of start and not-rst, inverter, NAND with not-rst) instead of six. Gate delays do not track the passives, and removing three of them brought the ratio between the slow and typical chain delays from about 1.75 down to about 1.6. A rising rst resets every latch through the last NAND at once, and a falling start clears both replicas through the first.
 
@@ -46,7 +46,7 @@ In the search of the release bench a trial sets both_high when q and qb were abo
 
 ## Results
 
-All figures come from the schematic, run through signoff with the kit's corners.
+All figures come from the schematic, run through signoff with the kit's corners. The table is from the bank as first built, with tails of about 20 uA, 56 um loads, a 37 um preamplifier replica and no lift replica. The section on the bank in the converter below gives the changes made since and the figures of the present bank.
 
 | Figure | Bench | Corner | Value |
 |---|---|---|---|
@@ -76,6 +76,28 @@ The 80 % criterion holds for every comparator at every corner at the code-centre
 
 Power is above the share of the plan. The five tails draw about 20 uA each at typical (16 uA at slow), so the static bank current is 101 uA (122 uW), against about 50 uA for the five preamplifiers in the budget. The mean over the release bench's 20 ns adds the switching of the drivers, the chain and the bench's own gates and plate loads. The whole-converter power bench gives 393 uW at typical with this bank, within the 400 uW row by 7 uW.
 
+## The bank in the converter
+
+Three changes followed the first runs of the whole converter at typical.
+
+- **Lift replica.** The chain stage of comparator k (3 to 0) first waited only for the plate replica after done of comparator k+1. In the converter the tree of comparator 3 closed about 1 ns after done4, because its boosted NMOS gates conduct fully only once the line booster has lifted them. At release, comparator 3 held 5 to 30 % of its settled output for codes 0 and 31 (release table, typical). Each stage of comparators 3 to 0 now starts from a copy of the booster's delay and gap stages (bank_lift), so the plate replica starts with the lift. The booster's delay device and its copy are 0.5 um x 1.2 um (2 um before), to keep the slot short.
+- **Preamplifier replica.** With the replica at 37 um the preamplifier held 0.67 to 0.8 of its settled output at release in the converter. The replica is now as long as the load.
+- **Power.** The first converter with all new blocks took 511 uW at typical, of which 247 uW in the bank. The reference resistor went from 650 to 1040 um, so each tail takes about 12 uA at typical, and the loads from 56 to 78 um to keep the gain near 4. The replica follows the load (84 um).
+
+| Figure | Bench | Corner | Value |
+|---|---|---|---|
+| preamplifier output at release over its settled value, codes 0 and 31, both ranges | release_table (whole converter) | typical | 0.81 to 1.03 for every comparator |
+| the same, AIN at 0 V and VDD | release_table | typical | 0.42 to 0.88, settled sign on every release |
+| release of comparator 4 after con4, slot | release_table | typical | 2.18 ns, about 2.6 ns |
+| last release before the capture | release_table | typical | 5.0 to 5.4 ns |
+| offset sigma, comparators 4 to 0 | offset, 30 seeds | typical | 2.86, 2.61, 2.59, 1.90, 2.89 mV |
+| delay_ns | delay | slow, -40 / 125 C | 1.02 / 1.19 ns |
+| slots | delay | slow, -40 / 125 C | 3.95 to 3.99 / 4.19 to 4.24 ns |
+| converter power | power | typical | 397.9 uW (supply 359.7, references 38.2) |
+| bank current in power-down | split copy of pdcurrent, not kept | fast | 3.51 uA (comparators and bias 2.22, drivers 0.73, chain 0.56) |
+
+These runs are in runs/converter_integration. The release table at slow was run with the 60 um replica and the rsil deadline taps: the slots came to about 3.55 ns and comparators 1 and 0 were released after 21 ns, so 0 V converted to 4 and the centres of code 31 to 28. A second run at slow with the present cells stopped with timestep too small at 0.297 us.
+
 ## Failures met on the way
 
 - The first offset run failed its operating point with a singular matrix. The bench tied the resistor bulks to a net named VSS that exists only inside the cells. They now go to ground.
@@ -90,7 +112,7 @@ Power is above the share of the plan. The five tails draw about 20 uA each at ty
 
 ## Open
 
-- The offset sigma is 2.2 to 3.3 mV at typical, which meets the 3.5 mV row but not the 2.5 mV design target. The source was not found. The second stage contributes, as its upsizing showed, and every fix that reduces it costs slot time at slow.
-- The replica delays scale by about 1.6 from typical to slow because three kit gates remain in each stage. The slot at slow is within 0.02 ns of its 2.6 ns contract. Slow and hot was not run.
-- The release table has not been made on the whole converter. Of the converter benches only power was rerun, with a deck of 8 conversions at 0 V, VDD and 0.76 V at the three corners.
-- Power: 122 uW static at typical for the bank against a share of about 100 uW, which leaves the converter 7 uW below its row.
+- The slots at slow are about 4 ns against the 2.6 ns of the timing plan, because the lift replica and the longer preamplifier replica add gate and RC delay that grows by about 1.6 from typical to slow. The converter is therefore forced at slow. A chain with fewer kit gates per stage, and a faster booster, are the next steps.
+- In the converter, comparator 0 decides as if it had about 2 to 3 mV of offset towards 1 (input-referred) with no mismatch. In one run it gave 1 with -6 mV at its preamplifier output, which stayed negative through the decision. The offset bench, with the same bank alone, gives a mean below 1 mV. The cause was not found.
+- The offset sigma is 1.9 to 2.9 mV at typical, which meets the 3.5 mV row but not the 2.5 mV design target.
+- Power leaves 2 uW to the 400 uW row.

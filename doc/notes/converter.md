@@ -4,8 +4,25 @@
 
 cells/adc.sp holds two subcircuits. adc_core wires the clock chain, the ladder, the trees, the
 track-and-hold, the bank and the estimated wire loads of cells/wires.sp. adc adds the logic,
-synthesised from rtl/adc_ctrl.sv to 46 kit cells by tools/synth.tcl and written out as SPICE
-by tools/logic_spice.tcl. Every whole-converter bench runs these kit cells.
+synthesised from rtl/adc_ctrl.sv to 59 kit cells by tools/synth.tcl and written out as SPICE
+by tools/logic_spice.tcl. Every whole-converter bench runs these kit cells. The clock chain
+passes con4 to the bank, which times every release from it, and five deadline taps (dl4 to
+dl0) to the logic.
+
+## Forcing rule
+
+The logic samples the inverse of each done bit at the rising edge of that comparator's own
+deadline tap. At the capture the highest comparator that missed its deadline is forced to 1
+and every bit below it to 0, and the bits above come from the comparators. A comparator that
+was only released late, because the one above it resolved late, still has its whole slot, so a
+metastable comparator 4 that resolves at 24 ns gives 16 instead of 24. tests/logic_test.sv
+checks the rule in Icarus on the RTL and on the synthesised kit cells (make unit): each
+comparator that never decides, each that decides after its deadline but before the capture
+with either bit, each that decides just before its deadline, the case above, two late
+comparators, VALID after a release and after a RANGE change, and power-down during a
+conversion, with D and VALID checked for unknowns at every capture. It gives 113 checks, all
+passed on both. The same test of the kit cells is the logic bench of signoff/adc.toml, which
+prints unknown_outputs.
 
 The whole-converter benches share benches/fixture.sp (sources, impedances, output loads) and
 benches/record.sp, which writes one line per conversion for tools/convert.tcl and
@@ -31,12 +48,17 @@ A ramp of 8 samples per code is 264 periods, about 90 CPU minutes at each corner
 narrow ramps at typical took 130 while other simulations shared the machine). Six ramps and
 the convert bench at three corners would need about 12 CPU hours, where CI has 4 (two cores for
 120 minutes). The ramps therefore run outside CI, from benches/ramps.toml (`make ramps`), and
-their rows stay pending. The convert bench climbs the code centres one code at a time and
-converts each once, so its 87 conversions take about 35 CPU minutes per corner. Only the first
-level, the larger steps and the range change are held for a second conversion. A conversion
-after a one-code step carries the memory of a one-LSB change only, so it is judged at once. The capture
-after a RANGE change is flagged invalid by the logic, so the last wide level is held for three
-conversions and the post judges the second.
+their rows stay pending. The convert bench holds every level for two conversions and judges
+the second: the 32 code centres of each range, steps of 0.43 and 0.58 V, and 0 V and VDD in
+both ranges, 149 conversions. The capture after a RANGE change is flagged invalid by the logic,
+so the last wide level is held for three conversions.
+
+With the cascoded comparators a period costs about 20 CPU seconds at typical (the short
+convert run of 18 periods took 471 s, with 6076 accepted and 2212 rejected timepoints), so the
+convert bench takes about 55 CPU minutes per corner. `make convert` runs the short deck of
+benches/quick.sp instead (wide: the centre of code 21, 0 V and VDD; narrow: the centre of code
+10 and 0 V; 11 conversions), which takes about 6 minutes, not the 3 minutes aimed at. A quarter
+of the timepoints are still rejected.
 
 ## Failures met on the way
 
@@ -63,6 +85,9 @@ conversions and the post judges the second.
   redirection (use `gt`), and a vector named `valid` hides the node v(valid).
 
 ## Reference settling
+
+This section describes the first circuit. The threshold reservoirs and the reference plates
+that reclose on done were replaced later (see the ladder notes and the next section).
 
 The first runs after the new sampling order still gave codes 1 to 5 LSB off at typical.
 Probing the conversion of 0.891 V showed the cause. When q4 rose, the q4n edge and the channel
@@ -105,7 +130,19 @@ takes the drift out, but leaves the preamplifier 1 ns to build up, so the latch 
 twice as much. The next steps are a preamplifier about three times faster within the power
 row, and matching the floating pairs so that they drift together after S_T opens.
 
-## Open: timestep too small
+## Timestep too small
+
+The reservoirs turned out to be the element behind the failures of the first circuit. The
+unchanged convert bench at fast stopped at 1.4874 us, and the same circuit with the reservoirs
+removed, or with them as plain capacitors, ran through (ladder notes). The present circuit ran
+the short convert and the release table at typical through, but at slow the release table
+stopped at 0.297 us and, with every node saved, at 0.336 us, and the CI convert run at
+0.669 us, each reported at refp. In the run with every node saved the step had grown to 0.33 ns
+in the quiet part of the period, and the last points show the latch clock of comparator 4
+(rst4) falling from 1.08 to 0.50 V within two steps, driven by the release NAND from the slow
+ramp of its preamplifier replica, on the second conversion at 0 V. Two internal nodes of kit
+flops in the logic sat at -0.25 V. No change was tried on this finding, so it stays open. The
+history below is from the first circuit.
 
 Long whole-converter runs stop with "timestep too small" reported at node refp, at every
 corner. In the CI run of the 87-conversion convert bench it came at 2.04 us at typical and at
@@ -129,3 +166,32 @@ the input, against about -25 mV at slow. Conversions at 0 V give code 31 in both
 failure of its own that the code-centre runs at the default tolerance never reached. Both
 are the next items, ahead of the preamplifier speed.
 
+
+## Second round at typical
+
+The second round replaced the comparator, the release chain, the reference-plate loads, the
+boost release, the tree kicks and the forcing rule together, and was run as a whole converter
+at typical. Two benches of benches/design.toml served: the short convert run (quick) and the
+release table (release_table), which reads every comparator's preamplifier output 80 ps before
+its latch clock crosses mid-supply and again 1 ns before the capture, for codes 0 and 31, 0 V
+and VDD in both ranges. tools/release_table.tcl prints the ratio of the two and the remainder
+referred to the input. The records are in runs/converter_integration.
+
+| Attempt | Change | Result at typical (schematic) |
+|---|---|---|
+| 11 | cascoded comparator with equaliser, release chain from con4 with plate and preamplifier replicas, loaded reference plates, dummy leaves without reservoirs, deadline forcing | short run: 0 V and VDD give 0 and 31, judged error 1 LSB (narrow 10 gives 9), first conversions after a step up to 3 LSB off; release table: comparator 3 at 5 to 30 % of its settled output at release |
+| 12 | the same with the final bank of the first pass | short run: every judged code right, first conversions up to 3 LSB off |
+| 13 | lift replica in the chain of comparators 3 to 0 | comparator 3 at 0.73 to 0.8 of its settled output; comparator 0 still up to 2.7 times its settled output on narrow code 0 |
+| 14 | preamplifier replica 60 um | 0.8 to 0.93 at release on code centres; the centre of narrow code 0 converts to 1; power 511 uW |
+| 15 | tails at 12 uA, loads 78 um, replica 84 um, deadline taps on 25 fF and rppd, 149 ohm ladder units, booster delay 1.2 um | power 397.9 uW; release table: 0.81 to 1.03 on code centres, every code of the table right; short run: narrow 10 gives 11 on its second conversion, judged error 1 LSB |
+
+In attempt 15 as in 14, comparator 0 decides as if it carried 2 to 3 mV of offset towards 1,
+referred to the input, with no mismatch in the run. Its threshold nodes near the bottom of the
+narrow range sat 1 to 2 mV low at release, and the settled preamplifier outputs at codes 0 and
+31 show about +1.3 mV of offset from sampling. Together these use most of the 4.7 mV that a
+narrow code centre leaves comparator 0. The first conversion after a large step is still up to
+2 LSB off, which is recorded apart and not judged.
+
+At slow the chain does not fit the period. Its replica delays grow by about 1.6 from typical
+to slow, the slots are about 4 ns against the 2.6 ns of the plan, and comparators 1 and 0 are
+released after their deadlines. The corners stay open.

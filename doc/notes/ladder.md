@@ -2,11 +2,11 @@
 
 ## Ladder
 
-The string is 64 rsil units (w=3u, l=41.7u, b=0), 100 ohm each at typical including both heads. The end units are shortened by the resistance outside the string, so the bottom unit is 50 ohm and the top unit 18 ohm. The power-down switch is an 80 um PMOS in 16 fingers at REFP, about 32 ohm when on. When off its gate sits at VDD above REFP, so its VSG is negative and its leakage is far below the 0.5 uA share.
+The string is 64 rsil units (w=2u, l=42u, b=0), 149 ohm each at typical including both heads. The end units are shortened by the resistance outside the string, so the bottom unit is 100 ohm and the top unit 67 ohm. The power-down switch is an 80 um PMOS in 16 fingers at REFP, about 32 ohm when on. When off its gate sits at VDD above REFP, so its VSG is negative and its leakage is far below the 0.5 uA share.
 
-The units were 149 ohm until the threshold reservoirs were removed (see "Reference settling"). Without reservoirs the node capacitance is mostly the channel of the range selects (about 150 fF by hand for the 45 um select of node 17), and the slowest mode of the string still took about 3 ns at 149 ohm. At 100 ohm the string settles a reset kick within the 6 ns before the sampling instant, for 57 uW of reference power at typical.
+When the threshold reservoirs were removed (see "Reference settling"), the units went to 100 ohm, so that the string settles a reset kick within the 6 ns before the sampling instant. That took 57 uW of reference power at typical, and with the cascoded comparators and the deadline taps the converter came to 511 uW against the 400 uW row. The units are back at 149 ohm (38 uW). The transient bench was not rerun with 149 ohm units and the dummy leaves; its figures below are from the 100 ohm string. In the release table of the whole converter at typical (runs/converter_integration) the threshold nodes near the bottom of the narrow range sat 1 to 2 mV low when their comparator was released.
 
-Figures from the ladder bench (schematic, with the trees attached in reset and 50 ohm at each reference pin):
+Figures from the ladder bench with 100 ohm units (schematic, with the trees attached in reset and 50 ohm at each reference pin):
 
 | Corner | Wide node error (wide LSB) | Narrow node error (narrow LSB) | Current (uA) | Reference power (uW) | Switch (ohm) |
 |---|---|---|---|---|---|
@@ -14,7 +14,7 @@ Figures from the ladder bench (schematic, with the trees attached in reset and 5
 | slow | 0.053 | 0.077 | 104.2 | 62.6 | 33.8 |
 | fast | 0.059 | 0.076 | 83.6 | 50.1 | 27.8 |
 
-The worst node is always at a range end, because the 50 ohm sources do not follow the rsil corner and temperature. With shorter units this error grows in proportion, and it is most of what the transient bench reports at slow and fast.
+With 149 ohm units the same bench gave 0.0013, 0.032 and 0.043 wide LSB at typical, slow and fast, 62.9 uA and 37.7 uW at typical, before the dummy leaves. The worst node is always at a range end, because the 50 ohm sources do not follow the rsil corner and temperature.
 
 ## Trees and selects
 
@@ -41,6 +41,10 @@ The switch bench drives comparator 0 through all 16 taps of each range (schemati
 The path is within 8 kohm at slow. The tau of 0.5 ns and the 80 % within about 1 ns are not met. At slow, tau lies between 0.22 and 0.65 ns on every tap but node 62, where the plate reaches 80 % in 1.10 ns and the largest figure comes from the ladder node's own recovery after the jump. The 80 % time is 1.10 to 1.59 ns after the q1 edge, of which 0.50 ns is the boosted line's own delay. The PMOS on the low leaves took nodes 30 and 31 from 6.9 and 7.0 kohm to 5.4 and 5.3 kohm, and node 30 from 1.82 to 1.59 ns. The largest path is now the PMOS-only leaf of node 34 (0.77 V). The plate is still 2.1 to 2.3 mV from its tap 6.9 ns after the q1 edge on nodes 33 and 34 at slow (up to 3.1 mV at fast), the first taps after b4 changes, and within 1.2 mV elsewhere. We have not separated the share of the tree nodes, which keep the previous conversion's voltage, from the ladder's own recovery. These measures were not run with the top plate held at 0.7 VDD, which would load the bottom plate with the whole 150 fF.
 
 The effective capacitance that each line presents (switched charge over VDD, switch bench at typical) is 99 fF on q4n, 84 fF on q4, 46 fF on qb4n, 38 fF on qb4, 33 and 32 fF on q3n and qb3n, 22 and 20 fF on q2n and qb2n, 12 and 11 fF on q1n and qb1n, and 13 fF on each of q3, qb3, q2, qb2, q1 and qb1. Before the dummies, q4 drove nothing and qb4n and qb4 presented 4 and 13 fF.
+
+## Booster delay
+
+The delay device of each line booster was 0.5 um x 2 um. The release chain of the bank copies the booster (its lift replica), so every slot contains this delay. To shorten the slots the device is now 0.5 um x 1.2 um. The slots at slow are still about 4 ns (delay bench), and the switch bench was not rerun with the shorter device.
 
 ## Reference settling
 

@@ -18,23 +18,20 @@ We keep sb first and st a tap later. The sampling testbench was run with both or
 
 ### Deadline taps
 
-clockgen gives five deadline taps, dl4 to dl0, on which the logic samples each done bit. A chain of five RC stages starts from con4. Each stage charges a 100 fF cap_cmim through rsil from a PMOS of L = 0.2 um and is sensed by a kit inverter, so its delay follows both the passives of the plate path and the transistors. The first stage (18.6 kohm) gives the release and one slot, the others (12.2 kohm) one slot each. All stages are emptied at once while con4 is low, and a NOR with the clock clears every tap at the capture edge. The chain charges 500 fF once per conversion, about 29 uW at typical.
+clockgen gives five deadline taps, dl4 to dl0, on which the logic samples each done bit. A chain of five RC stages starts from con4. Each stage charges a 25 fF cap_cmim through rppd from a PMOS of L = 0.2 um and is sensed by a kit inverter, so its delay follows the passives of the preamplifier replica and the transistors. The first stage (113 kohm) gives the release of comparator 4 and one slot, the others (83 kohm) one slot and 0.2 ns each. All stages are emptied at once while con4 is low, and a NOR with the clock clears every tap at the capture edge.
 
 | Port | Direction | Function |
 |---|---|---|
 | dl4 to dl0 | output | deadline of comparator k, rising once per conversion, low from capture to its edge and in power-down |
 
-| Figure (clocks testbench, schematic) | typical | slow | fast |
-|---|---|---|---|
-| con4 rise after CLK rise (ns) | 7.17 | 7.49 | 7.05 |
-| dl4 after con4 (ns) | 3.66 | 4.67 | 3.37 |
-| slots dl4 to dl0 (ns) | 2.26 to 2.30 | 2.88 to 2.98 | 2.07 to 2.12 |
-| dl0 after con4 (ns) | 12.76 | 16.43 | 11.74 |
-| dl0 before the next CLK rise (ns) | 5.08 | 1.08 | 6.22 |
-| taps cleared after CLK rise (ns) | 0.21 | 0.33 | 0.16 |
-| highest tap in power-down, and before con4 (mV) | 0.03, 5.1 | 0.04, 4.1 | 0.05, 7.6 |
+| Figure (clocks testbench, schematic) | typical | slow |
+|---|---|---|
+| con4 rise after CLK rise (ns) | 7.17 | 7.49 |
+| dl4 after con4 (ns) | 4.15 | 5.68 |
+| slots dl4 to dl0 (ns) | 2.74 to 2.76 | 3.75 to 3.75 (dl3 to dl2) |
+| dl0 after con4 (ns) | 15.14 | after the capture |
 
-The timing contract asks for con4 + 1.3 + (5 - k) 2.3 ns at typical and con4 + 1.6 + (5 - k) 2.9 ns at slow, so dl0 comes 0.04 ns early at typical and 0.33 ns late at slow.
+At typical the taps leave each comparator about 1.5 ns after its release in the converter. At slow dl1 and dl0 come after the capture, so those comparators are never forced there, while the bank's slots at slow (about 4 ns) already miss the period (see the bank notes). The first taps charged 100 fF cap_cmim through rsil (18.6 and 12.2 kohm), 29 uW at typical. They went to 25 fF on rppd for the power row, and were lengthened because the release chain of the converter had grown to slots of about 2.6 ns at typical.
 
 ## Results
 
