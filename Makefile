@@ -41,6 +41,7 @@ benches/release_input.sp: tools/levels.tcl
 # bench of signoff/adc.toml.
 convert: all
 	signoff sim benches/design.toml quick --corner $(CORNER)
+	tclsh tools/convert.tcl build/signoff/design.sim.quick/spec/quick/$(CORNER)/conversions.txt
 
 # TESTS
 test: all unit signoff

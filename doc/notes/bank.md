@@ -82,7 +82,7 @@ Three changes followed the first runs of the whole converter at typical.
 
 - **Lift replica.** The chain stage of comparator k (3 to 0) first waited only for the plate replica after done of comparator k+1. In the converter the tree of comparator 3 closed about 1 ns after done4, because its boosted NMOS gates conduct fully only once the line booster has lifted them. At release, comparator 3 held 5 to 30 % of its settled output for codes 0 and 31 (release table, typical). Each stage of comparators 3 to 0 now starts from a copy of the booster's delay and gap stages (bank_lift), so the plate replica starts with the lift. The booster's delay device and its copy are 0.5 um x 1.2 um (2 um before), to keep the slot short.
 - **Preamplifier replica.** With the replica at 37 um the preamplifier held 0.67 to 0.8 of its settled output at release in the converter. The replica is now as long as the load.
-- **Power.** The first converter with all new blocks took 511 uW at typical, of which 247 uW in the bank. The reference resistor went from 650 to 1040 um, so each tail takes about 12 uA at typical, and the loads from 56 to 78 um to keep the gain near 4. The replica follows the load (84 um).
+- **Power.** The first converter with all new blocks took 511 uW at typical, of which 247 uW in the bank. The reference resistor went from 650 to 1040 um and then 1200 um, so each tail takes about 10.5 uA at typical, and the loads from 56 to 78 um to keep the gain near 4. The replica follows the load (84 um). The VB divider went to 7.5 uW as well.
 
 | Figure | Bench | Corner | Value |
 |---|---|---|---|
@@ -90,13 +90,13 @@ Three changes followed the first runs of the whole converter at typical.
 | the same, AIN at 0 V and VDD | release_table | typical | 0.42 to 0.88, settled sign on every release |
 | release of comparator 4 after con4, slot | release_table | typical | 2.18 ns, about 2.6 ns |
 | last release before the capture | release_table | typical | 5.0 to 5.4 ns |
-| offset sigma, comparators 4 to 0 | offset, 30 seeds | typical | 2.86, 2.61, 2.59, 1.90, 2.89 mV |
+| offset sigma, comparators 4 to 0 | offset, 30 seeds, tails at 10.5 uA | typical | 2.95, 2.72, 2.67, 1.98, 3.03 mV |
 | delay_ns | delay | slow, -40 / 125 C | 1.02 / 1.19 ns |
 | slots | delay | slow, -40 / 125 C | 3.95 to 3.99 / 4.19 to 4.24 ns |
-| converter power | power | typical | 397.9 uW (supply 359.7, references 38.2) |
+| converter power | power, with the VB divider at 7.5 uW | typical | 399.3 uW (supply 360.7, references 38.6) |
 | bank current in power-down | split copy of pdcurrent, not kept | fast | 3.51 uA (comparators and bias 2.22, drivers 0.73, chain 0.56) |
 
-These runs are in runs/converter_integration. The release table at slow was run with the 60 um replica and the rsil deadline taps: the slots came to about 3.55 ns and comparators 1 and 0 were released after 21 ns, so 0 V converted to 4 and the centres of code 31 to 28. A second run at slow with the present cells stopped with timestep too small at 0.297 us.
+The release table, delay and power-down runs were made with tails of 12 uA and the VB divider at 15 uW, before the last power step. The records are in runs/converter_integration. The release table at slow was run with the 60 um replica and the rsil deadline taps: the slots came to about 3.55 ns and comparators 1 and 0 were released after 21 ns, so 0 V converted to 4 and the centres of code 31 to 28. A second run at slow with the present cells stopped with timestep too small at 0.297 us.
 
 ## Failures met on the way
 
@@ -115,4 +115,4 @@ These runs are in runs/converter_integration. The release table at slow was run 
 - The slots at slow are about 4 ns against the 2.6 ns of the timing plan, because the lift replica and the longer preamplifier replica add gate and RC delay that grows by about 1.6 from typical to slow. The converter is therefore forced at slow. A chain with fewer kit gates per stage, and a faster booster, are the next steps.
 - In the converter, comparator 0 decides as if it had about 2 to 3 mV of offset towards 1 (input-referred) with no mismatch. In one run it gave 1 with -6 mV at its preamplifier output, which stayed negative through the decision. The offset bench, with the same bank alone, gives a mean below 1 mV. The cause was not found.
 - The offset sigma is 1.9 to 2.9 mV at typical, which meets the 3.5 mV row but not the 2.5 mV design target.
-- Power leaves 2 uW to the 400 uW row.
+- Power leaves 0.7 uW to the 400 uW row.

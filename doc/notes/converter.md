@@ -57,7 +57,8 @@ With the cascoded comparators a period costs about 20 CPU seconds at typical (th
 convert run of 18 periods took 471 s, with 6076 accepted and 2212 rejected timepoints), so the
 convert bench takes about 55 CPU minutes per corner. `make convert` runs the short deck of
 benches/quick.sp instead (wide: the centre of code 21, 0 V and VDD; narrow: the centre of code
-10 and 0 V; 11 conversions), which takes about 6 minutes, not the 3 minutes aimed at. A quarter
+10 and 0 V; 11 conversions), which took 7 CPU minutes (10 minutes while other runs shared
+the machine), not the 3 minutes aimed at. A quarter
 of the timepoints are still rejected.
 
 ## Failures met on the way
@@ -184,6 +185,7 @@ referred to the input. The records are in runs/converter_integration.
 | 13 | lift replica in the chain of comparators 3 to 0 | comparator 3 at 0.73 to 0.8 of its settled output; comparator 0 still up to 2.7 times its settled output on narrow code 0 |
 | 14 | preamplifier replica 60 um | 0.8 to 0.93 at release on code centres; the centre of narrow code 0 converts to 1; power 511 uW |
 | 15 | tails at 12 uA, loads 78 um, replica 84 um, deadline taps on 25 fF and rppd, 149 ohm ladder units, booster delay 1.2 um | power 397.9 uW; release table: 0.81 to 1.03 on code centres, every code of the table right; short run: narrow 10 gives 11 on its second conversion, judged error 1 LSB |
+| 16 | tails at 10.5 uA and the VB divider at 7.5 uW, because the CI run of attempt 15 gave 408.5 uW with its retuned deadline taps | power 399.3 uW; short run (make convert): narrow 10 gives 9 and then 11, judged error 1 LSB |
 
 In attempt 15 as in 14, comparator 0 decides as if it carried 2 to 3 mV of offset towards 1,
 referred to the input, with no mismatch in the run. Its threshold nodes near the bottom of the
