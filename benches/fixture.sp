@@ -35,5 +35,8 @@ xloadv loadv VALID VDD 0 sg13g2_buf_1
 .csparam conversions={conversions}
 .csparam first_period={first_period}
 .csparam supply={vdd}
-.param tmax=0.5n
+* The latches regenerate with a time constant of about 40 ps. With steps of 0.1 ns across the
+* regeneration, comparator 0 decided against 4 mV at its top plates on alternate conversions,
+* so no step may exceed 50 ps.
+.param tmax=50p
 .tran 0.5n {tstop} 0 {tmax}

@@ -55,11 +55,14 @@ xbsig0 bsig0 switchgate AIN VSS sg13_lv_nmos w=1u l=0.13u
 * or its tree (comparators 3 to 0, on the decision above) drives the signal plate. Until then both
 * plates of a pair carry the same kick and the preamplifier sees no difference. They go straight
 * to VSS, because a shared return kept the S_T kick on the reference plates for a nanosecond.
-xbref4 bref4 referencegate4 VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ settled residual under 1.2 mV
-xbref3 bref3 referencegate3 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-xbref2 bref2 referencegate2 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-xbref1 bref1 referencegate1 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-xbref0 bref0 referencegate0 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+* The width sets the reference kick. With the 1 kohm source the signal bottom is kicked about
+* 26 mV down as S_B opens; 1.9 um leaves the pair's tops within 0.2 mV of each other from 0.6 to
+* 0.7 V once both bottoms are driven again (2.5 um left +0.9 mV, a bias towards 1).
+xbref4 bref4 referencegate4 VSS VSS sg13_lv_nmos w=1.9u l=0.13u $ kick matched to S_B at the tops
+xbref3 bref3 referencegate3 VSS VSS sg13_lv_nmos w=1.9u l=0.13u
+xbref2 bref2 referencegate2 VSS VSS sg13_lv_nmos w=1.9u l=0.13u
+xbref1 bref1 referencegate1 VSS VSS sg13_lv_nmos w=1.9u l=0.13u
+xbref0 bref0 referencegate0 VSS VSS sg13_lv_nmos w=1.9u l=0.13u
 
 * reference plate loads
 * Each reference bottom carries what its signal bottom carries apart from S_B, which its own

@@ -184,9 +184,13 @@ and its CI run was repeated on a clean clone.
        4 mV wrong-sign difference stays until the tree closes.
      - high
      - Each reference bottom plate carries a replica of its signal bottom plate's load.
-     - Sampling bench at typical and slow: each pair 0.00 to -1.84 mV apart just before its tree
-       closes at typical, -2.03 to +1.68 mV at slow; pair 4 0.71 to 3.62 mV (typical) and 2.0 to
-       7.1 mV (slow) before con4 (schematic).
+     - Sampling bench at typical and slow: each pair -0.81 to -2.48 mV apart just before its
+       tree closes at typical with the 1.9 um reference switches, -2.03 to +1.68 mV at slow
+       with the earlier 2.5 um ones; pair 4 0.06 to 2.75 mV (typical) and 2.0 to 7.1 mV (slow)
+       before con4 (schematic). In the whole converter at typical the tops of pairs 2 to 0 are
+       within 0.1 mV of their share of the input at 0.6 and 0.7 V once both bottoms are driven
+       again (probe of runs/third_round, 50 ps step); with 2.5 um switches they were 1.0 mV
+       apart towards 1.
    * - L3
      - The preamplifier's output time constant was about 1.5 ns, and releases came 0.4 to
        0.8 ns after the plate moved. At code 18 comparator 1 was released with +3.7 mV at its
@@ -203,8 +207,8 @@ and its CI run was repeated on a clean clone.
        1.50 V. AIN was dragged 82 mV low and the bottom plates opened 10 mV below AIN.
      - high
      - The boost is released only once the S_B gates are low.
-     - Sampling bench: sampled error 0.84 mV (typical) and 2.14 mV (slow) from 0.45 to 1.05 V,
-       0.86 and 2.46 mV at 0 V and VDD, against 4.7 mV. sbb is now the NOR of sb and st. The
+     - Sampling bench: sampled error 1.12 mV (typical, 1.9 um reference switches) and 2.14 mV
+       (slow, 2.5 um) from 0.45 to 1.05 V, 1.26 and 2.46 mV at 0 V and VDD, against 4.7 mV. sbb is now the NOR of sb and st. The
        input switch of the boost capacitor still shares its gate with S_B and drags AIN by up to
        76 mV before S_B is off (doc/notes/sampler.md).
    * - L5

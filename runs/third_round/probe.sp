@@ -1,0 +1,83 @@
+llano-window probe of the third round at typical: the release table with the nodes of comparators 0 and 2, the ladder and the reference pins saved
+.include probe_input.sp
+vpd pd_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
+.include fixture.sp
+xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
+
+* One line per conversion and comparator in release.txt for tools/release_table.tcl. The
+* preamplifier is read 80 ps before its latch clock crosses mid-supply, ahead of the latch's own
+* kick, and again 1 ns before the capture, when every plate has long stopped moving. The sample
+* is the bottom plate 0.2 ns before S_B opens.
+.control
+save v(input_source) v(range_source) v(xadc.xcore.con4) v(D4) v(D3) v(D2) v(D1) v(D0)
+save v(xadc.xcore.xbank.rst4) v(xadc.xcore.xbank.rst3) v(xadc.xcore.xbank.rst2) v(xadc.xcore.xbank.rst1) v(xadc.xcore.xbank.rst0)
+save v(xadc.xcore.xbank.xcomparator4.preamp_p) v(xadc.xcore.xbank.xcomparator4.preamp_n)
+save v(xadc.xcore.xbank.xcomparator3.preamp_p) v(xadc.xcore.xbank.xcomparator3.preamp_n)
+save v(xadc.xcore.xbank.xcomparator2.preamp_p) v(xadc.xcore.xbank.xcomparator2.preamp_n)
+save v(xadc.xcore.xbank.xcomparator1.preamp_p) v(xadc.xcore.xbank.xcomparator1.preamp_n)
+save v(xadc.xcore.xbank.xcomparator0.preamp_p) v(xadc.xcore.xbank.xcomparator0.preamp_n)
+save v(xadc.xcore.xsample.bsig4) v(xadc.xcore.bsig3) v(xadc.xcore.bsig2) v(xadc.xcore.bsig1) v(xadc.xcore.bsig0)
+save v(xadc.xcore.xbank.xcomparator0.fall_p) v(xadc.xcore.xbank.xcomparator0.fall_n) v(xadc.xcore.xbank.latch_q0) v(xadc.xcore.xbank.latch_qb0)
+save v(xadc.xcore.xbank.eq0) v(xadc.xcore.xbank.eq1) v(xadc.xcore.tsig0) v(xadc.xcore.tref0) v(xadc.xcore.tsig1) v(xadc.xcore.tref1) v(xadc.xcore.bsig0) v(xadc.xcore.xsample.bref0) v(xadc.xcore.xsample.bref1)
+save v(xadc.xcore.xbank.done1) v(xadc.xcore.xbank.done0) v(xadc.xcore.xbank.xcomparator1.preamp_p) v(xadc.xcore.xbank.xcomparator1.preamp_n)
+save v(REFP) v(REFN) v(refp_source) v(refn_source) v(xadc.xcore.n1) v(xadc.xcore.n16) v(xadc.xcore.n28) v(xadc.xcore.n32) v(xadc.xcore.n48) v(xadc.xcore.n63) v(xadc.xcore.xladder.top) v(AIN) i(vrefp) i(vrefn) i(vsupply)
+save v(xadc.xcore.xbank.xcomparator2.fall_p) v(xadc.xcore.xbank.xcomparator2.fall_n) v(xadc.xcore.xbank.latch_q2) v(xadc.xcore.xbank.latch_qb2) v(xadc.xcore.tsig2) v(xadc.xcore.tref2) v(xadc.xcore.xsample.bref2) v(xadc.xcore.xbank.eq2)
+save v(xadc.xcore.xbank.xcomparator2.cascode_p) v(xadc.xcore.xbank.xcomparator2.cascode_n) v(xadc.xcore.xbank.xcomparator2.source) v(xadc.xcore.xbank.xcomparator2.latch_tail)
+save v(xadc.xcore.xbank.xcomparator0.latch_top) v(xadc.xcore.xbank.sense_q0) v(xadc.xcore.xbank.sense_qb0) v(xadc.xcore.q0) v(xadc.xcore.xbank.qb0) v(xadc.xcore.xbank.done0) v(xadc.xcore.xbank.xcomparator0.latch_tail) v(xadc.xcore.xbank.xcomparator0.rstn) v(xadc.xcore.xbank.xcomparator0.cascode_p) v(xadc.xcore.xbank.xcomparator0.cascode_n) v(xadc.xcore.xbank.xcomparator0.source) v(xadc.xcore.xbank.latch_qb0) v(xadc.xcore.dl0) v(xadc.xcore.xbank.bias)
+run
+write probe.raw
+rusage all
+
+let period = 25n
+let half = supply / 2
+let finished = time[length(time) - 1] ge tstop - 1n
+echo "# conversions $&conversions" > release.txt
+let index = 0
+if finished eq 0
+  echo "the transient stopped before tstop"
+  let index = conversions
+end
+while index < conversions
+  let sampled = (first_period + index) * period + 6.4n
+  let captured = sampled - 6.4n + period
+  let settled_at = captured - 1n
+  let read = captured + 2n
+  meas tran level find v(input_source) at=$&sampled
+  meas tran selected find v(range_source) at=$&sampled
+  meas tran bit4 find v(D4) at=$&read
+  meas tran bit3 find v(D3) at=$&read
+  meas tran bit2 find v(D2) at=$&read
+  meas tran bit1 find v(D1) at=$&read
+  meas tran bit0 find v(D0) at=$&read
+  let code = 16 * (bit4 gt half) + 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
+  let narrow_bit = selected gt half
+  meas tran connect when v(xadc.xcore.con4)=$&half rise=1 td=$&sampled
+  let held_at = sampled - 0.2n
+  foreach k 4 3 2 1 0
+    let release = 0
+    meas tran release when v(xadc.xcore.xbank.rst{$k})=$&half fall=1 td=$&connect
+    let before_release = release - 80p
+    meas tran plus_release find v(xadc.xcore.xbank.xcomparator{$k}.preamp_p) at=$&before_release
+    meas tran minus_release find v(xadc.xcore.xbank.xcomparator{$k}.preamp_n) at=$&before_release
+    meas tran plus_settled find v(xadc.xcore.xbank.xcomparator{$k}.preamp_p) at=$&settled_at
+    meas tran minus_settled find v(xadc.xcore.xbank.xcomparator{$k}.preamp_n) at=$&settled_at
+    if $k eq 4
+      meas tran sample find v(xadc.xcore.xsample.bsig4) at=$&held_at
+      meas tran threshold find v(xadc.xcore.xsample.bsig4) at=$&settled_at
+    else
+      meas tran sample find v(xadc.xcore.bsig{$k}) at=$&held_at
+      meas tran threshold find v(xadc.xcore.bsig{$k}) at=$&settled_at
+    end
+    let at_mv = (plus_release - minus_release) * 1000
+    let settled_mv = (plus_settled - minus_settled) * 1000
+    let overdrive_mv = (sample - threshold) * 1000
+    let release_ns = (release - sampled + 6.4n) * 1e9
+    echo "$&index $&level $&narrow_bit $k $&code $&release_ns $&at_mv $&settled_mv $&overdrive_mv" >> release.txt
+  end
+  let index = index + 1
+end
+if finished
+  echo "# end" >> release.txt
+end
+.endc
+.end

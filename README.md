@@ -76,7 +76,7 @@ staircase, so that the sign-off run fits CI's two cores (doc/notes/converter.md)
 
 The main job converts a few levels of both ranges at the typical corner (the centre of wide
 code 21, 0 V and VDD, then the centre of narrow code 10 and 0 V), each held for two
-conversions, and prints a table of levels, ideal codes and codes. It takes about 7 CPU
+conversions, and prints a table of levels, ideal codes and codes. It takes about 10 CPU
 minutes on one core:
 
     make convert

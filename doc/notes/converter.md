@@ -59,7 +59,9 @@ convert bench takes about 55 CPU minutes per corner. `make convert` runs the sho
 benches/quick.sp instead (wide: the centre of code 21, 0 V and VDD; narrow: the centre of code
 10 and 0 V; 11 conversions), which took 7 CPU minutes (10 minutes while other runs shared
 the machine), not the 3 minutes aimed at. A quarter
-of the timepoints are still rejected.
+of the timepoints are still rejected. With the step capped at 50 ps (see "Third round at
+typical") `make convert` took 590 CPU seconds, about 33 s per period, so the convert bench now
+takes about 85 CPU minutes per corner.
 
 ## Failures met on the way
 
@@ -75,8 +77,10 @@ of the timepoints are still rejected.
   typical. Gear integration with rshunt = 1e9 runs through. The shunt is 1 Gohm from every
   node, 150 us against a 150 fF plate, so it does not disturb a conversion.
 - **A step capped at 50 ps.** `.tran 50p` let ngspice take no step longer than 50 ps, 20
-  points per ns through the quiet hold phase. The testbenches now give the maximum step
-  explicitly (0.5 ns, 2 ns through the long power-down of pdrelease).
+  points per ns through the quiet hold phase. The testbenches then gave the maximum step
+  explicitly (0.5 ns). That let the latches regenerate across steps of 0.1 ns and more, which
+  decided some bits (see "Third round at typical"), so the whole-converter benches are back
+  at 50 ps, and pdrelease keeps 4 ns through its long power-down.
 - **A judged capture flagged invalid.** The convert bench changed RANGE 3.6 ns after a
   sampling instant, so the next capture, which holds the last wide conversion, came with
   VALID low as the logic intends, and the post judged it as a full-scale error. The last wide
@@ -197,3 +201,53 @@ narrow code centre leaves comparator 0. The first conversion after a large step 
 At slow the chain does not fit the period. Its replica delays grow by about 1.6 from typical
 to slow, the slots are about 4 ns against the 2.6 ns of the plan, and comparators 1 and 0 are
 released after their deadlines. The corners stay open.
+
+## Third round at typical: what the bias towards 1 was
+
+We probed the centre of narrow code 11 (0.7078 V), held from the start of the run, with every
+node of comparators 0 and 2, the ladder nodes, the reference pins and the top plates saved
+(runs/third_round, probe.sp, typical, schematic). Three causes came apart.
+
+**The latch decided on the integration step.** With the 0.5 ns maximum step, ngspice took
+steps of 100 to 135 ps across the regeneration of comparator 0's latch, three timepoints
+between 0.3 and 0.7 ns after its release. The first stage had split the right way (fall_p
+37 mV below fall_n, the preamplifier at +6 to +11 mV, the top plates 4 mV apart), yet the
+second stage resolved to 0 on alternate conversions of the same level: codes 10, 11, 10. The
+second stage regenerates with a time constant of about 40 ps, so the step decided the bit.
+With the step capped at 50 ps, 20 ps, or with trtol = 1 at 0.5 ns, all three conversions gave
+11. The cap costs about 20 % more CPU per period (343 s for the 11-period probe, against 545 s
+with trtol = 1 and 585 s with a 20 ps cap), so benches/fixture.sp now caps the step at 50 ps
+for every whole-converter bench but pdrelease, which keeps 4 ns through its 10 us of
+power-down. The preamplifier output at release differs by about 1.5 mV between the 50 ps and
+the 20 ps runs (10.9 against 9.4 mV on comparator 0), with the same decisions. Earlier entries
+that called codes on identical conversions different, or a comparator biased, were run with
+steps of 0.5 ns and are suspect for the same reason; the first of them is in "Failures met on
+the way".
+
+**The reference kick did not match the signal kick.** As S_B opens, the 1 kohm source dips by
+about 50 mV and the signal bottom plate is left about 26 mV below the input, while the
+reference switch of 2.5 um left its bottom plate 23.5 mV down. Once both bottoms were driven
+again, the tops of every pair stood +0.9 mV apart (tref above tsig) beyond the share of the
+input, the same for comparators 0, 1 and 2 and for both signs of the input, which is +1.4 mV
+referred to the bottom plates: a bias towards 1. A 3.1 um switch made it +1.7 mV and a 1.9 um
+switch -0.15 mV at 0.6 and 0.7 V and -1.0 mV at 0.9 V (the first conversion after a step).
+The reference switches are now 1.9 um. With a 10 ohm source the same circuit gives +2.5 mV at
+every level, so the match holds only for the source of the application circuit.
+
+**The ladder sags while the trees are closed.** The reference pins deliver about 0.55 uA more
+than they take back on average, 16 fC per conversion at this level, drawn at a steady
+1.1 to 1.4 fC/ns from mid-conversion to the capture. The string with the trees attached has
+about 2.6 pF on node 28 (a pole at 26 MHz from the ac response of the ladder and trees alone),
+so it recovers with a time constant of about 6 ns and never settles within a conversion. Every
+threshold in the narrow range sat 1.4 to 1.8 mV low 1 ns before the capture, comparator 2's
+was 2.9 mV low at its release, and node 28 was 1.2 mV low between conversions. In a ladder-and-trees bench with full-scale
+plate steps, an ideal switch in place of each booster's charge PMOS cut the steady draw from
+about 1.6 to 0.8 fC/ns. With the PMOS the boosted lines droop from 1.72 to 1.48 V within 12 ns,
+because the charge PMOS (its channel or its drain junction to the n-well at VDD) returns charge
+to VDD once the line is lifted above VDD; with the ideal switch they stay at 1.99 V, which the
+stress row would not allow. This stays open:
+it leaves 2.9 of the 4.7 mV of a narrow code centre.
+
+| Attempt | Change | Result at typical (schematic) |
+|---|---|---|
+| 17 | reference switches 1.9 um, step capped at 50 ps | short run (make convert): every judged code right, narrow 10 gives 9 on its first conversion; the 64 code centres of both ranges in four chunks of the convert bench: every conversion exact, first ones too (runs/third_round) |

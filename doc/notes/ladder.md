@@ -77,6 +77,21 @@ The final ladder and trees ran the whole convert bench through at fast (1311 s, 
 
 Each finding rests on one run per circuit, and a change elsewhere can move a failure of this kind. A quarter of all timepoints is still rejected in every run, so that part of L7 stays open. Slow was not run.
 
+## Sag while the trees are closed
+
+In the whole converter at typical (third round, runs/third_round), the reference pins deliver
+about 0.55 uA more than they take back on average, and the narrow-range thresholds sit 1.4 to
+1.8 mV low (0.15 to 0.19 narrow LSB) when their comparators are read, up to 2.9 mV at a
+release. The string with the trees attached has about 2.6 pF at node 28: the ac response of the
+ladder and trees alone (scratch deck, typical, latch lines held for narrow code 11) puts its
+pole at 26 MHz with 2.35 kohm, a time constant of about 6 ns, so the string never settles
+within a conversion. From mid-conversion to the capture the draw is steady, 1.1 to 1.4 fC/ns.
+In the ladder_transient deck an ideal switch in place of each booster's charge PMOS kept the
+boosted lines at 1.99 V instead of drooping from 1.72 to 1.48 V, and cut that steady draw from
+about 1.6 to 0.8 fC/ns; the rest is the string's own recovery. Neither a booster whose charge
+device stays off above VDD within the 1.65 V stress row nor a lower string resistance within
+the 400 uW power row was tried, so this stays open.
+
 ## Failures on the way
 
 - End units sized for a 30 ohm power-down switch that measured 63 ohm (40 um PMOS) left the top nodes 0.22 narrow LSB low at typical. The switch was doubled to 80 um and the end units were recomputed from the measured unit resistance.

@@ -39,13 +39,21 @@ The sampling testbench holds each input level for two periods with the 1 kohm so
 
 | Figure (sampling testbench) | typical | slow |
 |---|---|---|
-| sampled error, 0.45 to 1.05 V (mV, limit 4.7) | 0.84 | 2.14 |
-| sampled error, 0 V and VDD (mV) | 0.86 | 2.46 |
-| pairs 3 to 0 before their trees close (mV) | -1.84 to 0.00 | -2.03 to +1.68 |
-| pair 4 just before con4 (mV) | 0.71 to 3.62 | 2.0 to 7.1 |
+| sampled error, 0.45 to 1.05 V (mV, limit 4.7) | 1.12 | 2.14 |
+| sampled error, 0 V and VDD (mV) | 1.26 | 2.46 |
+| pairs 3 to 0 before their trees close (mV) | -2.48 to -0.81 | -2.03 to +1.68 |
+| pair 4 just before con4 (mV) | 0.06 to 2.75 | 2.0 to 7.1 |
 | S_B off before sbb rises (ns) | 0.32 | 0.40 |
-| AIN below its source until S_B is off (mV) | 76 | 45 |
-| S_B resistance, worst level (kohm) | 2.03 | 7.36 |
+| AIN below its source until S_B is off (mV) | 79 | 45 |
+| S_B resistance, worst level (kohm) | 2.02 | 7.36 |
+
+The typical column is from the sampling bench with the 1.9 um reference switches of the third
+round (`signoff sim benches/design.toml sampling --corner typical`).
+The slow column is from the 2.5 um switches and was not rerun. With 2.5 um the typical figures
+were 0.84, 0.86, -1.84 to 0.00 and 0.71 to 3.62 mV. The bench closes each tree at a fixed time
+and its sampled error reads about -1 mV with 1.9 um, where the whole converter shows the pairs
+within 0.2 mV at 0.6 and 0.7 V (see the converter notes, "Third round at typical"); the
+converter is the case that decides, so the narrower switch stays.
 
 The stress testbench at fast gives max_vgs_v 1.63, max_vgd_v 1.63, max_vds_v 1.81, max_vgb_off_v 1.57, max_junction_v 2.45 and max_stress_v 2.45 V over the whole converter (schematic). The VDS, VGS and VGD maxima lie in the bank and the tree boosters. A device counts as off while its gate is less than 0.3 V beyond both source and drain.
 
@@ -77,6 +85,12 @@ The stress testbench at fast gives max_vgs_v 1.63, max_vgd_v 1.63, max_vds_v 1.8
 - **Boost released before the S_B gates were off.** With sbb rising about 0.1 ns after sb, boost started to fall 0.05 to 0.06 ns before the S_B gates were off at typical, and AIN was dragged 133 mV below its source (sampling testbench, 1 kohm source). The release of switchgate waited for the slow sbn inverter under the five reference gates. sbb is now NOR(sb, st), which puts the release 0.32 ns after S_B is off at typical.
 - **Separate gate for the capacitor's input switch.** We tried to turn xinput off before the S_B gates, on its own gate fed from boost through 100 kohm and released by sb directly, with the S_B release four gates later. At slow with 1.05 V the weak feed left the bootstrap unsettled after 19 ns of track, and the sample came out 18 mV low. At typical the later S_B release came within 0.1 ns of st and the sampled error rose to 5 mV. It was taken out, so xinput still shares switchgate with S_B.
 - **Deadline stages too slow at slow.** The first chain used driver PMOS of L = 0.3 and 0.5 um. Slow over typical was 1.31, and dl0 came after the next rising CLK edge at slow. L = 0.2 um with more rsil gives 1.29 and leaves 1.15 ns at slow.
+- **Reference kick larger than the signal kick in the converter.** With 2.5 um reference
+  switches, the whole converter at typical left every pair's tops 0.9 mV apart towards 1 once
+  both bottoms were driven again (1.4 mV referred to the bottom plates), because the signal
+  bottom is kicked about 26 mV down as S_B opens and the reference bottom 23.5 mV. 3.1 um made
+  it worse (1.7 mV at the tops); 1.9 um leaves -0.15 mV at 0.6 and 0.7 V. This balance holds
+  for the 1 kohm source only: with 10 ohm the same circuit reads +2.5 mV.
 - **Reference plates lighter than signal plates.** Before the load copies, the reference bottom carried one switch against about 17 fF of wire, S_B and tree-root junctions on the signal bottom (the design review, L2). With the copies, pairs 3 to 0 are -1.8 to 0.0 mV apart at the top plates before their trees close at typical and -2.0 to +1.7 mV at slow, from 0 V to VDD.
 
 ## Open points
