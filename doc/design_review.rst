@@ -173,10 +173,12 @@ and its CI run was repeated on a clean clone.
      - high
      - Cascoded input pair, and the preamplifier outputs and cascode sources equalised from
        each plate step until a fixed time before release (V2).
-     - Convert bench with 0 V and VDD in both ranges, judged on the second conversion. The short
-       convert run and the release table at typical give 0 and 31 for both in both ranges, with
-       the preamplifier at the settled sign at every release (schematic). At slow the chain is
-       too slow and the comparators below are forced (open, on the pending list).
+     - Convert bench with 0 V and VDD in both ranges, judged on the second conversion. In the CI
+       run of commit 2ec8731, 0 V and VDD give 0 and 31 in both ranges at typical and fast. At
+       slow they give 0 and 30: comparator 0 is released after the capture on every
+       conversion, so bit 0 is always 0, which function_corners accepts as 1 LSB. The release
+       table at typical shows the preamplifier at the settled sign at every release
+       (schematic).
    * - L2
      - Comparator 1 at the centre of wide code 18, 9.4 mV above its threshold. As S_T opens
        the signal top moves -23 mV and the reference top -27 mV, because the signal bottom
@@ -239,9 +241,12 @@ and its CI run was repeated on a clean clone.
      - high
      - Find the element that does not converge and mend it in the circuit.
      - The element was the threshold reservoirs on the kit's cap_cmim model: the convert bench at
-       fast ran through once they were removed (ladder notes). The present circuit still stopped
-       once, in the release table at slow at 0.297 us, and a quarter of the timepoints are still
-       rejected, so the finding stays open.
+       fast ran through once they were removed (ladder notes). The circuit of the second round
+       still stopped in the release table at slow at 0.297 us, with steps of up to 0.33 ns. With
+       the maximum step at 50 ps, which the latches need anyway (converter notes, "Third round
+       at typical"), the convert bench ran through at typical, slow and fast at the default
+       tolerances in the CI run of commit 2ec8731, with 8 to 10 % of the timepoints rejected
+       (4 % at slow). The release table at slow was not rerun with the 50 ps step.
    * - L8
      - The bootstrap saw 1.81 V between two terminals of one device at typical, and the boost
        release cascode 1.79 V from drain to source at fast with AIN at VDD.

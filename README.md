@@ -40,37 +40,48 @@ forced to 1 and every bit below it to 0.
 
 ## Results
 
-This is a first cut: every block is transistor level and the whole converter converts in
-ngspice, but it does not yet meet its main function row. Every figure below is from the
-schematic with estimated wire loads, and names the run that made it. The CI run is .ci/run on a clean clone of commit 3258092,
-which differs from this version in documents only. It ended SIGNOFF OPEN after 108 minutes,
-held to two cores of the design machine while other simulations shared it.
+Every block is transistor level and the whole converter converts in ngspice. It meets its
+function rows at the three corners and its power, offset and delay rows, but not yet its
+power-down, stress, ramp, model and logic-flow rows, and the bank is not drawn. Every figure
+below is from the schematic with estimated wire loads, and names the run that made it. The CI
+run is .ci/run on a clean clone of commit 2ec8731 on eight cores of the design machine: 76
+minutes, 325 CPU minutes, SIGNOFF FAIL only because signoff/pending still listed
+function_typical and function_corners, which it then met. The pending list was corrected in
+the next commit, whose own CI run differs from this version in documents only (see the closing
+line of this section).
 
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
-| function_typical | 0 LSB at code centres, typical | CI run: stops with timestep too small at 2.04 us. With reltol 5e-4: 31 LSB (0 V converts to 31), centres 1 to 2 LSB low (not met) | schematic | CI run; runs/convert_reltol; runs/function_typical |
-| function_corners | 1 LSB, every corner | 3 LSB at slow (codes 1 to 3 LSB low); typical and fast stop with timestep too small (not met) | schematic | CI run |
-| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | 0.92 LSB, 0, 13 at typical (not met) | schematic | wide ramp at typical, benches/ramps.toml (`make ramps`), outside CI |
-| narrow_inl | 0.75 LSB | 2.01 LSB at typical, 2 missing codes (not met) | schematic | narrow ramp at typical, benches/ramps.toml (`make ramps`), outside CI |
+| function_typical | 0 LSB at code centres, typical | 0 LSB: every judged code of both ranges, 0 V and VDD exact (met) | schematic | convert bench at typical, CI run |
+| function_corners | 1 LSB, every corner | 0 LSB at fast, 1 LSB at slow (met). At slow comparator 0 is released after the capture on every conversion, so bit 0 is always 0 and every odd code reads one low; the row is met by its 1 LSB only | schematic | convert bench at slow and fast, CI run |
+| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | 0.92 LSB, 0, 13 at typical on the previous circuit, not rerun (not met) | schematic | wide ramp, benches/ramps.toml (`make ramps`), outside CI |
+| narrow_inl | 0.75 LSB | 2.01 LSB at typical on the previous circuit, not rerun (not met) | schematic | narrow ramp, benches/ramps.toml, outside CI |
 | model_agreement | 0.25 LSB | no model yet | model | none |
-| offset_sigma_comp0 to comp4 | 3.5 mV | 1.47, 1.98, 2.56, 1.42, 2.00 mV | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, CI run |
-| decision_delay | 1.8 ns | 1.24 ns (-40 C), 1.39 ns (125 C) | schematic | delay bench at slow, CI run |
-| pd_release | 200 ns | 149 ns at typical; at slow no correct code (20 for 21); at fast 174 ns, then timestep too small (not met) | schematic | pdrelease bench, CI run |
-| power | 400 uW | 302 uW (supply 264, references 38) | schematic | power bench at typical, CI run |
-| pd_current | 10 uA | 8.04 uA | schematic | pdcurrent bench at fast, CI run |
-| logic rows | see the limits file | logic bench and flow not built yet | | |
+| offset_sigma_comp0 to comp4 | 3.5 mV | 3.03, 1.98, 2.67, 2.72, 2.95 mV (met) | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, CI run |
+| decision_delay | 1.8 ns | 1.03 ns (-40 C), 1.19 ns (125 C) (met) | schematic | delay bench at slow, CI run |
+| pd_release | 200 ns | 149 ns at typical and fast, 1000 ns (no correct code) at slow (not met) | schematic | pdrelease bench, CI run |
+| power | 400 uW | 391.8 uW (supply 353.6, references 38.2) (met) | schematic | power bench at typical, CI run |
+| pd_current | 10 uA | 10.84 uA at fast (not met) | schematic | pdcurrent bench at fast, CI run |
+| max_stress_v (own row) | 1.65 V | 2.45 V at fast, drain junctions of the bootstrap's release cascodes (not met) | schematic | stress bench at fast, CI run |
+| logic_reset | 0 | 0 (met) | RTL and kit cells in Icarus | logic bench, CI run |
+| logic_bench, logic_route, logic_setup, logic_hold, logic_derate | see the limits file | logic bench around the model and the OpenROAD flow not built yet | | |
 | sndr (stretch) | 29.5 dB | no model yet | model | none |
 | convert_60 (stretch) | 0 LSB | not built | extracted | none |
 
-Block figures from the design benches (schematic, typical unless named): ladder node error
-0.0013 wide LSB (0.043 at fast); worst tree path 7.9 kohm at slow; S_B 1.9 kohm at typical and
-6.3 kohm at slow; comparator decision at 5 mV 0.83 ns at typical. The block notes in doc/notes
-give the runs and corners.
+The three convert runs of the CI run took 4461 s (typical), 4558 s (fast) and 3920 s (slow) and
+ran through at the default tolerances with the 50 ps step. At typical two first conversions
+after a step were 1 LSB off; first conversions are recorded and not judged. The codes at typical
+were also reached before the CI run in four chunks of the staircase (runs/third_round).
 
-A conversion costs about 21 CPU seconds (about 1350 Newton iterations, measured at typical),
-so a ramp of 8 samples per code takes 90 to 130 CPU minutes at each corner. The ramps run
-outside CI with `make ramps`, and the convert bench judges each code centre once on a one-code
-staircase, so that the sign-off run fits CI's two cores (doc/notes/converter.md).
+Block figures from the design benches (schematic, typical unless named): ladder node error
+0.0013 wide LSB (0.043 at fast); worst tree path 7.9 kohm at slow; S_B 2.0 kohm at typical and
+7.4 kohm at slow; sampled error 1.12 mV at typical. The block notes in doc/notes give the runs
+and corners.
+
+A conversion costs about 33 CPU seconds at typical with the 50 ps step (`make convert`: 590 s
+for 18 periods), so a ramp of 8 samples per code would take about 2.5 CPU hours at each
+corner. The ramps run outside CI with `make ramps`, and the convert bench judges each code
+centre once on a one-code staircase (doc/notes/converter.md).
 
 ## Commands
 

@@ -191,7 +191,7 @@ referred to the input. The records are in runs/converter_integration.
 | 15 | tails at 12 uA, loads 78 um, replica 84 um, deadline taps on 25 fF and rppd, 149 ohm ladder units, booster delay 1.2 um | power 397.9 uW; release table: 0.81 to 1.03 on code centres, every code of the table right; short run: narrow 10 gives 11 on its second conversion, judged error 1 LSB |
 | 16 | tails at 10.5 uA and the VB divider at 7.5 uW, because the CI run of attempt 15 gave 408.5 uW with its retuned deadline taps | power 399.3 uW; short run (make convert): narrow 10 gives 9 and then 11, judged error 1 LSB |
 
-In attempt 15 as in 14, comparator 0 decides as if it carried 2 to 3 mV of offset towards 1,
+In attempt 15 as in 14 (both run with the 0.5 ns step), comparator 0 decides as if it carried 2 to 3 mV of offset towards 1,
 referred to the input, with no mismatch in the run. Its threshold nodes near the bottom of the
 narrow range sat 1 to 2 mV low at release, and the settled preamplifier outputs at codes 0 and
 31 show about +1.3 mV of offset from sampling. Together these use most of the 4.7 mV that a
@@ -251,3 +251,13 @@ it leaves 2.9 of the 4.7 mV of a narrow code centre.
 | Attempt | Change | Result at typical (schematic) |
 |---|---|---|
 | 17 | reference switches 1.9 um, step capped at 50 ps | short run (make convert): every judged code right, narrow 10 gives 9 on its first conversion; the 64 code centres of both ranges in four chunks of the convert bench: every conversion exact, first ones too (runs/third_round) |
+
+The CI run of commit 2ec8731 (.ci/run on a clean clone, eight cores, 76 minutes) judged the
+whole convert bench with these cells. At typical and fast every judged code is exact, 0 V and
+VDD included (function_typical met); at typical two first conversions after a step read 1 LSB
+off. At slow every odd code reads one low, because comparator 0 is released after the capture
+on every conversion and bit 0 stays 0; its deadline tap also comes after the capture, so the
+forcing rule never acts there. That is within the 1 LSB of function_corners, so the row is met
+at every corner, but the converter works as four bits at slow until the chain fits the period
+(bank notes). All three convert runs went through at the default tolerances: 4461 s at
+typical, 4558 s at fast and 3920 s at slow, with 8018, 9774 and 4038 rejected timepoints.

@@ -1,6 +1,6 @@
 # function_typical attempts
 
-These records back the pending row function_typical. Each comes from probe.sp (written by
+These records backed the pending row function_typical, which the third round met (runs/third_round). Each comes from probe.sp (written by
 probe_levels.tcl) at the typical corner through `signoff sim`, on the schematic, with the cells
 of the commit named below and one change each. Every level is held for two conversions. The
 codes below were labelled by reading each record. The second conversion of wide code 31 is the

@@ -1,7 +1,7 @@
 # Third round at typical
 
-These records back the third round of doc/notes/converter.md ("Third round at typical") and
-the pending row function_typical. Each is one `signoff sim` run of probe.sp at the typical
+These records back the third round of doc/notes/converter.md ("Third round at typical"), which
+met the row function_typical. Each is one `signoff sim` run of probe.sp at the typical
 corner on the schematic. probe.sp is the release table deck (benches/release_table.sp) with
 more nodes saved; to run it, copy it and one of the input files into benches/ as probe.sp and
 probe_input.sp, and add to benches/design.toml a bench named probe with deck benches/probe.sp
@@ -23,6 +23,9 @@ holds 0.7078 V for three conversions, 0.6047 V for two and 0.8953 V for one (its
 change comes after the third sampling instant), so the 0.9 V figure is a first conversion after
 a step.
 
+quick_make_convert.txt is the output of `make convert` on the same cells (attempt 17 of the
+converter notes): every judged code right, 590 s.
+
 ## Staircase at typical
 
 | Record | What it shows |
@@ -35,3 +38,9 @@ These four are the code centres of the convert bench at typical, split into chun
 each, on the cells of the commit that adds this folder (reference switches 1.9 um, 50 ps step).
 They do not hold the steps, 0 V, VDD or the RANGE change of the convert bench, which the CI run
 judges.
+
+## CI run
+
+ci_convert_typical.txt, ci_convert_slow.txt and ci_convert_fast.txt are the convert bench's
+post output at each corner from the CI run of commit 2ec8731 (.ci/run on a clean clone), copied
+from its build folder.
