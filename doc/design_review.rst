@@ -200,10 +200,12 @@ and its CI run was repeated on a clean clone.
      - high
      - A preamplifier with an output time constant of at most 0.4 ns at slow, and each release
        timed from the last disturbance of its plate.
-     - Release table from the whole converter (benches/design.toml, release_table). At typical
-       every comparator holds 0.81 to 1.03 of its settled output at release on codes 0 and 31 of
-       both ranges. The slow table was run on an earlier chain only and the present one stopped
-       with timestep too small, so slow stays open (doc/notes/bank.md).
+     - Release table from the whole converter (benches/design.toml, release_table, 50 ps step,
+       runs/third_round). At typical every comparator holds 0.82 to 1.02 of its settled output at
+       release on codes 0 and 31 of both ranges, except comparator 0 on narrow code 31 at 0.75,
+       below the 0.8 asked for. At slow comparators 4 to 1 hold 0.42 to 1.13 and comparator 0 is
+       never released before the capture, so the 2 ns before capture is not met and slow stays
+       open (doc/notes/bank.md).
    * - L4
      - In the code-18 period the S_B gates were still at 1.26 V while the boost had fallen to
        1.50 V. AIN was dragged 82 mV low and the bottom plates opened 10 mV below AIN.
@@ -276,8 +278,9 @@ Revised plan
      - The plate's own approach to its threshold never changes the sign, so it need only reach
        80 % of the overdrive. Only the parts that do not scale with the overdrive must decay to
        a quarter LSB.
-     - Release table at typical: every comparator at 0.81 or more of its settled output at release.
-       The slow-hot crossing is not run.
+     - Release table at typical with the 50 ps step: every comparator at 0.82 or more of its
+       settled output at release, except comparator 0 on narrow code 31 at 0.75, whose remainder
+       is 1.3 mV referred to the input, within a quarter LSB. The slow-hot crossing is not run.
    * - V2
      - AIN at 0 V lifts the signal top of comparator 4 by 0.57 V. A cascode would need its gate
        near 1.4 V at slow to keep the driven device saturated, so 12 to 25 fC reach the
@@ -286,8 +289,8 @@ Revised plan
      - Equalise the preamplifier outputs and cascode sources from each plate step until a fixed
        time before release.
      - The comparator equalises its outputs and cascode sources while eq is high. Release table at
-       typical: at 0 V and VDD every release carries the settled sign, with 0.42 to 0.88 of the
-       saturated output, and every bit is right.
+       typical (50 ps step): at 0 V and VDD every release carries the settled sign, with 0.34 to
+       0.88 of the saturated output, and every bit is right.
    * - V3
      - With kit-cell logic in every conversion the ramps and convert at three corners take
        about 118 minutes on two cores before any other bench.

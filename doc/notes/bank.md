@@ -86,17 +86,19 @@ Three changes followed the first runs of the whole converter at typical.
 
 | Figure | Bench | Corner | Value |
 |---|---|---|---|
-| preamplifier output at release over its settled value, codes 0 and 31, both ranges | release_table (whole converter) | typical | 0.81 to 1.03 for every comparator |
-| the same, AIN at 0 V and VDD | release_table | typical | 0.42 to 0.88, settled sign on every release |
+| preamplifier output at release over its settled value, codes 0 and 31, both ranges | release_table (whole converter), 50 ps step | typical | 0.75 to 1.02; 0.75 is comparator 0 on narrow code 31, every other release 0.82 or more |
+| the same, AIN at 0 V and VDD | release_table, 50 ps step | typical | 0.34 to 0.88, settled sign on every release, every code right |
+| the same | release_table, 50 ps step | slow | comparators 4 to 1: 0.42 to 1.13; comparator 0 never released before the capture |
+| releases of comparators 4 to 1 after the edge | release_table, 50 ps step | slow | 10.7, 14.5, 18.3 to 18.4, 22.1 to 22.3 ns (slots about 3.8 ns) |
 | release of comparator 4 after con4, slot | release_table | typical | 2.18 ns, about 2.6 ns |
 | last release before the capture | release_table | typical | 5.0 to 5.4 ns |
 | offset sigma, comparators 4 to 0 | offset, 30 seeds, tails at 10.5 uA | typical | 2.95, 2.72, 2.67, 1.98, 3.03 mV |
 | delay_ns | delay | slow, -40 / 125 C | 1.02 / 1.19 ns |
 | slots | delay | slow, -40 / 125 C | 3.95 to 3.99 / 4.19 to 4.24 ns |
-| converter power | power, with the VB divider at 7.5 uW | typical | 399.3 uW (supply 360.7, references 38.6) |
+| converter power | power, with the VB divider at 7.5 uW | typical | 399.3 uW (supply 360.7, references 38.6) with the 0.5 ns step; 391.8 uW (supply 353.6, references 38.2) in the CI run of commit 2ec8731, with 1.9 um reference switches and the 50 ps step |
 | bank current in power-down | split copy of pdcurrent, not kept | fast | 3.51 uA (comparators and bias 2.22, drivers 0.73, chain 0.56) |
 
-The release table, delay and power-down runs were made with tails of 12 uA and the VB divider at 15 uW, before the last power step. The records are in runs/converter_integration. The release table at slow was run with the 60 um replica and the rsil deadline taps: the slots came to about 3.55 ns and comparators 1 and 0 were released after 21 ns, so 0 V converted to 4 and the centres of code 31 to 28. A second run at slow with the present cells stopped with timestep too small at 0.297 us.
+The release table, delay and power-down runs were made with tails of 12 uA and the VB divider at 15 uW, before the last power step. The records are in runs/converter_integration. The release table at slow was run with the 60 um replica and the rsil deadline taps: the slots came to about 3.55 ns and comparators 1 and 0 were released after 21 ns, so 0 V converted to 4 and the centres of code 31 to 28. A second run at slow with the cells of the second round stopped with timestep too small at 0.297 us. With the 50 ps step of the third round (runs/third_round, release_table_typical.txt and release_table_slow.txt) both tables ran through. At typical the table moved from 0.81 to 0.75 at its lowest, because the finer step also reads the preamplifier about 1.5 mV differently at release; comparator 0 on narrow code 31 is below the 0.8 that the design review asks for. At slow comparator 1 is released about 22.1 ns after the edge and comparator 0 never before the capture, so bit 0 is always 0 there and the last decision does not come 2 ns before the capture.
 
 ## Failures met on the way
 

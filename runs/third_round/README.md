@@ -44,3 +44,10 @@ judges.
 ci_convert_typical.txt, ci_convert_slow.txt and ci_convert_fast.txt are the convert bench's
 post output at each corner from the CI run of commit 2ec8731 (.ci/run on a clean clone), copied
 from its build folder.
+
+## Release table
+
+release_table_typical.txt and release_table_slow.txt are the release table of benches/design.toml
+on the cells of commit 39f55fe (50 ps step). At slow, comparator 0 is never released before the
+capture, so signoff reported its release measure as not found; the post was then run by hand
+on the same release.txt.
