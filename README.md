@@ -47,8 +47,7 @@ below is from the schematic with estimated wire loads, and names the run that ma
 run is .ci/run on a clean clone of commit 2ec8731 on eight cores of the design machine: 76
 minutes, 325 CPU minutes, SIGNOFF FAIL only because signoff/pending still listed
 function_typical and function_corners, which it then met. The pending list was corrected in
-the next commit, whose own CI run differs from this version in documents only (see the closing
-line of this section).
+the next commit, whose own CI run is named below the table.
 
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
@@ -72,6 +71,10 @@ The three convert runs of the CI run took 4461 s (typical), 4558 s (fast) and 39
 ran through at the default tolerances with the 50 ps step. At typical two first conversions
 after a step were 1 LSB off; first conversions are recorded and not judged. The codes at typical
 were also reached before the CI run in four chunks of the staircase (runs/third_round).
+
+The confirming CI run is .ci/run on a clean clone of commit 39f55fe, which differs from this
+version in documents and run records only: SIGNOFF OPEN after 73.5 minutes and 318 CPU minutes
+on eight cores, with the same figures as above and every failing row in signoff/pending.
 
 Block figures from the design benches (schematic, typical unless named): ladder node error
 0.0013 wide LSB (0.043 at fast); worst tree path 7.9 kohm at slow; S_B 2.0 kohm at typical and

@@ -261,3 +261,7 @@ forcing rule never acts there. That is within the 1 LSB of function_corners, so 
 at every corner, but the converter works as four bits at slow until the chain fits the period
 (bank notes). All three convert runs went through at the default tolerances: 4461 s at
 typical, 4558 s at fast and 3920 s at slow, with 8018, 9774 and 4038 rejected timepoints.
+The power bench of the same run gave 391.8 uW against 399.3 uW for attempt 16 with the 0.5 ns
+step; how much of the difference is the narrower reference switches and how much the finer
+step was not looked into. A second CI run, of commit 39f55fe with the pending list corrected,
+ended SIGNOFF OPEN after 73.5 minutes with the same figures.
