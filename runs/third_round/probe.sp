@@ -19,11 +19,11 @@ save v(xadc.xcore.xbank.xcomparator0.preamp_p) v(xadc.xcore.xbank.xcomparator0.p
 save v(xadc.xcore.xsample.bsig4) v(xadc.xcore.bsig3) v(xadc.xcore.bsig2) v(xadc.xcore.bsig1) v(xadc.xcore.bsig0)
 save v(xadc.xcore.xbank.xcomparator0.fall_p) v(xadc.xcore.xbank.xcomparator0.fall_n) v(xadc.xcore.xbank.latch_q0) v(xadc.xcore.xbank.latch_qb0)
 save v(xadc.xcore.xbank.eq0) v(xadc.xcore.xbank.eq1) v(xadc.xcore.tsig0) v(xadc.xcore.tref0) v(xadc.xcore.tsig1) v(xadc.xcore.tref1) v(xadc.xcore.bsig0) v(xadc.xcore.xsample.bref0) v(xadc.xcore.xsample.bref1)
-save v(xadc.xcore.xbank.done1) v(xadc.xcore.xbank.done0) v(xadc.xcore.xbank.xcomparator1.preamp_p) v(xadc.xcore.xbank.xcomparator1.preamp_n)
+save v(xadc.done1) v(xadc.done0) v(xadc.xcore.xbank.xcomparator1.preamp_p) v(xadc.xcore.xbank.xcomparator1.preamp_n)
 save v(REFP) v(REFN) v(refp_source) v(refn_source) v(xadc.xcore.n1) v(xadc.xcore.n16) v(xadc.xcore.n28) v(xadc.xcore.n32) v(xadc.xcore.n48) v(xadc.xcore.n63) v(xadc.xcore.xladder.top) v(AIN) i(vrefp) i(vrefn) i(vsupply)
 save v(xadc.xcore.xbank.xcomparator2.fall_p) v(xadc.xcore.xbank.xcomparator2.fall_n) v(xadc.xcore.xbank.latch_q2) v(xadc.xcore.xbank.latch_qb2) v(xadc.xcore.tsig2) v(xadc.xcore.tref2) v(xadc.xcore.xsample.bref2) v(xadc.xcore.xbank.eq2)
 save v(xadc.xcore.xbank.xcomparator2.cascode_p) v(xadc.xcore.xbank.xcomparator2.cascode_n) v(xadc.xcore.xbank.xcomparator2.source) v(xadc.xcore.xbank.xcomparator2.latch_tail)
-save v(xadc.xcore.xbank.xcomparator0.latch_top) v(xadc.xcore.xbank.sense_q0) v(xadc.xcore.xbank.sense_qb0) v(xadc.xcore.q0) v(xadc.xcore.xbank.qb0) v(xadc.xcore.xbank.done0) v(xadc.xcore.xbank.xcomparator0.latch_tail) v(xadc.xcore.xbank.xcomparator0.rstn) v(xadc.xcore.xbank.xcomparator0.cascode_p) v(xadc.xcore.xbank.xcomparator0.cascode_n) v(xadc.xcore.xbank.xcomparator0.source) v(xadc.xcore.xbank.latch_qb0) v(xadc.xcore.dl0) v(xadc.xcore.xbank.bias)
+save v(xadc.xcore.xbank.xcomparator0.latch_top) v(xadc.xcore.xbank.sense_q0) v(xadc.xcore.xbank.sense_qb0) v(xadc.q0) v(xadc.xcore.xbank.qb0) v(xadc.xcore.xbank.xcomparator0.latch_tail) v(xadc.xcore.xbank.xcomparator0.rstn) v(xadc.xcore.xbank.xcomparator0.cascode_p) v(xadc.xcore.xbank.xcomparator0.cascode_n) v(xadc.xcore.xbank.xcomparator0.source) v(xadc.xcore.xbank.latch_qb0) v(xadc.dl0) v(xadc.xcore.xbank.bias)
 run
 write probe.raw
 rusage all

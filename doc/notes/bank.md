@@ -88,7 +88,8 @@ Three changes followed the first runs of the whole converter at typical.
 |---|---|---|---|
 | preamplifier output at release over its settled value, codes 0 and 31, both ranges | release_table (whole converter), 50 ps step | typical | 0.75 to 1.02; 0.75 is comparator 0 on narrow code 31, every other release 0.82 or more |
 | the same, AIN at 0 V and VDD | release_table, 50 ps step | typical | 0.34 to 0.88, settled sign on every release, every code right |
-| the same | release_table, 50 ps step | slow | comparators 4 to 1: 0.42 to 1.13; comparator 0 never released before the capture |
+| the same | release_table, 50 ps step | slow | comparators 4 to 1: 0.42 to 1.13, settled sign on every release; comparator 0 never released before the capture |
+| the same | release_table | fast | not run with the present cells |
 | releases of comparators 4 to 1 after the edge | release_table, 50 ps step | slow | 10.7, 14.5, 18.3 to 18.4, 22.1 to 22.3 ns (slots about 3.8 ns) |
 | release of comparator 4 after con4, slot | release_table | typical | 2.18 ns, about 2.6 ns |
 | last release before the capture | release_table | typical | 5.0 to 5.4 ns |

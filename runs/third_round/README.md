@@ -8,6 +8,9 @@ probe_input.sp, and add to benches/design.toml a bench named probe with deck ben
 and post `tclsh tools/release_table.tcl`. The cells are those of the commit that adds this
 folder, with the change named in each record's first line (reference switch width, maximum step
 in benches/fixture.sp).
+The records were made with five save names that ngspice did not find (done1, done0, q0 and dl0
+under xadc.xcore, done0 under the bank) and so left out of the raw file; no record reads them.
+probe.sp now names them where they are, under xadc; it was not rerun in that form.
 
 | Record | Input file | What it shows |
 |---|---|---|
