@@ -8,9 +8,9 @@ CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all logic generated convert test unit logic_test logic_reset signoff ramps design clean
+.PHONY: all logic replay generated convert test unit logic_test logic_reset signoff ramps design clean
 
-all: logic generated
+all: logic replay generated
 
 # LOGIC
 logic: build/logic/adc_ctrl.sp
@@ -19,6 +19,15 @@ build/logic/adc_ctrl.sp: rtl/adc_ctrl.sv tools/synth.tcl tools/logic_spice.tcl
 	mkdir -p build/logic
 	LIBERTY=$(LIBERTY) OUT=build/logic/adc_ctrl yosys -q -c tools/synth.tcl
 	tclsh tools/logic_spice.tcl build/logic/adc_ctrl.json $(KIT_CELLS) $@
+
+# The RTL with its replay bench, compiled by Icarus Verilog, for the benches that run the core
+# alone (benches/record_replay.sp, tools/replay.tcl). The kit's clock gate model needs
+# -gspecify; its timing checks only warn, so the messages go to a log.
+replay: build/logic/replay.vvp
+
+build/logic/replay.vvp: benches/logic_replay.sv rtl/adc_ctrl.sv
+	mkdir -p build/logic
+	iverilog -g2012 -gspecify -s logic_replay -o $@ benches/logic_replay.sv rtl/adc_ctrl.sv $(KIT_VERILOG) 2>build/logic/replay.log || { cat build/logic/replay.log; exit 1; }
 
 # GENERATED NETLISTS
 # Committed beside their scripts; the test target checks that they are current.
@@ -46,7 +55,7 @@ convert: all
 # TESTS
 test: all unit signoff
 
-unit: logic
+unit: logic replay
 	tclsh tools/trees.tcl | diff -q - cells/trees.sp
 	tclsh tools/levels.tcl full | diff -q - benches/convert_input.sp
 	tclsh tools/levels.tcl short | diff -q - benches/quick_input.sp

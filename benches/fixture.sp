@@ -1,7 +1,9 @@
 * The converter in its application circuit: 1 kohm input source, 50 ohm
-* references, a clock with 100 ps edges through 100 ohm, a kit buffer on every output.
-* The including deck instantiates the converter as xadc, drives input_source, range_source
-* and pd_source, and sets first_period and conversions.
+* references, a clock with 100 ps edges through 100 ohm. The including deck instantiates the
+* converter as xadc (adc, with the kit-cell logic, and loads.sp, a kit buffer on every output)
+* or its core alone as xcore (adc_core with logic_pins.sp, the logic replayed afterwards by
+* record_replay.sp), drives input_source, range_source and pd_source, and sets first_period
+* and conversions.
 .include ../cells/adc.sp
 .include ../cells/wires.sp
 .include ../cells/bank.sp
@@ -21,14 +23,6 @@ rpd pd_source PD 1k
 rrange range_source RANGE 1k
 rinput input_source AIN 1k
 
-
-* OUTPUT LOADS
-xload4 load4 D4 VDD 0 sg13g2_buf_1
-xload3 load3 D3 VDD 0 sg13g2_buf_1
-xload2 load2 D2 VDD 0 sg13g2_buf_1
-xload1 load1 D1 VDD 0 sg13g2_buf_1
-xload0 load0 D0 VDD 0 sg13g2_buf_1
-xloadv loadv VALID VDD 0 sg13g2_buf_1
 
 .param tstop={(first_period + conversions + 1) * 25n + 3n}
 .csparam tstop={tstop}

@@ -1,6 +1,7 @@
 llano-window pdcurrent: supply and reference current in power-down with CLK running
 * The current is averaged over 10 clock periods after 1 us in power-down.
 .include fixture.sp
+.include loads.sp
 xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
 .param first_period=0 conversions=50
 vinput input_source 0 0.75

@@ -4,6 +4,7 @@ llano-window pdrelease: first valid and correct code after 10 us of power-down
 * release, so the long quiet stretch costs little time; the synchroniser is cleared by PD and sees
 * the running clock from then on. The input sits at the centre of wide code 21.
 .include fixture.sp
+.include loads.sp
 xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
 .param first_period=0 conversions=410
 .param tmax=4n

@@ -1,6 +1,7 @@
 llano-window power: supply and reference power at 40 MS/s, wide range, full-scale input
 * A full-scale sine at 7/16 of the sample rate makes the trees switch on most conversions.
 .include fixture.sp
+.include loads.sp
 xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
 .param first_period=8 conversions=8
 vinput input_source 0 sin(0.75 0.3 17.5meg 0 0 0)

@@ -2,6 +2,7 @@ llano-window release table: each comparator's preamplifier output at its release
 .include release_input.sp
 vpd pd_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
 .include fixture.sp
+.include loads.sp
 xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
 
 * One line per conversion and comparator in release.txt for tools/release_table.tcl. The

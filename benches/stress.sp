@@ -2,6 +2,7 @@ llano-window stress: terminal voltages of every MOS over conversions at 0 V and 
 * Two conversions each of 0 V and VDD, wide then narrow, after a power-down release. The input and
 * RANGE change 10 ns into a period, after its sampling instant.
 .include fixture.sp
+.include loads.sp
 xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
 .param first_period=4 conversions=8
 vinput input_source 0 pwl(0 0 135n 0 135.1n {vdd} 185n {vdd} 185.1n 0 235n 0 235.1n {vdd})

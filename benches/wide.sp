@@ -7,6 +7,7 @@ vinput input_source 0 pwl(0 {ramp_start} {(first_period + conversions + 2) * 25n
 vrange range_source 0 0
 vpd pd_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
 .include fixture.sp
+.include loads.sp
 xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
 .include record.sp
 .end

@@ -88,6 +88,29 @@ foreach case {conversions_truncated.txt conversions_garbled.txt conversions_not_
     check "$case fails" [expr {$status != 0 && [dict size $figures] == 0}] $output
 }
 
+# REPLAY OF THE LOGIC ON RECORDED INPUTS
+# tests/make_replay.tcl writes the cases into build/test/replay; the replay needs make replay.
+file delete -force build/test/replay
+exec tclsh tests/make_replay.tcl build/test/replay
+proc run_replay {case} {
+    set status [catch {exec tclsh tools/convert.tcl build/test/replay/$case/conversions.txt 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $status $figures $output]
+}
+lassign [run_replay good] status figures output
+check "replay: the RTL reads 22, then 23 with bit 0 forced" [expr {$status == 0 && [same $figures max_error_lsb 0]
+    && [same $figures first_error_lsb 1] && [regexp {conversion +0 .* code 22 valid 1} $output]
+    && [regexp {conversion +1 .* code 23 valid 1} $output]}] $output
+foreach case {no_reset bad_columns no_inputs} {
+    lassign [run_replay $case] status figures output
+    check "replay: $case fails" [expr {$status != 0 && [dict size $figures] == 0}] $output
+}
+
 # RELEASE TABLE
 lassign [run_tool release_table.tcl release_worst_last.txt] status figures output
 check "release: smallest fraction found when it comes last" [expr {$status == 0 && [near $figures worst_fraction 0.5]}] $output

@@ -4,7 +4,7 @@
 
 set period 25e-9
 set settle 10e-9          ;# change level 3.6 ns after the sampling instant, in hold
-set first_period 8        ;# periods 0 to 7 are power-down and release (0 to 6 for the short form)
+set first_period 8        ;# periods 0 to 7 are power-down and release (0 to 4 for the short form)
 set edge 100e-12
 set form [expr {[llength $argv] ? [lindex $argv 0] : "full"}]
 
@@ -34,8 +34,9 @@ switch -- $form {
         lappend levels {1 0.0 2} {1 vdd 2} [list 1 [centre 1 31] 2] [list 1 [centre 1 0] 2]
     }
     short {
-        set first_period 7
-        set levels [list [list 0 [centre 0 21] 2] {0 0.0 2} {0 vdd 3}]
+        # Power-down ends at 1 ns, and VALID rises at the fourth capture after the release.
+        set first_period 5
+        set levels [list [list 0 [centre 0 21] 2] {0 vdd 3}]
         lappend levels [list 1 [centre 1 10] 2] {1 0.0 2}
     }
     release {

@@ -1,6 +1,11 @@
 # Reader of the conversions record that benches/record.sp writes:
 # "# conversions N", N lines "index input_volts range code valid margin_ns", then "# end".
+# A deck that runs the core alone (benches/record_replay.sp) writes "replay@TIME_NS" for code
+# and "replay" for valid; both then come from the logic's RTL run on the recorded inputs
+# (tools/replay.tcl), read at that time.
 # Sourced by tools/convert.tcl and tools/ramp.tcl, which define fail.
+
+source [file join [file dirname [info script]] replay.tcl]
 
 proc read_conversions {path} {
     if {$path eq "" || [catch {open $path r} channel]} {
@@ -11,6 +16,8 @@ proc read_conversions {path} {
 
     set expected -1
     set closed 0
+    set lines_read {}
+    set reads {}
     set records {}
     set number 0
     foreach line $lines {
@@ -35,6 +42,25 @@ proc read_conversions {path} {
             fail "line $number: expected six fields, got '$line'"
         }
         lassign $line index input range code valid margin
+        if {[regexp {^replay@([0-9.eE+-]+)$} $code -> time_ns] && $valid eq "replay"
+                && [string is double -strict $time_ns] && [string is integer -strict $index]} {
+            lappend reads [list $index $time_ns]
+        }
+        lappend lines_read [list $number $line]
+    }
+    set outputs {}
+    if {[llength $reads]} {
+        set outputs [replay_outputs [file dirname $path] $reads]
+    }
+    foreach entry $lines_read {
+        lassign $entry number line
+        lassign $line index input range code valid margin
+        if {[string match replay@* $code]} {
+            if {![dict exists $outputs $index]} {
+                fail "line $number: the replay read nothing for conversion $index"
+            }
+            lassign [dict get $outputs $index] code valid
+        }
         if {![string is integer -strict $index] || $index != [llength $records]
             || ![string is double -strict $input] || ![string is double -strict $margin]
             || $range ni {0 1} || $valid ni {0 1}

@@ -81,19 +81,30 @@ Block figures from the design benches (schematic, typical unless named): ladder 
 7.4 kohm at slow; sampled error 1.12 mV at typical. The block notes in doc/notes give the runs
 and corners.
 
-A conversion costs about 33 CPU seconds at typical with the 50 ps step (`make convert`: 590 s
-for 18 periods), so a ramp of 8 samples per code would take about 2.5 CPU hours at each
-corner. The ramps run outside CI with `make ramps`, and the convert bench judges each code
+A conversion of the whole converter with its kit-cell logic costs about 33 CPU seconds at
+typical with the 50 ps step (590 s for 18 periods), so a ramp of 8 samples per code would take
+about 2.5 CPU hours at each corner. The logic is 712 of the 1554 MOS devices, and the core
+alone, its logic run afterwards as RTL on the recorded inputs, costs about 14 CPU seconds a
+period (`make convert`, below). The ramps run outside CI with `make ramps`, and the convert bench judges each code
 centre once on a one-code staircase (doc/notes/converter.md).
 
 ## Commands
 
 The main job converts a few levels of both ranges at the typical corner (the centre of wide
-code 21, 0 V and VDD, then the centre of narrow code 10 and 0 V), each held for two
-conversions, and prints a table of levels, ideal codes and codes. It takes about 10 CPU
-minutes on one core:
+code 21 and VDD, then the centre of narrow code 10 and 0 V), each held for two conversions,
+and prints a table of levels, ideal codes and codes. Power-down ends at 1 ns and VALID rises
+at the fourth capture, so 5 periods lead the 9 conversions. ngspice runs the transistors of
+the core alone, loaded by the logic's input pins (benches/logic_pins.sp); the logic only
+listens to the core, so its RTL then runs in Icarus Verilog on the recorded inputs, each
+switching where it crosses half the supply (benches/record_replay.sp, tools/replay.tcl,
+benches/logic_replay.sv). It took 3 minutes 12 seconds on one core (runs/replay/make_convert.txt):
 
     make convert
+
+The ngspice d_cosim form of the same logic was tried first: its event instances raised the
+rejected timepoints from 439 to 2360 on an 11-period deck even with only PD and RANGE bridged,
+so the run took twice as long as the core alone (doc/notes/converter.md, "The logic replayed
+after the transient").
 
 The full staircase of code centres, steps and the range change is the convert bench of the
 sign-off.
@@ -123,7 +134,7 @@ benches/design.toml (release, ladder_transient, quick) run one at a time with
 | signoff | sign-off of every row (only SIGNOFF PASS is signed off) |
 | ngspice 45 with the IHP SG13G2 PSP models | every bench |
 | Yosys with read_slang, and ABC | synthesis of rtl/adc_ctrl.sv to kit cells |
-| Icarus Verilog 13 | the test of the logic (tests/logic_test.sv) on the RTL and the kit cells |
+| Icarus Verilog 13 | the test of the logic (tests/logic_test.sv) on the RTL and the kit cells; the replay of the RTL on recorded inputs (benches/logic_replay.sv) |
 | tclsh 8.6 with tcllib | the netlist scripts, the ramp and conversion post-processing, the tests |
 
 ## Repository

@@ -63,6 +63,55 @@ of the timepoints are still rejected. With the step capped at 50 ps (see "Third 
 typical") `make convert` took 590 CPU seconds, about 33 s per period, so the convert bench now
 takes about 85 CPU minutes per corner.
 
+### The logic replayed after the transient
+
+In the present netlist the logic is 712 of the 1554 MOS devices (adc_core 842), and its
+operating point took about 35 of the 589 s of the quick deck. The logic only listens to the
+core: nothing that it drives feeds back into the transistors. So `make convert` now simulates
+the core alone, loaded by the logic's input pins (benches/logic_pins.sp: the kit cells' input
+capacitance from the typical Liberty, summed over each net of the synthesised netlist), saves
+the supply and the eighteen logic inputs at every timepoint, and then runs rtl/adc_ctrl.sv in
+Icarus Verilog on them (benches/record_replay.sp, tools/replay.tcl, benches/logic_replay.sv).
+Each input switches where it crosses half the supply, found by linear interpolation between
+the two timepoints around it, rounded to 1 ps. The RTL has no cell delays, against capture
+margins of 4 ns and more.
+
+d_cosim was tried again first (runs/replay/dcosim_attempt.sp), with 18 adc_bridge inputs and
+the outputs left as event nodes read by eprvcd. Counts of the quick deck at typical, 18
+periods, the same levels:
+
+| Logic | Accepted | Rejected | Newton iterations | CPU |
+|---|---|---|---|---|
+| kit cells | 10556 | 881 | 45618 | 589 s |
+| RTL through d_cosim | 15803 | 4465 | 70320 | 328 s |
+
+and of an 11-period scratch copy of the d_cosim deck (three conversions of 0.853 V), changing
+only the bridges:
+
+| Bridged inputs | Accepted | Rejected | Newton iterations |
+|---|---|---|---|
+| none (core alone) | 6103 | 439 | 23042 |
+| PD and RANGE (2 crossings in the run) | 8876 | 2360 | 38332 |
+| CLK, PD and RANGE | 8881 | 2366 | 38368 |
+| CLK, PD, RANGE and q | 8879 | 2368 | 38369 |
+| all 18, with d_cosim | 8872 | 2329 | 38322 |
+| all 18, bridge delay 1 ns in place of 1 ps | 8872 | 2329 | 38322 |
+
+The cost does not follow the crossings: two bridges that switch once each cost as much as
+eighteen, and the bridge delay changes nothing. The presence of an event-driven instance
+changes ngspice's stepping by itself; the cause inside ngspice was not traced. The earlier
+reading of this section, that the bridges force a timepoint at every crossing, is wrong. The
+replay has no event instances, so the core runs at its own cost.
+
+`make convert` with the replay and the shorter level list (wide: code 21 and VDD; narrow:
+code 10 and 0 V; power-down ending at 1 ns, so that 5 periods lead the 9 conversions) took
+190 s in ngspice (197 s on the first run), 14 full periods, 7846 accepted and 686 rejected timepoints, 32036 Newton
+iterations, and 3 minutes 12 seconds in all (runs/replay/make_convert.txt). Every code is the
+one that the kit-cell logic gave on the same levels in the quick deck before (21, 31, 10, 0),
+and the decision margins agree within 0.03 ns. The convert, ramp, power, power-down and stress
+benches keep the kit-cell logic; moving the code centres and the ramps to the replay is the
+work of the issue on speed and corners.
+
 ## Failures met on the way
 
 - **Wrong codes in the first run.** 0.609 V converted to 16 and 0.891 V to 27. S_T opened
