@@ -72,9 +72,13 @@ ran through at the default tolerances with the 50 ps step. At typical two first 
 after a step were 1 LSB off; first conversions are recorded and not judged. The codes at typical
 were also reached before the CI run in four chunks of the staircase (runs/third_round).
 
-The confirming CI run is .ci/run on a clean clone of commit 39f55fe, which differs from this
-version in documents and run records only: SIGNOFF OPEN after 73.5 minutes and 318 CPU minutes
-on eight cores, with the same figures as above and every failing row in signoff/pending.
+The confirming CI run is .ci/run on a clean clone of commit 39f55fe: SIGNOFF OPEN after 73.5
+minutes and 318 CPU minutes on eight cores, with the same figures as above and every failing
+row in signoff/pending. The latest CI run, on a clean clone of commit 859c238 (the replay of
+the logic in `make convert`, and the output loads moved to benches/loads.sp with the same
+netlists), ended SIGNOFF OPEN after 76.6 minutes and 331.6 CPU minutes on eight cores, with
+every figure of the table unchanged; its convert runs took 4590 s (typical), 4413 s (fast)
+and 3955 s (slow).
 
 Block figures from the design benches (schematic, typical unless named): ladder node error
 0.0013 wide LSB (0.043 at fast); worst tree path 7.9 kohm at slow; S_B 2.0 kohm at typical and
