@@ -1,7 +1,9 @@
 * The input pins of the logic (adc_ctrl) as the core sees them, for benches that run the core
 * alone and replay its logic inputs into the RTL afterwards (benches/record_replay.sp).
 * Each value is the kit cells' input capacitance from the typical Liberty, summed over the
-* pins on that net in the synthesised netlist of rtl/adc_ctrl.sv.
+* pins on that net in the synthesised netlist of rtl/adc_ctrl.sv. The values were read off
+* build/logic/adc_ctrl.json and the Liberty once and typed in; nothing checks them against a new
+* synthesis, so they must be read again whenever the RTL changes.
 .subckt logic_pins VSS CLK PD RANGE q4 q3 q2 q1 q0 done4 done3 done2 done1 done0
 + dl4 dl3 dl2 dl1 dl0
 xclk CLK VSS cparasitic c=10.5f $ two synchroniser flops and the clock gate

@@ -5,7 +5,11 @@ set passed 0
 set failed 0
 
 proc run_tool {tool case} {
-    set status [catch {exec tclsh tools/$tool tests/cases/$case 2>@1} output]
+    run_path $tool tests/cases/$case
+}
+
+proc run_path {tool path} {
+    set status [catch {exec tclsh tools/$tool $path 2>@1} output]
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -93,14 +97,7 @@ foreach case {conversions_truncated.txt conversions_garbled.txt conversions_not_
 file delete -force build/test/replay
 exec tclsh tests/make_replay.tcl build/test/replay
 proc run_replay {case} {
-    set status [catch {exec tclsh tools/convert.tcl build/test/replay/$case/conversions.txt 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return [list $status $figures $output]
+    run_path convert.tcl build/test/replay/$case/conversions.txt
 }
 lassign [run_replay good] status figures output
 check "replay: the RTL reads 22, then 23 with bit 0 forced" [expr {$status == 0 && [same $figures max_error_lsb 0]
