@@ -8,7 +8,7 @@ CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all logic replay generated convert test unit logic_test logic_reset signoff ramps design clean
+.PHONY: all logic replay generated convert speed test unit logic_test logic_reset signoff ramps design clean
 
 all: logic replay generated
 
@@ -31,13 +31,19 @@ build/logic/replay.vvp: benches/logic_replay.sv rtl/adc_ctrl.sv
 
 # GENERATED NETLISTS
 # Committed beside their scripts; the test target checks that they are current.
-generated: cells/trees.sp benches/convert_input.sp benches/quick_input.sp benches/release_input.sp
+generated: cells/trees.sp benches/convert_input.sp benches/steps_input.sp benches/small_input.sp benches/quick_input.sp benches/release_input.sp
 
 cells/trees.sp: tools/trees.tcl
 	tclsh tools/trees.tcl > $@
 
 benches/convert_input.sp: tools/levels.tcl
-	tclsh tools/levels.tcl full > $@
+	tclsh tools/levels.tcl centres > $@
+
+benches/steps_input.sp: tools/levels.tcl
+	tclsh tools/levels.tcl steps > $@
+
+benches/small_input.sp: tools/levels.tcl
+	tclsh tools/levels.tcl small > $@
 
 benches/quick_input.sp: tools/levels.tcl
 	tclsh tools/levels.tcl short > $@
@@ -52,12 +58,20 @@ convert: all
 	signoff sim benches/design.toml quick --corner $(CORNER)
 	tclsh tools/convert.tcl build/signoff/design.sim.quick/spec/quick/$(CORNER)/conversions.txt
 
+# SPEED
+# Ten conversions at typical, with the kit-cell logic and in the core-alone form
+speed: all
+	signoff sim benches/design.toml speed_cells --corner typical
+	signoff sim benches/design.toml speed_core --corner typical
+
 # TESTS
 test: all unit signoff
 
 unit: logic replay
 	tclsh tools/trees.tcl | diff -q - cells/trees.sp
-	tclsh tools/levels.tcl full | diff -q - benches/convert_input.sp
+	tclsh tools/levels.tcl centres | diff -q - benches/convert_input.sp
+	tclsh tools/levels.tcl steps | diff -q - benches/steps_input.sp
+	tclsh tools/levels.tcl small | diff -q - benches/small_input.sp
 	tclsh tools/levels.tcl short | diff -q - benches/quick_input.sp
 	tclsh tools/levels.tcl release | diff -q - benches/release_input.sp
 	tclsh tests/post_test.tcl
@@ -83,10 +97,10 @@ signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # RAMPS
-# Too long for CI on two cores; run at each corner and recorded in the README.
+# The sign-off simulates the ramps at typical only; this runs them at any corner.
 ramps: all
-	signoff sim benches/ramps.toml wide --corner $(CORNER)
-	signoff sim benches/ramps.toml narrow --corner $(CORNER)
+	signoff sim benches/ramps.toml wide_corner --corner $(CORNER)
+	signoff sim benches/ramps.toml narrow_corner --corner $(CORNER)
 
 # DESIGN BENCHES
 design: all

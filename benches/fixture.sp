@@ -24,7 +24,9 @@ rrange range_source RANGE 1k
 rinput input_source AIN 1k
 
 
-.param tstop={(first_period + conversions + 1) * 25n + 3n}
+* The last conversion is captured at the end of period first_period + conversions and read
+* 2 ns later.
+.param tstop={(first_period + conversions) * 25n + 3n}
 .csparam tstop={tstop}
 .csparam conversions={conversions}
 .csparam first_period={first_period}

@@ -2,6 +2,7 @@ bottom plates at the sampling instant after full-scale steps
 .include ../cells/clockgen.sp
 .include ../cells/trackhold.sp
 .include ../cells/comparator.sp
+.include ../cells/bank.sp
 
 * SUPPLY AND CLOCK
 * starts inside a track phase so that the operating point has the latches in reset
@@ -66,12 +67,14 @@ xhold vdd 0 ain n32 st stb sb sbb con4 con4b vbst pdi pdib
 + tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 bsig3 bsig2 bsig1 bsig0 vb con4 con4 con4 con4 trackhold
 
 * COMPARATORS
-* all five are released together, which is enough for their load and kickback
-xcomp4 vdd 0 tref4 tsig4 rst pdi q4 qb4 comparator
-xcomp3 vdd 0 tref3 tsig3 rst pdi q3 qb3 comparator
-xcomp2 vdd 0 tref2 tsig2 rst pdi q2 qb2 comparator
-xcomp1 vdd 0 tref1 tsig1 rst pdi q1 qb1 comparator
-xcomp0 vdd 0 tref0 tsig0 rst pdi q0 qb0 comparator
+* all five are released together, which is enough for their load and kickback, and eq follows
+* rst
+xbias vdd 0 pdi bias comparator_bias
+xcomp4 vdd 0 tref4 tsig4 rst rst bias q4 qb4 comparator
+xcomp3 vdd 0 tref3 tsig3 rst rst bias q3 qb3 comparator
+xcomp2 vdd 0 tref2 tsig2 rst rst bias q2 qb2 comparator
+xcomp1 vdd 0 tref1 tsig1 rst rst bias q1 qb1 comparator
+xcomp0 vdd 0 tref0 tsig0 rst rst bias q0 qb0 comparator
 
 * rshunt gives the floating top plates a path at the operating point, which fails at slow without it
 .options method=gear reltol=1e-4 rshunt=1e12

@@ -1,13 +1,16 @@
 llano-window narrow: rising ramp over the narrow range at 40 MS/s
 * Sample n is taken 6.4 ns into period first_period + n, at 0.6 V + (n + 0.5) x 300 mV / conversions.
-.param per_code=8 first_period=8 conversions={32 * per_code}
+.param per_code=8 first_period=5 conversions={32 * per_code}
 .param ramp_start={0.6 + (0.5 - first_period - 0.256) * 0.3 / conversions}
 .param ramp_end={0.6 + (0.5 + conversions + 2 - 0.256) * 0.3 / conversions}
 vinput input_source 0 pwl(0 {ramp_start} {(first_period + conversions + 2) * 25n} {ramp_end})
 vrange range_source 0 {vdd}
-vpd pd_source 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
+vpd pd_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+* The core runs alone and the logic's RTL is replayed on the recorded inputs afterwards.
 .include fixture.sp
-.include loads.sp
-xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
-.include record.sp
+.include logic_pins.sp
+xcore VDD 0 AIN REFP REFN CLK PD RANGE q4 q3 q2 q1 q0 done4 done3 done2 done1 done0
++ dl4 dl3 dl2 dl1 dl0 adc_core
+xpins 0 CLK PD RANGE q4 q3 q2 q1 q0 done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0 logic_pins
+.include record_replay.sp
 .end

@@ -4,6 +4,8 @@ llano-window pdcurrent: supply and reference current in power-down with CLK runn
 .include loads.sp
 xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
 .param first_period=0 conversions=50
+* Nothing decides in power-down, so the step may exceed the 50 ps that the latches need.
+.param tmax=1n
 vinput input_source 0 0.75
 vrange range_source 0 0
 vpd pd_source 0 {vdd}

@@ -1,25 +1,23 @@
-llano-window pdrelease: first valid and correct code after 10 us of power-down
-* Two runs: the release comes 1 ns before a rising CLK edge, then 1 ns after one, each after
-* 10 us of power-down from the operating point in power-down. CLK starts four periods before the
-* release, so the long quiet stretch costs little time; the synchroniser is cleared by PD and sees
-* the running clock from then on. The input sits at the centre of wide code 21.
+llano-window pdrelease: first valid and correct code after a release from power-down
+* Two runs: the release comes 1 ns before a rising CLK edge, then 1 ns after one. Each run
+* starts from the operating point in power-down, the state that a long power-down ends in, with
+* CLK running from the start. PD clears the synchroniser, so one period of clock before the
+* release is enough. The input sits at the centre of wide code 21. Nine captures after the
+* release are read.
 .include fixture.sp
 .include loads.sp
 xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
-.param first_period=0 conversions=410
-.param tmax=4n
-.param clock_start={396 * 25n}
+.param first_period=0 conversions=10
 vinput input_source 0 {0.45 + 21.5 * 0.01875}
 vrange range_source 0 0
-.param release=9.999u
+.param release=24n
 vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0)
-
 .control
 save v(D4) v(D3) v(D2) v(D1) v(D0) v(VALID)
 let period = 25n
 let half = supply / 2
 set worst = 0
-foreach release 9.999e-06 10.001e-06
+foreach release 24e-9 26e-9
   alterparam release = $release
   reset
   run
@@ -27,7 +25,7 @@ foreach release 9.999e-06 10.001e-06
   let found = 0
   let edge = period * (floor($release / period) + 1)
   let count = 0
-  while count < 10
+  while count < 9
     let read = edge + 2n
     meas tran bit4 find v(D4) at=$&read
     meas tran bit3 find v(D3) at=$&read

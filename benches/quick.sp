@@ -9,7 +9,5 @@ vpd pd_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xcore VDD 0 AIN REFP REFN CLK PD RANGE q4 q3 q2 q1 q0 done4 done3 done2 done1 done0
 + dl4 dl3 dl2 dl1 dl0 adc_core
 xpins 0 CLK PD RANGE q4 q3 q2 q1 q0 done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0 logic_pins
-* The last conversion is read 2 ns after its capture, so the run ends there.
-.param tstop={(first_period + conversions) * 25n + 3n}
 .include record_replay.sp
 .end

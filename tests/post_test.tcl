@@ -85,8 +85,8 @@ check "smallest margin found when it comes last" [near $figures margin_min_ns 2.
 lassign [run_convert conversions_invalid.txt] status figures output
 check "a judged conversion without VALID is a full-scale error" [expr {[same $figures max_error_lsb 31] && [same $figures invalid_judged 1]}]
 lassign [run_convert conversions_staircase.txt] status figures output
-check "a one-code step is judged on its second conversion" [expr {$status == 0 && [same $figures max_error_lsb 2]}] $output
-check "the first conversion after a one-code step is recorded apart" [same $figures first_error_lsb 3]
+check "a one-code step is judged on its first conversion" [expr {$status == 0 && [same $figures max_error_lsb 3]}] $output
+check "only the first conversion of the run is recorded apart" [same $figures first_error_lsb 0]
 foreach case {conversions_truncated.txt conversions_garbled.txt conversions_not_held.txt conversions_unjudged_range.txt conversions_single_before_range.txt} {
     lassign [run_convert $case] status figures output
     check "$case fails" [expr {$status != 0 && [dict size $figures] == 0}] $output
@@ -120,6 +120,22 @@ foreach case {release_truncated.txt release_garbled.txt no_such_file.txt} {
     lassign [run_tool release_table.tcl $case] status figures output
     check "release: $case fails" [expr {$status != 0 && [dict size $figures] == 0}] $output
 }
+
+# SPEED COUNTS
+lassign [run_tool speed.tcl speed_good/rusage.txt] status figures output
+check "speed: counts read and the transient shared over 15 periods" [expr {$status == 0
+    && [same $figures accepted_timepoints 7500] && [same $figures newton_iterations 30000]
+    && [near $figures operating_point_s 10.0] && [near $figures cpu_per_conversion_s 10.0]}] $output
+foreach case {speed_cut/rusage.txt no_such_file.txt} {
+    lassign [run_tool speed.tcl $case] status figures output
+    check "speed: $case fails" [expr {$status != 0 && [dict size $figures] == 0}] $output
+}
+
+# RAMP BENCH OUTSIDE TYPICAL
+set status [catch {exec env SIGNOFF_CORNER=slow SIGNOFF_DIR=/nonexistent SIGNOFF_HEADER=none SIGNOFF_NETLIST=none tclsh tools/ramp_bench.tcl wide 2>@1} output]
+check "ramp bench: fails at slow and names make ramps" [expr {$status != 0 && [string match "*make ramps CORNER=slow*" $output]}] $output
+set status [catch {exec env SIGNOFF_CORNER=typical tclsh tools/ramp_bench.tcl sideways 2>@1} output]
+check "ramp bench: an unknown ramp fails" [expr {$status != 0}] $output
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,11 +1,12 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh tools/convert.tcl RECORDS
 #
-# RECORDS is the conversions record of benches/record.sp, by default
-# $SIGNOFF_DIR/conversions.txt. Every level is held for at least two conversions.
-# The first conversion of a level carries the memory of the step before it and is
-# recorded apart; the later ones are judged. The conversion captured after a RANGE
-# change is recorded apart as well.
+# RECORDS is the conversions record of benches/record.sp or benches/record_replay.sp, by
+# default $SIGNOFF_DIR/conversions.txt. A conversion whose level is the one before it, or one
+# LSB from it in the same range (within the 1 % that the printed levels round to), is judged. The first conversion, one after a larger step and
+# one after a RANGE change carry the memory of the step and are recorded apart, so their level
+# must be held for a second conversion. The conversion captured after a RANGE change is
+# recorded apart as well.
 
 proc fail {message} {
     puts stderr "convert: $message"
@@ -51,8 +52,9 @@ foreach record $records {
     set repeated 0
     if {$index > 0} {
         lassign [lindex $records [expr {$index - 1}]] input_before range_before
-        set step [expr {$range != $range_before || abs($input - $input_before) > 1e-6}]
-        set repeated [expr {$range == $range_before && abs($input - $input_before) < 1e-6}]
+        set change [expr {abs($input - $input_before)}]
+        set repeated [expr {$range == $range_before && $change < 1e-6}]
+        set step [expr {$range != $range_before || $change > 1.01 * [lsb $range]}]
     }
     if {$previous_step && !$repeated} {
         fail "conversion $index: the level of conversion [expr {$index - 1}] is not held for a second conversion"

@@ -1,45 +1,59 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tools/levels.tcl [full|short|release] > benches/convert_input.sp (quick_input.sp,
-# release_input.sp)
+# Usage: tclsh tools/levels.tcl [centres|steps|small|short|release] > benches/convert_input.sp
+# (steps_input.sp, small_input.sp, quick_input.sp, release_input.sp)
 
 set period 25e-9
 set settle 10e-9          ;# change level 3.6 ns after the sampling instant, in hold
-set first_period 8        ;# periods 0 to 7 are power-down and release (0 to 4 for the short form)
+set first_period 5        ;# power-down ends at 1 ns, VALID rises at the fourth capture
 set edge 100e-12
-set form [expr {[llength $argv] ? [lindex $argv 0] : "full"}]
+set form [expr {[llength $argv] ? [lindex $argv 0] : "centres"}]
 
 # LEVELS
 # Each entry is range (0 wide, 1 narrow), input volts and the number of conversions it is held.
-# Every level is held for two conversions and tools/convert.tcl judges the second. The last
-# wide level is held for three, because the capture after the RANGE change is invalid.
+# tools/convert.tcl judges a conversion whose level is the one before it or one LSB from it, so
+# the code centres climb one code a conversion. A larger step, the first level and a RANGE
+# change are held for a second conversion, and only that one is judged. The capture after a
+# RANGE change is invalid, so the last level before it is held once more.
 proc centre {range code} {
     expr {$range ? 0.6 + ($code + 0.5) * 0.009375 : 0.45 + ($code + 0.5) * 0.01875}
 }
 proc staircase {range} {
-    set levels {}
-    for {set code 0} {$code < 32} {incr code} {
-        lappend levels [list $range [centre $range $code] 2]
+    set levels [list [list $range [centre $range 0] 2]]
+    for {set code 1} {$code < 32} {incr code} {
+        lappend levels [list $range [centre $range $code] 1]
     }
     return $levels
 }
 
 switch -- $form {
-    full {
+    centres {
         set levels [staircase 0]
-        foreach code {8 31 0 31} {
-            lappend levels [list 0 [centre 0 $code] 2]
-        }
-        lappend levels {0 0.0 2} {0 vdd 3}
+        lappend levels [list 0 [centre 0 31] 1]
         lappend levels {*}[staircase 1]
-        lappend levels {1 0.0 2} {1 vdd 2} [list 1 [centre 1 31] 2] [list 1 [centre 1 0] 2]
+    }
+    steps {
+        # Steps of 0.43 and 0.58 V, then 0 V and VDD in both ranges
+        set levels [list [list 0 [centre 0 8] 2] [list 0 [centre 0 31] 2] [list 0 [centre 0 0] 2]]
+        lappend levels {0 0.0 2} {0 vdd 3} {1 0.0 2} {1 vdd 2}
+    }
+    small {
+        # 1 mV above the thresholds that comparators 4 and 3 decide, and the end thresholds
+        set levels {}
+        foreach range {0 1} {
+            foreach code {16 8 24 1 31} {
+                set threshold [expr {[centre $range $code] - 0.5 * ($range ? 0.009375 : 0.01875)}]
+                lappend levels [list $range [expr {$threshold + 0.001}] 2]
+            }
+        }
+        lset levels 4 2 3
     }
     short {
-        # Power-down ends at 1 ns, and VALID rises at the fourth capture after the release.
-        set first_period 5
         set levels [list [list 0 [centre 0 21] 2] {0 vdd 3}]
         lappend levels [list 1 [centre 1 10] 2] {1 0.0 2}
     }
     release {
+        # The release table releases power-down at 50 ns.
+        set first_period 8
         set levels {}
         foreach range {0 1} {
             lappend levels [list $range [centre $range 0] 2] [list $range [centre $range 31] 2]
@@ -47,7 +61,7 @@ switch -- $form {
         }
     }
     default {
-        puts stderr "levels: unknown form '$form' (full, short or release)"
+        puts stderr "levels: unknown form '$form' (centres, steps, small, short or release)"
         exit 1
     }
 }

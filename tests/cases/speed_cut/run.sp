@@ -1,0 +1,3 @@
+llano-window speed test case
+.param first_period=5 conversions=10
+.end

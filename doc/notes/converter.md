@@ -5,7 +5,9 @@
 cells/adc.sp holds two subcircuits. adc_core wires the clock chain, the ladder, the trees, the
 track-and-hold, the bank and the estimated wire loads of cells/wires.sp. adc adds the logic,
 synthesised from rtl/adc_ctrl.sv to 59 kit cells by tools/synth.tcl and written out as SPICE
-by tools/logic_spice.tcl. Every whole-converter bench runs these kit cells. The clock chain
+by tools/logic_spice.tcl. The benches that judge the logic's own timing (steps, pdrelease,
+power, pdcurrent and stress) run these kit cells; convert and the ramps run adc_core alone and
+replay the logic's RTL afterwards (see "Bench forms and their cost"). The clock chain
 passes con4 to the bank, which times every release from it, and five deadline taps (dl4 to
 dl0) to the logic.
 
@@ -24,9 +26,10 @@ conversion, with D and VALID checked for unknowns at every capture. It gives 113
 passed on both. The same test of the kit cells is the logic bench of signoff/adc.toml, which
 prints unknown_outputs.
 
-The whole-converter benches share benches/fixture.sp (sources, impedances, output loads) and
-benches/record.sp, which writes one line per conversion for tools/convert.tcl and
-tools/ramp.tcl.
+The whole-converter benches share benches/fixture.sp (sources and impedances) and write one
+line per conversion for tools/convert.tcl and tools/ramp.tcl, through benches/record.sp with
+the kit cells and their output loads (benches/loads.sp) or through benches/record_replay.sp
+with the core alone.
 
 ## Simulation cost
 
@@ -111,6 +114,58 @@ one that the kit-cell logic gave on the same levels in the quick deck before (21
 and the decision margins agree within 0.03 ns. The convert, ramp, power, power-down and stress
 benches keep the kit-cell logic; moving the code centres and the ramps to the replay is the
 work of the issue on speed and corners.
+
+### Bench forms and their cost
+
+The logic only listens to the core, so every bench that judges codes alone runs in the replay
+form: convert (the code centres) and the wide and narrow ramps. The kit cells stay where their
+own timing or current is judged: steps (steps of 0.43 and 0.58 V, 0 V and VDD in both ranges and
+a RANGE change, with the same 0 and 1 LSB bars as the function rows, as own rows), pdrelease,
+power, pdcurrent and stress. Every such bench now starts with power-down ending at 1 ns and 5
+periods before its first conversion, and ends 2 ns after its last capture; the extra period
+that benches/fixture.sp used to add is gone.
+
+We looked for the CPU in the make convert deck cut to 3 conversions (8 periods, core alone,
+typical, schematic; runs/speed/step_trials.txt). Device evaluation is about 80 % of the CPU
+(PSP evaluations alone about two thirds in a profile), so the cost follows timepoints times
+Newton iterations:
+
+| Trial | Accepted | Rejected | Newton iterations | Analysis CPU |
+|---|---|---|---|---|
+| 50 ps step, Sparse 1.3 (as before) | 4508 | 386 | 18154 | 107.5 s |
+| 50 ps step, KLU | 4508 | 386 | 18154 | 94.3 s |
+| 0.5 ns step | 2379 | 943 | 15486 | 76.0 s |
+| 0.5 ns step, latch sensors | 2899 | 1189 | 17659 | 84.0 s |
+| 100 ps step, latch sensors | 3514 | 958 | 17937 | 89.9 s |
+| 0.5 ns step, latch sensors, KLU | 2895 | 1199 | 17656 | 83.2 s |
+| 50 ps step, vntol 10 uV | 4508 | 387 | 17875 | 108.4 s |
+| 50 ps step, itl4 10 | 4508 | 386 | 18154 | 101.3 s |
+
+- KLU gives the same timepoints, iterations and decision times to seven digits, 12 % faster,
+  so signoff/adc.toml now sets it for every bench.
+- A larger maximum step halves the accepted timepoints but raises the rejected ones, and the
+  Newton iterations fall by only 15 %. Without the 50 ps cap the latches regenerate across
+  steps of 0.1 ns and more, which decided bits before ("Third round at typical").
+- The latch sensors (runs/speed/sensors.sp) are B sources that copy each latch's output
+  difference onto an isolated capacitor, whose truncation error holds the step short while a
+  latch regenerates. They kept the decision times within 0.2 ps of the 0.5 ns run but saved
+  only 12 % over KLU alone, and were not adopted.
+- vntol and itl4 change nothing that matters: no timepoint reaches 10 iterations.
+- Timepoints crowd into the 2 ns after each rising CLK edge (46 and 32 per ns against 19 to
+  23 elsewhere, runs/speed/timepoints_by_phase.txt). The fastest edges there are the latch
+  outputs cleared at reset and the equaliser inverters, about 21 V/ns over 1.3 V
+  (runs/speed/fast_edges.txt); later in the period they are the bootstrap's control and gate
+  nodes and the clock chain's sampling edge. They are real edges of the circuit, not
+  convergence failures, and were left as they are.
+- Only the power deck needs more than dynamic gmin stepping at its operating point: with AIN
+  at 0.75 V in power-down both gmin methods fail and source stepping takes 3117 iterations and
+  44 s; with AIN at 0.459 V dynamic gmin stepping completes in 439 iterations and 7 s, and
+  with itl1 raised to 400 it completes at 0.75 V as well (runs/speed/op_trials.txt). The node
+  that holds it back was not found.
+
+So the core costs about 11 CPU seconds a period at typical with the 50 ps step, against the
+5 s aimed at, and the kit cells about 25 s. `make speed` prints the counts of a ten-conversion
+deck in both forms.
 
 ## Failures met on the way
 
@@ -314,3 +369,28 @@ The power bench of the same run gave 391.8 uW against 399.3 uW for attempt 16 wi
 step; how much of the difference is the narrower reference switches and how much the finer
 step was not looked into. A second CI run, of commit 39f55fe with the pending list corrected,
 ended SIGNOFF OPEN after 73.5 minutes with the same figures.
+
+## The one-code staircase at typical
+
+The convert bench used to hold every code centre for two conversions and judge the second, so
+each judged conversion followed one of the same level. It now climbs the code centres one code
+a conversion and judges every conversion whose level is within one LSB of the one before
+(tools/convert.tcl), which costs half the periods and judges each code after a different one.
+At typical every wide code and every narrow code but one came out right, and narrow code 16
+read 17 (runs/staircase/convert_typical.txt). The row function_typical is open again with this
+figure.
+
+A probe of narrow codes 14 to 17 with comparator 0's nodes saved (runs/staircase,
+probe_code16.txt) shows that comparator 0 decides on the sign at its top plates, and that those
+carry two errors:
+
+- A static shift towards 1. Code 16 after code 16 gives only -1.2 mV at the tops, and code 14
+  at the start -2.0 mV, where code 15 after code 14 and code 17 after code 16 give +3.5 and
+  +4.2 mV. This is the bias towards 1 that the third round traced to the ladder sag, which is
+  still open.
+- About 1.5 mV that follows the previous conversion. Code 16 gives +1.5 mV after code 15 and
+  -1.2 mV after code 16; code 15 gives +3.5 mV after code 14 and +0.1 mV after code 16, where
+  the preamplifier still shows -3.3 mV at release and the bit comes out 0 (code 14).
+
+Neither was mended in this round. The first candidates are the ladder's recovery from the tree
+kicks of the previous conversion and the preamplifier's recovery within its slot.

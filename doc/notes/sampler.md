@@ -63,6 +63,7 @@ The stress testbench at fast gives max_vgs_v 1.63, max_vgd_v 1.63, max_vds_v 1.8
 - **Start-up divider off ratio.** The first start-up branch settled VB at 0.63 VDD because its 4 um PMOS switch had 560 ohm at typical. The switch is now 10 um and the rppd legs were resized.
 - **Measures in .control.** `val={vdd/2}` and `.param` names are not visible to `meas` inside `.control`, and `v(a,b)` in a `foreach` list is split at the comma. The benches compute `vh` from `v(vdd)` and write pair differences as `v(a)-v(b)`. A vector made with `let` after a `tran` belongs to that run's plot and disappears at the next `tran`, so running maxima are made before the first `tran`.
 - **Operating point with the latches released.** The memory bench first started with CLK low, so the comparators were released at the operating point and it failed. CLK now starts high. At slow it still failed until `rshunt=1e12` was added.
+- **Memory bench on an old comparator.** benches/memory.sp kept the comparator's port list from before the equaliser and the shared bias were added, so it no longer ran. Its comparators now take eq from rst and their tail bias from comparator_bias. At typical it gives 0.52 LSB on the first conversion after a full-scale step and 0.035 LSB on the second (`signoff sim benches/design.toml memory --corner typical`, schematic), against 0.48 and 0.03 LSB before the comparator changed. It was not rerun at slow.
 - **AIN pulled down at turn-off.** The boost capacitor's bottom was first pulled down by sbb while xinput still joined it to AIN, and AIN fell by 0.2 V as S_B opened. That pull-down is now gated by con4 (and by pd in power-down).
 - **Reference plate stiffer than the signal plate.** With each reference dummy straight to VSS, the S_T edge kicked the signal stack (soft through the shared 1 kohm source) more than the reference stack. That left a common offset of 0.3 LSB in the sampled value at typical. The shared 1 kohm return for the dummies brought the steady-state sampled error to 0.04 LSB.
 - **Bottom plates kicked at S_B turn-off.** The charge of five 6 um S_B switches moved every floating bottom plate by up to 0.3 V. Narrowing S_B to 4 um and adding xcontroltop brought the move to 0.17 V at typical. This is still open (see below).
