@@ -314,3 +314,31 @@ The power bench of the same run gave 391.8 uW against 399.3 uW for attempt 16 wi
 step; how much of the difference is the narrower reference switches and how much the finer
 step was not looked into. A second CI run, of commit 39f55fe with the pending list corrected,
 ended SIGNOFF OPEN after 73.5 minutes with the same figures.
+
+## Crossing corners
+
+Each block's shortest bench was run once at the five crossings, from benches/crossings.toml,
+on the schematic (records and figures in runs/crossings): slow_hot (ss, 1.08 V, 125 C),
+fast_cold (ff, 1.32 V, -40 C), fast_slow_passives (ff, 1.32 V, 125 C, res and cap wcs),
+slow_fast_passives (ss, 1.08 V, -40 C, res and cap bcs) and fast_low_hot (ff, 1.08 V, 125 C).
+Because the deadline margins ran out, the short convert run (quick) was run at each crossing as
+well.
+
+| Block (bench) | slow_hot | fast_cold | fast_slow_passives | slow_fast_passives | fast_low_hot |
+|---|---|---|---|---|---|
+| ladder (ladder) | works | works | works | works | works |
+| trees (switch) | works, path 9.6 kohm against 8 kohm | works | works | works | works, path 8.5 kohm |
+| track-and-hold (sampling) | works | works | works, sampled error 3.7 mV against 4.7 mV | works | works |
+| bank (delay) | works, slot 4.24 ns as at slow | works | works | works, slot 3.48 ns against 2.6 ns | works |
+| clock chain (clocks) | fails, dl0 never comes before the capture | works | works | works alone | works alone |
+| whole converter (quick) | 2 LSB off | exact | exact | 2 LSB off | 1 LSB off |
+
+At slow_hot, slow_fast_passives and fast_low_hot the deadline taps come before the decisions
+that they wait for. The logic then forces a comparator that is not metastable (comparator 2 at
+the two slow crossings and comparator 1 at fast_low_hot, in the conversion of wide code 21).
+The tap stages are rppd into cap_cmim behind one PMOS and one kit inverter. Each slot of the
+bank also holds three kit gates and the lift replica, and its plate replica is rsil. At ss with
+fast passives, and at ss or at low supply when hot, the bank's slots are 0.4 to 0.8 ns longer
+than the taps' slots. The short run is therefore 2 LSB off at the two slow crossings, against
+the 1 LSB of function_corners. No circuit was changed, and the wide ramp, the convert bench
+and the stress bench were not run at any crossing.
