@@ -22,13 +22,14 @@ References rest on vrefp 1.05 V and vrefn 0.45 V at every crossing, as at the lo
 |---|---|---|
 | ladder | ladder | operating point of the string with the trees attached, about 3 CPU s |
 | trees | switch | the bench of the trees and selects alone; ladder_transient adds the line drivers and the plates of all four trees |
-| track-and-hold | sampling | the memory bench does not run on the present cells (below) |
+| track-and-hold | sampling | the memory bench did not run on these cells (below) |
 | comparator bank | delay | the shortest bench that runs the bank's own release chain; kickback holds one comparator without the chain |
 | clock chain | clocks | its only bench |
 
-The memory bench stops while parsing on the present cells. It instantiates the comparator with
-eight nodes, from before the eq and bias ports were added ("Too few parameters for subcircuit
-type comparator", one try at typical).
+The memory bench stopped while parsing on the cells of these runs. It instantiated the comparator
+with eight nodes, from before the eq and bias ports were added ("Too few parameters for
+subcircuit type comparator", one try at typical). It was mended afterwards (sampler notes) and
+not run at the crossings.
 
 The delay bench's row carries `at = {temp = [-40, 125]}`, which `signoff sim` applies at any
 corner, so every delay run was given `--at temp=` with the crossing's own temperature (25 C at

@@ -1,0 +1,19 @@
+# Ramps at the three corners
+
+Each record is the post output and the transitions of one ramp of 8 samples per code, on the
+working tree that became commit 3f02ec4 (core alone with the logic's RTL replayed, schematic).
+The typical ones are the wide and narrow benches of signoff/adc.toml run with `signoff sim`; the
+slow and fast ones are `make ramps CORNER=slow` and `CORNER=fast`. The four corner runs shared
+the 8-core machine with other simulations, so their CPU seconds are high by about 10 %.
+
+| Record | Figures |
+|---|---|
+| wide_typical.txt | DNL 0.25 LSB, no missing code, monotonic |
+| wide_fast.txt | DNL 0.25 LSB, no missing code, monotonic |
+| wide_slow.txt | DNL 1.12 LSB, 16 missing codes (every odd code), monotonic |
+| narrow_typical.txt | INL 0.22 LSB |
+| narrow_fast.txt | INL 0.32 LSB |
+| narrow_slow.txt | INL 1.31 LSB, every odd code missing |
+
+At slow comparator 0 is released after the capture on every conversion, so bit 0 is always 0
+(doc/notes/converter.md).
