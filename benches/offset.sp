@@ -1,25 +1,24 @@
 bank offset, binary search per comparator behind its capacitor pairs
 .include ../cells/comparator.sp
 .include ../cells/bank.sp
+.include ../cells/clockgen.sp
 
 .param vbias={0.7*vdd}
 .param vbottom=0.75
 .param sample4=0.75 sample3=0.75 sample2=0.75 sample1=0.75 sample0=0.75
 .param level4=0.75 level3=0.75 level2=0.75 level1=0.75 level0=0.75
 .csparam vhalf={vdd/2}
+.csparam vdecided={0.9*vdd}
 
-* SUPPLY AND CONTROLS
-* The top plates open at 0.5 ns, rst falls at 0.8 ns and con4 rises at 1 ns. Every later
-* event comes from the bank.
+* SUPPLY AND CLOCK
+* 40 MHz, high for the first quarter. The run starts late in that quarter, with PD released
+* long before, so the operating point is the settled track state, and CLK falls at 0.2 ns.
+* sb, st, con4 and rst follow from the clock chain.
 Vdd VDD 0 {vdd}
-Vst st_source 0 pulse(0 {vdd} 0.5n 100p 100p 30n 60n)
-Rst st_source stn 500
-Vrst rst_source 0 pulse({vdd} 0 0.8n 100p 100p 30n 60n)
-Rrst rst_source rst 500
-Vcon4 con4_source 0 pulse(0 {vdd} 1n 100p 100p 30n 60n)
-Rcon4 con4_source con4 500
+Vclk clk_source 0 pulse({vdd} 0 0.2n 100p 100p 18.65n 25n)
+Rclk clk_source clk 100
 Vpd pd_source 0 0
-Rpd pd_source pd 500
+Rpd pd_source pd 1k
 
 * VB
 Vvb vb_source 0 {vbias}
@@ -51,8 +50,8 @@ Xgo_invert4 go_n4 con4 VDD 0 sg13g2_inv_1
 XRdummy4 ref_source bref4 0 rppd w=2u l=4u $ 500 ohm dummy switch
 XCsig4 psig4 bsig4 cap_cmim w=10u l=10u
 XCref4 pref4 bref4 cap_cmim w=10u l=10u
-XSsig4 psig4 stn vb VDD sg13_lv_pmos w=2u l=0.13u
-XSref4 pref4 stn vb VDD sg13_lv_pmos w=2u l=0.13u
+XSsig4 psig4 stb vb VDD sg13_lv_pmos w=2u l=0.13u
+XSref4 pref4 stb vb VDD sg13_lv_pmos w=2u l=0.13u
 
 XRtree3 level3 tree3 0 rppd w=1u l=11.5u $ 3 kohm tree and node
 XMtree_n3 tree3 done4 bsig3 0 sg13_lv_nmos w=2u l=0.13u
@@ -63,8 +62,8 @@ Xgo_invert3 go_n3 done4 VDD 0 sg13g2_inv_1
 XRdummy3 ref_source bref3 0 rppd w=2u l=4u $ 500 ohm dummy switch
 XCsig3 psig3 bsig3 cap_cmim w=10u l=10u
 XCref3 pref3 bref3 cap_cmim w=10u l=10u
-XSsig3 psig3 stn vb VDD sg13_lv_pmos w=2u l=0.13u
-XSref3 pref3 stn vb VDD sg13_lv_pmos w=2u l=0.13u
+XSsig3 psig3 stb vb VDD sg13_lv_pmos w=2u l=0.13u
+XSref3 pref3 stb vb VDD sg13_lv_pmos w=2u l=0.13u
 
 XRtree2 level2 tree2 0 rppd w=1u l=11.5u $ 3 kohm tree and node
 XMtree_n2 tree2 done3 bsig2 0 sg13_lv_nmos w=2u l=0.13u
@@ -75,8 +74,8 @@ Xgo_invert2 go_n2 done3 VDD 0 sg13g2_inv_1
 XRdummy2 ref_source bref2 0 rppd w=2u l=4u $ 500 ohm dummy switch
 XCsig2 psig2 bsig2 cap_cmim w=10u l=10u
 XCref2 pref2 bref2 cap_cmim w=10u l=10u
-XSsig2 psig2 stn vb VDD sg13_lv_pmos w=2u l=0.13u
-XSref2 pref2 stn vb VDD sg13_lv_pmos w=2u l=0.13u
+XSsig2 psig2 stb vb VDD sg13_lv_pmos w=2u l=0.13u
+XSref2 pref2 stb vb VDD sg13_lv_pmos w=2u l=0.13u
 
 XRtree1 level1 tree1 0 rppd w=1u l=11.5u $ 3 kohm tree and node
 XMtree_n1 tree1 done2 bsig1 0 sg13_lv_nmos w=2u l=0.13u
@@ -87,8 +86,8 @@ Xgo_invert1 go_n1 done2 VDD 0 sg13g2_inv_1
 XRdummy1 ref_source bref1 0 rppd w=2u l=4u $ 500 ohm dummy switch
 XCsig1 psig1 bsig1 cap_cmim w=10u l=10u
 XCref1 pref1 bref1 cap_cmim w=10u l=10u
-XSsig1 psig1 stn vb VDD sg13_lv_pmos w=2u l=0.13u
-XSref1 pref1 stn vb VDD sg13_lv_pmos w=2u l=0.13u
+XSsig1 psig1 stb vb VDD sg13_lv_pmos w=2u l=0.13u
+XSref1 pref1 stb vb VDD sg13_lv_pmos w=2u l=0.13u
 
 XRtree0 level0 tree0 0 rppd w=1u l=11.5u $ 3 kohm tree and node
 XMtree_n0 tree0 done1 bsig0 0 sg13_lv_nmos w=2u l=0.13u
@@ -99,12 +98,12 @@ Xgo_invert0 go_n0 done1 VDD 0 sg13g2_inv_1
 XRdummy0 ref_source bref0 0 rppd w=2u l=4u $ 500 ohm dummy switch
 XCsig0 psig0 bsig0 cap_cmim w=10u l=10u
 XCref0 pref0 bref0 cap_cmim w=10u l=10u
-XSsig0 psig0 stn vb VDD sg13_lv_pmos w=2u l=0.13u
-XSref0 pref0 stn vb VDD sg13_lv_pmos w=2u l=0.13u
+XSsig0 psig0 stb vb VDD sg13_lv_pmos w=2u l=0.13u
+XSref0 pref0 stb vb VDD sg13_lv_pmos w=2u l=0.13u
 
 
 * BANK
-Xbank VDD 0 psig4 psig3 psig2 psig1 psig0 pref4 pref3 pref2 pref1 pref0 rst con4 pd
+Xbank VDD 0 psig4 psig3 psig2 psig1 psig0 pref4 pref3 pref2 pref1 pref0 rst con4 pdi
 + q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0
 + done4 done3 done2 done1 done0 bank
 
@@ -133,10 +132,35 @@ XLdone2 done2 0 cparasitic c=2f
 XLdone1 done1 0 cparasitic c=2f
 XLdone0 done0 0 cparasitic c=2f
 
-.options method=gear reltol=1e-4
+* CLOCK CHAIN
+* Placed after the bank and the plates, so that each seed gives their devices the same
+* mismatch as before the chain was added.
+Xclock VDD 0 clk pd st stb sb sbb con4 con4b rst vbst pdi pdib dl4 dl3 dl2 dl1 dl0 clockgen
+
+* loads
+* the converter's gates and wires beyond those in this bench, from their gate charge at typical
+XLclk clk 0 cparasitic c=40f $ pin wire and logic
+XLst st 0 cparasitic c=50f $ ten top-plate dummies
+XLstb stb 0 cparasitic c=100f $ 6 um more on each top-plate switch, and wire
+XLsb sb 0 cparasitic c=20f
+XLsbb sbb 0 cparasitic c=10f
+XLcon4b con4b 0 cparasitic c=10f
+XLrst rst 0 cparasitic c=40f
+XLvbst vbst 0 cparasitic c=8f
+XLpdi pdi 0 cparasitic c=50f
+XLpdib pdib 0 cparasitic c=50f
+XLdl4 dl4 0 cparasitic c=3f
+XLdl3 dl3 0 cparasitic c=3f
+XLdl2 dl2 0 cparasitic c=3f
+XLdl1 dl1 0 cparasitic c=3f
+XLdl0 dl0 0 cparasitic c=3f
+
+* At typical, plain Newton and both gmin methods fail on this operating point before source
+* stepping finds it. Going straight to source stepping saves about 5 CPU seconds a transient.
+.options method=gear reltol=1e-4 gminsteps=0
 
 .control
-save q4 q3 q2 q1 q0 xbank.rst4 xbank.rst3 xbank.rst2 xbank.rst1 xbank.rst0
+save q4 q3 q2 q1 q0 done0 xbank.rst4 xbank.rst3 xbank.rst2 xbank.rst1 xbank.rst0
 + psig4 psig3 psig2 psig1 psig0 pref4 pref3 pref2 pref1 pref0
 setplot const
 let low = vector(5)*0 - 0.02
@@ -150,18 +174,22 @@ let found_high = vector(5)*0
 * BINARY SEARCH
 * q is 1 when the reference plate is above the signal plate, so a higher threshold on the
 * signal bottom pushes the comparator towards 0. Each comparator is released by the bank's
-* own chain, so the search sees the converter's release timing. The plate difference is
-* read at the comparator's own release, the difference that it decides on.
+* own chain after the clock chain, as in the converter, and the plate difference is read at
+* its own release, the difference that it decides on. The thresholds are set on their sources,
+* which needs no reset. A run ends once comparator 0, the last to be released, has decided, or
+* at the next rising edge of CLK.
 repeat 8
   foreach k 0 1 2 3 4
     let middle[$k] = (low[$k] + high[$k])/2
     let value = 0.75 + middle[$k]
-    alterparam level$k = $&value
+    alter vlevel$k dc = $&value
   end
-  reset
-  tran 20p 20n
+  stop when v(done0) gt $&vdecided
+  tran 20p 19n
+  delete all
+  let last = length(time) - 1
   foreach k 0 1 2 3 4
-    meas tran bit$k find v(q$k) at=19.9n
+    let bit$k = v(q$k)[last]
     meas tran released$k when v(xbank.rst$k)=vhalf fall=1
     let instant = released$k
     meas tran signal$k find v(psig$k) at=$&instant

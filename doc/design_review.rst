@@ -232,10 +232,14 @@ and its CI run was repeated on a clean clone.
      - high
      - Release each comparator in those benches through the bank's own chain and the clock
        chain's timing.
-     - The offset and delay benches now release every comparator through the bank's own chain
-       from con4. Offset sigma at 30 seeds, typical: 2.89, 1.90, 2.59, 2.61, 2.86 mV
-       (comparators 0 to 4); decision delay at slow 1.02 ns (-40 C) and 1.19 ns (125 C)
-       (schematic). The clock chain's own timing is not in these benches yet.
+     - The offset and delay benches now take sb, S_T, con4 and rst from the clock chain, with
+       the converter's loads on its outputs, and release every comparator through the bank's
+       own chain. Each run starts from the settled track state just before CLK falls.
+       Comparator 4 is now released 2.14 ns after con4 at typical (1.57 ns before), because its
+       chain starts when rst falls, 0.38 ns after con4. Offset sigma at 30 seeds, typical:
+       3.02, 1.97, 2.67, 2.71, 2.87 mV (comparators 0 to 4); decision delay at slow 1.03 ns
+       (-40 C) and 1.19 ns (125 C) (runs/l6, schematic). At slow comparator 0 is released
+       after the next rising edge of CLK, so the delay bench holds CLK low after its fall.
    * - L7
      - Long runs stop with "timestep too small" at REFP, which is only the first node that no
        source holds. A quarter of all timepoints are rejected, and the operating point needs

@@ -29,16 +29,16 @@ The eq timing is the same for every stage. eq rises within about 0.3 ns of the s
 | comparator | VDD VSS inp inn rst eq bias q qb |
 | bank | VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst con4 pd q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0 done4 done3 done2 done1 done0 |
 
-con4 is new. It must be low through reset and track and rise when node 32 is connected to the plate of comparator 4. rst may fall at any time before release4 (con4 plus 1.0 ns at typical and 1.6 ns at slow), since a late fall would hold comparator 4 in reset.
+con4 is new. It must be low through reset and track and rise when node 32 is connected to the plate of comparator 4. The chain stage of comparator 4 starts once con4 is high and rst is low, so a rst that falls after con4 delays every release by the difference. The clock chain lets rst fall 0.38 ns after con4 at typical and 0.54 to 0.59 ns after it at slow.
 
 ## Testbenches
 
-Every bench drives the bank through 150 fF cap_cmim pairs whose top plates are reset to VB by PMOS switches and released at 0.5 ns. rst falls at 0.8 ns and con4 rises at 1 ns. Each signal bottom plate holds its sample through a transmission gate until its own start (con4, or done of the comparator above) and then moves to its threshold through a second gate and 3 kohm of rppd. The reference bottom plate sits behind 500 ohm. Every release comes from the bank's own chain. The trees are represented by 5 fF per transmission-gate side and the logic by 2 fF per input.
+Every bench drives the bank through 150 fF cap_cmim pairs whose top plates are reset to VB by PMOS switches. The release and kickback benches drive the switches, rst and con4 from ideal pulses (in the release bench the plates are released at 0.5 ns, rst falls at 0.8 ns and con4 rises at 1 ns). The offset and delay benches take stb, rst and con4 from the clock chain instead (see "Offset and delay on the clock chain" below). Each signal bottom plate holds its sample through a transmission gate until its own start (con4, or done of the comparator above) and then moves to its threshold through a second gate and 3 kohm of rppd. The reference bottom plate sits behind 500 ohm. Every release comes from the bank's own chain. The trees are represented by 5 fF per transmission-gate side and the logic by 2 fF per input.
 
 | Bench | What it prints |
 |---|---|
 | offset | offset_comp0_mv to offset_comp4_mv, the plate difference at the threshold read at each comparator's release, from an 8-step binary search per comparator over plus and minus 20 mV of threshold |
-| delay | delay_comp*_plus_ns and delay_comp*_minus_ns from a comparator's release to its done at +5 and -5 mV of settled plate difference, delay_ns as the worst, slot_ns as the worst release-to-release time, plate_plus_mv and plate_minus_mv |
+| delay | delay_comp*_plus_ns and delay_comp*_minus_ns from a comparator's release to its done at +5 and -5 mV of plate difference at that release, delay_ns as the worst, slot_ns as the worst release-to-release time, last_release_ns from the fall of CLK to the release of comparator 0, plate_plus_mv and plate_minus_mv (comparator 4 at its release) |
 | kickback | threshold at 0.2 kohm and its shift at 0.5, 1, 2, 4 and 8 kohm of signal-plate resistance, one comparator with its drivers, eq falling 0.6 ns before the release |
 | release | release4_ns (release of comparator 4 after con4) and slot3_ns to slot0_ns; ratio_comp*, the preamplifier output at release over its value 10 ns later, at half a narrow LSB (4.69 mV) above every threshold; ratio_zero_comp*, ratio_supply_comp*, bit_zero_comp* and bit_supply_comp* with samples of 0 V and VDD and the wide thresholds that the converter reaches from them; both_high_comp*, early_done_comp* and undecided_comp* from an 8-step search that brings every input within 0.2 mV of its threshold; supply_static_ua and supply_mean_ua |
 
@@ -101,6 +101,34 @@ Three changes followed the first runs of the whole converter at typical.
 
 The release table, delay and power-down runs were made with tails of 12 uA and the VB divider at 15 uW, before the last power step. The records are in runs/converter_integration. The release table at slow was run with the 60 um replica and the rsil deadline taps: the slots came to about 3.55 ns and comparators 1 and 0 were released after 21 ns, so 0 V converted to 4 and the centres of code 31 to 28. A second run at slow with the cells of the second round stopped with timestep too small at 0.297 us. With the 50 ps step of the third round (runs/third_round, release_table_typical.txt and release_table_slow.txt) both tables ran through. At typical the table moved from 0.81 to 0.75 at its lowest, because the finer step also reads the preamplifier about 1.5 mV differently at release; comparator 0 on narrow code 31 is below the 0.8 that the design review asks for. At slow comparator 1 is released about 22.1 ns after the edge and comparator 0 never before the capture, so bit 0 is always 0 there and the last decision does not come 2 ns before the capture.
 
+## Offset and delay on the clock chain
+
+The offset and delay benches now run the clock chain itself. clockgen is driven by CLK through 100 ohm with PD low, and its outputs carry the converter's gates and wires as capacitors, sized from their gate charge at typical (100 fF more on stb for the converter's wider switches and their wire, 50 fF of dummies on st, 40 fF of wire on rst, 3 to 50 fF elsewhere). The benches' top-plate switches hang on stb and the bank's pd on pdi. Each run starts late in the high quarter of a 40 MHz period from the settled track state and CLK falls at 0.2 ns. sb, S_T, con4 and rst then follow from the chain, and every release from the bank's chain. The offset bench ends a run once comparator 0 has decided, or at the next rising edge of CLK at 19 ns. The delay bench leaves that edge out (see below) and calibrates on the plate difference at each comparator's own release instead of at 29.9 ns, so that its runs can end at the release or decision of comparator 0.
+
+The chain changes one thing for the bank. Comparator 4 is released 2.14 ns after con4 at typical instead of 1.57 ns, because its stage now starts when rst falls, 0.38 ns after con4. The release table gave 2.18 ns in the converter. Comparators 3 to 0 are released 2.02 to 2.07 ns after the decision above, as before. At every release the plate difference is within 0.13 mV of its value late in the run at typical, and within 0.19 mV at slow and 125 C. Every decision taken 5 mV from a threshold came out with the sign of its plates (probe_offset.txt, seeds 1 and 2, and probe_delay.txt in runs/l6).
+
+| Figure | Bench | Corner | Value |
+|---|---|---|---|
+| offset sigma, comparators 4 to 0 | offset, 30 seeds | typical | 2.87, 2.71, 2.67, 1.97, 3.02 mV (ideal controls: 2.95, 2.72, 2.67, 1.98, 3.03 mV) |
+| offset mean, comparators 4 to 0 | offset, 30 seeds | typical | +0.71, +0.12, -0.64, -0.30, +0.08 mV |
+| offset change at each seed against ideal controls | offset, 30 seeds | typical | comparator 4 +0.14 mV on average and at most 0.31 mV, comparators 3 to 0 at most 0.07 mV |
+| delay_ns | delay | slow, -40 / 125 C | 1.026 / 1.187 ns (ideal controls: 1.026 / 1.187 ns) |
+| slot_ns | delay | slow, -40 / 125 C | 4.00 / 4.24 ns |
+| last_release_ns | delay | slow, -40 / 125 C | 20.3 / 21.3 ns |
+| CPU per run, side by side with the benches on ideal controls | offset at typical, delay at slow | | 86 against 84 s, 46 against 39 s |
+
+All figures are from the schematic. The records are in runs/l6.
+
+We met the following on the way.
+
+- **Start from power-down.** The first version released PD 0.1 ns before a whole first period. Its operating point in power-down needed source stepping after plain Newton and both gmin methods had failed (about 6 CPU s per transient), every transient gained 6.3 ns of track, and the offsets at seeds 1 and 2 came out up to 1.0 mV away from the bench's. The top plates start from 0 V in power-down, and 0.1 ns before S_T opens a pair was still 1.3 to 1.8 mV apart with VB 27 mV low. That is the first conversion after power-down, which the pd_release row judges, so the benches start from the settled track state (whole_period.sp and whole_period.txt in runs/l6).
+- **Mismatch draws.** With the clock chain instantiated ahead of the bank every seed gave the bank different mismatch, since ngspice draws in netlist order, and no seed could be compared with the earlier bench. The chain is now the last instance, and the bank and the plates draw as before.
+- **Operating point.** At typical plain Newton and both gmin methods fail on the track-state operating point before source stepping finds it, about 3000 iterations in all. The benches set gminsteps=0 and go straight to source stepping (about 380 iterations). At slow dynamic gmin stepping succeeds, and source stepping costs 0.15 s more.
+- **Last time point.** A `meas ... find at=` on the last time point of a run ended by `stop when` failed as out of interval. The benches take the last element of the vector instead.
+- **Capture edge at slow.** With the 40 MHz clock, the next rising edge of CLK comes 18.75 ns after its fall and would reset comparator 0 at slow before its release at 20.3 ns (-40 C) and 21.3 ns (125 C). The delay bench keeps CLK low after its fall, so the row judges the decision of every comparator. The late release itself is the open item on slots at slow.
+- **Kick of the last decision.** The probe waveforms show each plate difference thrown up to 3 mV off by its own latch's decision and back within 0.1 mV of its late value only 3 to 4 ns later, so a calibration run that ended at the last decision would read comparator 0 in the middle of its kick. The calibration now reads each plate at its own release, 0.05 to 0.19 mV short of its value at 29.8 ns, which moves the delay at 5 mV by less than 1 ps.
+- **Cost.** The chain adds 126 MOS devices to 332 and raises the cost of an iteration by about 1.4. Ending each run at the last decision (offset and delay decisions) or release (delay calibration), setting the thresholds with alter instead of alterparam and reset, and going straight to source stepping bring an offset run to within 3 % of the earlier bench. A delay run costs about 1.19 times as much, because its calibration still has to run to the release of comparator 0.
+
 ## Failures met on the way
 
 - The first offset run failed its operating point with a singular matrix. The bench tied the resistor bulks to a net named VSS that exists only inside the cells. They now go to ground.
@@ -117,5 +145,5 @@ The release table, delay and power-down runs were made with tails of 12 uA and t
 
 - The slots at slow are about 4 ns against the 2.6 ns of the timing plan, because the lift replica and the longer preamplifier replica add gate and RC delay that grows by about 1.6 from typical to slow. The converter is therefore forced at slow. A chain with fewer kit gates per stage, and a faster booster, are the next steps.
 - In the converter, comparator 0 decides as if it had about 2 to 3 mV of offset towards 1 (input-referred) with no mismatch. In one run it gave 1 with -6 mV at its preamplifier output, which stayed negative through the decision. The offset bench, with the same bank alone, gives a mean below 1 mV. The third round found the causes (converter notes, "Third round at typical"): the latch regenerated across integration steps of 0.1 ns and more, which decided the bit against a right-sign input; the reference kick exceeded the signal kick by 1.4 mV at the bottom plates; and the ladder sags 1.4 to 1.8 mV while the trees are closed. The first two are mended (50 ps step, 1.9 um reference switches), the sag stays open.
-- The offset sigma is 1.9 to 2.9 mV at typical, which meets the 3.5 mV row but not the 2.5 mV design target.
+- The offset sigma is 2.0 to 3.0 mV at typical (30 seeds, on the clock chain), which meets the 3.5 mV row but not the 2.5 mV design target.
 - Power leaves 0.7 uW to the 400 uW row.
