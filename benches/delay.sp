@@ -231,6 +231,9 @@ foreach polarity 0 1
   destroy all
 end
 
+* The runs share one circuit, so this prints their total.
+rusage all
+
 * RESULTS
 * Polarity 0 is +5 mV (reference plate above signal plate), polarity 1 is -5 mV.
 let d = delay[0]

@@ -177,8 +177,9 @@ let found_high = vector(5)*0
 * own chain after the clock chain, as in the converter, and the plate difference is read at
 * its own release, the difference that it decides on. The thresholds are set on their sources,
 * which needs no reset. A run ends once comparator 0, the last to be released, has decided, or
-* at the next rising edge of CLK.
-repeat 8
+* at the next rising edge of CLK. Six steps leave a bracket of 0.63 mV of threshold, against
+* offsets of 2 to 3 mV sigma.
+repeat 6
   foreach k 0 1 2 3 4
     let middle[$k] = (low[$k] + high[$k])/2
     let value = 0.75 + middle[$k]
@@ -206,6 +207,9 @@ repeat 8
   end
   destroy all
 end
+
+* The trials share one circuit, so this prints their total.
+rusage all
 
 * RESULTS
 * The threshold lies between the last trial that gave 1 and the last that gave 0.

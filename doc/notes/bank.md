@@ -37,7 +37,7 @@ Every bench drives the bank through 150 fF cap_cmim pairs whose top plates are r
 
 | Bench | What it prints |
 |---|---|
-| offset | offset_comp0_mv to offset_comp4_mv, the plate difference at the threshold read at each comparator's release, from an 8-step binary search per comparator over plus and minus 20 mV of threshold |
+| offset | offset_comp0_mv to offset_comp4_mv, the plate difference at the threshold read at each comparator's release, from a 6-step binary search per comparator over plus and minus 20 mV of threshold |
 | delay | delay_comp*_plus_ns and delay_comp*_minus_ns from a comparator's release to its done at +5 and -5 mV of plate difference at that release, delay_ns as the worst, slot_ns as the worst release-to-release time, last_release_ns from the fall of CLK to the release of comparator 0, plate_plus_mv and plate_minus_mv (comparator 4 at its release) |
 | kickback | threshold at 0.2 kohm and its shift at 0.5, 1, 2, 4 and 8 kohm of signal-plate resistance, one comparator with its drivers, eq falling 0.6 ns before the release |
 | release | release4_ns (release of comparator 4 after con4) and slot3_ns to slot0_ns; ratio_comp*, the preamplifier output at release over its value 10 ns later, at half a narrow LSB (4.69 mV) above every threshold; ratio_zero_comp*, ratio_supply_comp*, bit_zero_comp* and bit_supply_comp* with samples of 0 V and VDD and the wide thresholds that the converter reaches from them; both_high_comp*, early_done_comp* and undecided_comp* from an 8-step search that brings every input within 0.2 mV of its threshold; supply_static_ua and supply_mean_ua |
@@ -117,7 +117,7 @@ The chain changes one thing for the bank. Comparator 4 is released 2.14 ns after
 | last_release_ns | delay | slow, -40 / 125 C | 20.3 / 21.3 ns |
 | CPU per run, side by side with the benches on ideal controls | offset at typical, delay at slow | | 86 against 84 s, 46 against 39 s |
 
-All figures are from the schematic. The records are in runs/l6.
+All figures are from the schematic. The records are in runs/l6. They were taken with eight search steps; the bench now takes six, which saves a quarter of its CPU in CI and leaves a bracket of 0.63 mV of threshold.
 
 We met the following on the way.
 

@@ -47,3 +47,7 @@ signoff wrote for seed 1, with its control section replaced by one transient to 
   apart and VB is 27 mV low.
 - One offset run costs about the same as before (86 against 84 CPU seconds side by side), one
   delay run about 1.19 times as much (46 against 39 s).
+
+offset_typical_30_six_steps.txt is the same bench after its binary search was cut from eight
+steps to six, to save CPU in CI: sigma 3.01, 2.00, 2.65, 2.69 and 2.89 mV for comparators 0
+to 4, within 0.03 mV of the eight-step run.
