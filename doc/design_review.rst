@@ -252,7 +252,11 @@ and its CI run was repeated on a clean clone.
        the maximum step at 50 ps, which the latches need anyway (converter notes, "Third round
        at typical"), the convert bench ran through at typical, slow and fast at the default
        tolerances in the CI run of commit 2ec8731, with 8 to 10 % of the timepoints rejected
-       (4 % at slow). The release table at slow was not rerun with the 50 ps step.
+       (4 % at slow). The release table at slow was not rerun with the 50 ps step. `make speed`
+       prints the counts: 8 % of the timepoints rejected with the kit cells and with the core
+       alone, 4.3 and 4.1 Newton iterations per accepted timepoint. Only the power deck's
+       operating point still needs source stepping, with AIN at 0.75 V in power-down; the node
+       was not found (converter notes, "Bench forms and their cost").
    * - L8
      - The bootstrap saw 1.81 V between two terminals of one device at typical, and the boost
        release cascode 1.79 V from drain to source at fast with AIN at VDD.
@@ -284,7 +288,10 @@ Revised plan
        a quarter LSB.
      - Release table at typical with the 50 ps step: every comparator at 0.82 or more of its
        settled output at release, except comparator 0 on narrow code 31 at 0.75, whose remainder
-       is 1.3 mV referred to the input, within a quarter LSB. The slow-hot crossing is not run.
+       is 1.3 mV referred to the input, within a quarter LSB. At the slow-hot crossing the small
+       bench (1 mV above the thresholds of comparators 4 and 3 and the end thresholds) reads up
+       to 4 LSB off, 0 at typical: every conversion there is forced, because the deadline taps
+       run ahead of the bank's chain (runs/crossings). Open, in the pending list.
    * - V2
      - AIN at 0 V lifts the signal top of comparator 4 by 0.57 V. A cascode would need its gate
        near 1.4 V at slow to keep the driven device saturated, so 12 to 25 fC reach the
@@ -294,7 +301,10 @@ Revised plan
        time before release.
      - The comparator equalises its outputs and cascode sources while eq is high. Release table at
        typical (50 ps step): at 0 V and VDD every release carries the settled sign, with 0.34 to
-       0.88 of the saturated output, and every bit is right.
+       0.88 of the saturated output, and every bit is right. The steps bench converts 0 V and
+       VDD in both ranges after steps of 0.43 and 0.58 V with the kit-cell logic at every corner
+       in CI: exact at typical and fast, 1 LSB at slow where bit 0 is always 0. At the crossings
+       the short convert run holds 0 V and VDD once each (runs/crossings).
    * - V3
      - With kit-cell logic in every conversion the ramps and convert at three corners take
        about 118 minutes on two cores before any other bench.

@@ -40,57 +40,81 @@ forced to 1 and every bit below it to 0.
 
 ## Results
 
-Every block is transistor level and the whole converter converts in ngspice. It meets its
-function rows at the three corners and its power, offset and delay rows, but not yet its
-power-down, stress, ramp, model and logic-flow rows, and the bank is not drawn. Every figure
-below is from the schematic with estimated wire loads, and names the run that made it. The CI
-run is .ci/run on a clean clone of commit 2ec8731 on eight cores of the design machine: 76
-minutes, 325 CPU minutes, SIGNOFF FAIL only because signoff/pending still listed
-function_typical and function_corners, which it then met. The pending list was corrected in
-the next commit, whose own CI run is named below the table.
+Every block is transistor level and the whole converter converts in ngspice. It meets its ramp
+rows at typical and fast, and its function_corners, steps, offset, delay and power rows. It
+misses function_typical by one narrow code, pd_current and the stress row, and the ramps and
+pd_release at slow, where comparator 0 is released after the capture. The model, the logic flow
+and the drawn bank are not built. Every figure below is from the
+schematic with estimated wire loads, and names the run that made it. "CI run" is .ci/run on a
+clean clone of commit d7cf843 held to two cores of the design machine (SIGNOFF OPEN after 115.8 minutes and 230.7 CPU minutes, every failing row in signoff/pending).
 
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
-| function_typical | 0 LSB at code centres, typical | 0 LSB: every judged code of both ranges, 0 V and VDD exact (met) | schematic | convert bench at typical, CI run |
-| function_corners | 1 LSB, every corner | 0 LSB at fast, 1 LSB at slow (met). At slow comparator 0 is released after the capture on every conversion, so bit 0 is always 0 and every odd code reads one low; the row is met by its 1 LSB only | schematic | convert bench at slow and fast, CI run |
-| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | 0.92 LSB, 0, 13 at typical on the previous circuit, not rerun (not met) | schematic | wide ramp, benches/ramps.toml (`make ramps`), outside CI |
-| narrow_inl | 0.75 LSB | 2.01 LSB at typical on the previous circuit, not rerun (not met) | schematic | narrow ramp, benches/ramps.toml, outside CI |
+| function_typical | 0 LSB at code centres, typical | 1 LSB (not met): narrow code 16 reads 17 on the conversion after code 15 of the one-code staircase, every other code of both ranges exact | schematic | convert bench at typical, CI run |
+| function_corners | 1 LSB, every corner | 1 LSB at slow and fast (met). At slow comparator 0 is released after the capture, so bit 0 is always 0 and every odd code reads one low; at fast narrow code 16 reads 17 as at typical | schematic | convert bench, CI run |
+| steps_typical, steps_corners (own rows) | 0 LSB at typical, 1 LSB | 0 LSB at typical and fast, 1 LSB at slow (met) | schematic, kit-cell logic | steps bench, CI run |
+| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | 0.25 LSB, 0, 0 at typical (met); 0.25 LSB, 0, 0 at fast (met); 1.12 LSB, 16 missing codes (every odd code), 0 at slow (not met) (not met) | schematic | wide bench at typical in the CI run; `make ramps` at slow and fast |
+| narrow_inl | 0.75 LSB | 0.22 LSB at typical (met); 0.32 LSB at fast (met); 1.31 LSB at slow (not met) (not met) | schematic | narrow bench at typical in the CI run; `make ramps` at slow and fast |
 | model_agreement | 0.25 LSB | no model yet | model | none |
-| offset_sigma_comp0 to comp4 | 3.5 mV | 3.03, 1.98, 2.67, 2.72, 2.95 mV (met) | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, CI run |
+| offset_sigma_comp0 to comp4 | 3.5 mV | 3.01, 2.00, 2.65, 2.69, 2.89 mV (met) | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, CI run |
 | decision_delay | 1.8 ns | 1.03 ns (-40 C), 1.19 ns (125 C) (met) | schematic | delay bench at slow, CI run |
-| pd_release | 200 ns | 149 ns at typical and fast, 1000 ns (no correct code) at slow (not met) | schematic | pdrelease bench, CI run |
-| power | 400 uW | 391.8 uW (supply 353.6, references 38.2) (met) | schematic | power bench at typical, CI run |
-| pd_current | 10 uA | 10.84 uA at fast (not met) | schematic | pdcurrent bench at fast, CI run |
+| pd_release | 200 ns | 149 ns at typical and fast; 1000 ns at slow, which marks no correct code within the nine captures read (not met) | schematic | pdrelease bench, CI run |
+| power | 400 uW | 391.8 uW (met) | schematic | power bench at typical, CI run |
+| pd_current | 10 uA | 10.88 uA at fast (not met) | schematic | pdcurrent bench at fast, CI run |
 | max_stress_v (own row) | 1.65 V | 2.45 V at fast, drain junctions of the bootstrap's release cascodes (not met) | schematic | stress bench at fast, CI run |
 | logic_reset | 0 | 0 (met) | RTL and kit cells in Icarus | logic bench, CI run |
 | logic_bench, logic_route, logic_setup, logic_hold, logic_derate | see the limits file | logic bench around the model and the OpenROAD flow not built yet | | |
 | sndr (stretch) | 29.5 dB | no model yet | model | none |
 | convert_60 (stretch) | 0 LSB | not built | extracted | none |
 
-The three convert runs of the CI run took 4461 s (typical), 4558 s (fast) and 3920 s (slow) and
-ran through at the default tolerances with the 50 ps step. At typical two first conversions
-after a step were 1 LSB off; first conversions are recorded and not judged. The codes at typical
-were also reached before the CI run in four chunks of the staircase (runs/third_round).
-
-The confirming CI run is .ci/run on a clean clone of commit 39f55fe: SIGNOFF OPEN after 73.5
-minutes and 318 CPU minutes on eight cores, with the same figures as above and every failing
-row in signoff/pending. The latest CI run, on a clean clone of commit 859c238 (the replay of
-the logic in `make convert`, and the output loads moved to benches/loads.sp with the same
-netlists), ended SIGNOFF OPEN after 76.6 minutes and 331.6 CPU minutes on eight cores, with
-every figure of the table unchanged; its convert runs took 4590 s (typical), 4413 s (fast)
-and 3955 s (slow).
-
 Block figures from the design benches (schematic, typical unless named): ladder node error
 0.0013 wide LSB (0.043 at fast); worst tree path 7.9 kohm at slow; S_B 2.0 kohm at typical and
 7.4 kohm at slow; sampled error 1.12 mV at typical. The block notes in doc/notes give the runs
-and corners.
+and corners. The crossing corners of the specification (slow and hot, fast and cold, passives
+against transistors, fast at low supply and hot) were run once on each block's shortest bench
+and on the short convert run; their table is in runs/crossings and doc/notes/converter.md.
 
-A conversion of the whole converter with its kit-cell logic costs about 33 CPU seconds at
-typical with the 50 ps step (590 s for 18 periods), so a ramp of 8 samples per code would take
-about 2.5 CPU hours at each corner. The logic is 712 of the 1554 MOS devices, and the core
-alone, its logic run afterwards as RTL on the recorded inputs, costs about 14 CPU seconds a
-period (`make convert`, below). The ramps run outside CI with `make ramps`, and the convert bench judges each code
-centre once on a one-code staircase (doc/notes/converter.md).
+### CPU
+
+convert, wide and narrow run the core alone and replay the logic's RTL afterwards; the other
+whole-converter benches keep the kit-cell logic (doc/notes/converter.md, "Bench forms and their
+cost"). A period costs about 11 CPU seconds in the first form and 25 in the second at typical,
+against the 5 aimed at. CPU minutes per bench and corner of the CI run, from ngspice's own CPU
+count per run (runs/ci, written by runs/ci/cpu_table.py):
+
+| Bench | Corner | Runs | CPU minutes |
+|---|---|---|---|
+| convert | fast | 1 | 13.0 |
+| convert | slow | 1 | 11.2 |
+| convert | typical | 1 | 12.6 |
+| delay | slow | 2 | 1.4 |
+| narrow | typical | 1 | 48.6 |
+| offset | typical | 30 | 33.4 |
+| pdcurrent | fast | 1 | 1.5 |
+| pdrelease | fast | 1 | 7.4 |
+| pdrelease | slow | 1 | 7.0 |
+| pdrelease | typical | 1 | 7.6 |
+| power | typical | 1 | 5.7 |
+| steps | fast | 1 | 8.2 |
+| steps | slow | 1 | 7.5 |
+| steps | typical | 1 | 8.2 |
+| stress | fast | 1 | 5.1 |
+| wide | typical | 1 | 48.7 |
+| all | | 46 | 227.1 |
+
+The table counts ngspice's analysis CPU, not the stress bench's post (about 2 minutes) or the
+build and tests before the sign-off. Its total is above the 200 CPU minutes aimed at.
+
+The two ramps would add about 100 CPU minutes at slow and 110 at fast (runs/ramps), more than
+CI on two cores can give, so the sign-off simulates them at typical only and `make ramps` runs
+them at the other corners; their rows stay pending with those figures.
+
+The CI run took 115.8 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), within the
+120 minutes asked for. A second clean clone, run at the same time on the other six cores, took
+47.6 minutes with the same figures; for its last 8 minutes other simulations shared its cores
+(runs/ci). Eight cores were not tried, since the two-core run
+held two of them. No number of cores brings CI under the 30 minutes aimed at, because one ramp
+at typical takes about 48 CPU minutes on its own.
 
 ## Commands
 
@@ -105,14 +129,6 @@ benches/logic_replay.sv). It took 3 minutes 12 seconds on one core (runs/replay/
 
     make convert
 
-The ngspice d_cosim form of the same logic was tried first: its event instances raised the
-rejected timepoints from 439 to 2360 on an 11-period deck even with only PD and RANGE bridged,
-so the run took twice as long as the core alone (doc/notes/converter.md, "The logic replayed
-after the transient").
-
-The full staircase of code centres, steps and the range change is the convert bench of the
-sign-off.
-
 The tests run the project's own tests and then `signoff run` on every configuration in signoff/:
 
     make test
@@ -122,14 +138,27 @@ design machines, and it judges the benches against the specification's rows. Onl
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
 in signoff/pending, with its reason and best figure.
 
-The ramps are too long for CI and run from benches/ramps.toml at one corner at a time:
+The ramps at any corner, and the simulator's counts of a ten-conversion deck with the kit-cell
+logic and in the core-alone form:
 
-    make ramps CORNER=typical
+    make ramps CORNER=slow
+    make speed
+
+`make speed` ran at typical while other simulations shared the machine (runs/speed/make_speed.txt):
+
+| Form | Accepted | Rejected | Newton iterations | Operating point | CPU | CPU per conversion |
+|---|---|---|---|---|---|---|
+| kit-cell logic (speed_cells) | 8378 | 751 | 35616 | 5.0 s | 455 s | 30.0 s |
+| core alone, RTL replayed (speed_core) | 8349 | 716 | 33948 | 2.4 s | 197 s | 13.0 s |
+
+A conversion is one clock period of the transient, the five periods of the power-down lead
+included.
 
 The design benches that cover the design review (ladder, switch, kickback, memory, sampling,
 clocks, release_table) run with `make design CORNER=typical` or `CORNER=slow`; the others in
-benches/design.toml (release, ladder_transient, quick) run one at a time with
-`signoff sim benches/design.toml BENCH --corner typical`.
+benches/design.toml (release, ladder_transient, quick, small) run one at a time with
+`signoff sim benches/design.toml BENCH --corner typical`, and benches/crossings.toml runs them
+at the crossing corners.
 
 ## Tools
 
@@ -147,7 +176,7 @@ benches/design.toml (release, ladder_transient, quick) run one at a time with
 |---|---|
 | cells | one hand-written SPICE subcircuit per block; cells/trees.sp is generated by tools/trees.tcl |
 | rtl | the logic in SystemVerilog |
-| benches | ngspice testbenches; benches/convert_input.sp is generated by tools/levels.tcl |
+| benches | ngspice testbenches; the *_input.sp files are generated by tools/levels.tcl |
 | tools | synthesis, netlist writers, and the post-processing of the whole-converter benches |
 | tests | tests of the post-processing; tests/cases holds the inputs that the project writes |
 | doc | the design review table and the design notes of each block |

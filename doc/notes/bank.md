@@ -124,6 +124,7 @@ We met the following on the way.
 - **Start from power-down.** The first version released PD 0.1 ns before a whole first period. Its operating point in power-down needed source stepping after plain Newton and both gmin methods had failed (about 6 CPU s per transient), every transient gained 6.3 ns of track, and the offsets at seeds 1 and 2 came out up to 1.0 mV away from the bench's. The top plates start from 0 V in power-down, and 0.1 ns before S_T opens a pair was still 1.3 to 1.8 mV apart with VB 27 mV low. That is the first conversion after power-down, which the pd_release row judges, so the benches start from the settled track state (whole_period.sp and whole_period.txt in runs/l6).
 - **Mismatch draws.** With the clock chain instantiated ahead of the bank every seed gave the bank different mismatch, since ngspice draws in netlist order, and no seed could be compared with the earlier bench. The chain is now the last instance, and the bank and the plates draw as before.
 - **Operating point.** At typical plain Newton and both gmin methods fail on the track-state operating point before source stepping finds it, about 3000 iterations in all. The benches set gminsteps=0 and go straight to source stepping (about 380 iterations). At slow dynamic gmin stepping succeeds, and source stepping costs 0.15 s more.
+- **Operating point under KLU.** signoff/adc.toml now sets KLU for every bench. With it, source stepping fails on this operating point too, and ngspice falls back to its transient operating point in every transient of the offset bench and in four of the delay bench at slow and 125 C (CI run of commit d7cf843), which signoff notes as a node that may float. The sigmas agree within 0.03 mV with the runs of runs/l6, which used Sparse 1.3, and the delays within 1 ps. The fallback was left in place.
 - **Last time point.** A `meas ... find at=` on the last time point of a run ended by `stop when` failed as out of interval. The benches take the last element of the vector instead.
 - **Capture edge at slow.** With the 40 MHz clock, the next rising edge of CLK comes 18.75 ns after its fall and would reset comparator 0 at slow before its release at 20.3 ns (-40 C) and 21.3 ns (125 C). The delay bench keeps CLK low after its fall, so the row judges the decision of every comparator. The late release itself is the open item on slots at slow.
 - **Kick of the last decision.** The probe waveforms show each plate difference thrown up to 3 mV off by its own latch's decision and back within 0.1 mV of its late value only 3 to 4 ns later, so a calibration run that ended at the last decision would read comparator 0 in the middle of its kick. The calibration now reads each plate at its own release, 0.05 to 0.19 mV short of its value at 29.8 ns, which moves the delay at 5 mV by less than 1 ps.

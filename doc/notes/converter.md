@@ -165,7 +165,8 @@ Newton iterations:
 
 So the core costs about 11 CPU seconds a period at typical with the 50 ps step, against the
 5 s aimed at, and the kit cells about 25 s. `make speed` prints the counts of a ten-conversion
-deck in both forms.
+deck in both forms. The CI run of commit d7cf843 spent 227 CPU minutes in ngspice, 97 of them in
+the two ramps at typical, and took 115.8 minutes on two cores (README, runs/ci).
 
 ## Failures met on the way
 
@@ -420,5 +421,11 @@ The tap stages are rppd into cap_cmim behind one PMOS and one kit inverter. Each
 bank also holds three kit gates and the lift replica, and its plate replica is rsil. At ss with
 fast passives, and at ss or at low supply when hot, the bank's slots are 0.4 to 0.8 ns longer
 than the taps' slots. The short run is therefore 2 LSB off at the two slow crossings, against
-the 1 LSB of function_corners. No circuit was changed, and the wide ramp, the convert bench
-and the stress bench were not run at any crossing.
+the 1 LSB of function_corners. No circuit was changed.
+
+Afterwards the small bench (1 mV above the thresholds of comparators 4 and 3 and the end
+thresholds, both ranges) ran at slow_hot, and the wide ramp at slow_hot and fast_cold
+(runs/crossings, schematic). At slow_hot every conversion is forced: the small bench reads up to
+4 LSB off (every code right at typical), and the ramp misses 27 codes with a DNL of 6.7 LSB. At
+fast_cold the ramp gives a DNL of 0.26 LSB with no missing code and no decrease. The convert and
+stress benches were not run at any crossing.

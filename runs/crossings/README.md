@@ -156,5 +156,23 @@ The quick records add the post's output and the replayed logic inputs.
 | clocks | clocks_*.txt, clocks_slow_hot_probe.txt | 37, 36, 41, 38, 37, 38 |
 | quick | quick_*.txt (no typical run) | -, 176, 180, 166, 185, 158 |
 
-The wide ramp and the convert bench were not run at any crossing, and neither was the stress
-bench. Each figure comes from one run.
+The convert and stress benches were not run at any crossing. Each figure comes from one run.
+
+## Small overdrives and the wide ramp
+
+Afterwards, on commit d7cf843, the small bench (benches/small.sp: 1 mV above the thresholds that
+comparators 4 and 3 decide and the end thresholds, both ranges, each level held for two
+conversions) ran at slow_hot and at typical, and the wide ramp of 8 samples per code
+(wide_corner of benches/ramps.toml, which benches/crossings.toml now includes) at slow_hot and
+fast_cold. All four run the core alone with the logic's RTL replayed.
+
+| Record | Corner | Figures | CPU s |
+|---|---|---|---|
+| small_typical.txt | typical | every judged code right, margin at least 4.0 ns | 326 |
+| small_slow_hot.txt | slow_hot | every conversion forced, judged codes up to 4 LSB off (16 reads 20, 8 reads 12, 1 reads 4) | 257 |
+| wide_slow_hot.txt | slow_hot | DNL 6.73 LSB, 27 missing codes, monotonic | 2452 |
+| wide_fast_cold.txt | fast_cold | DNL 0.26 LSB, no missing code, monotonic | 2992 |
+
+At slow_hot comparator 0 is never released before the capture and the deadline taps force the
+comparators above it, as in the short run, so both the small bench and the ramp fail there.
+At fast_cold the wide ramp meets its rows.

@@ -1,0 +1,15 @@
+# CI runs of commit d7cf843
+
+Both runs are .ci/run on a clean clone with an empty HOME, started a minute apart on the 8-core
+design machine: one held to cores 0 and 1, the other to cores 2 to 7. signoff runs as many
+simulations at once as it has cores. Both gave the same figures. From the six-core run's 40th minute, when only its two ramps were
+left, the crossing runs of runs/crossings used cores 2, 5, 6 and 7, and they went on beside the
+two-core run after the six-core one had ended.
+
+| Record | What it is |
+|---|---|
+| ci_d7cf843_two_cores.txt | the signoff output of the two-core run and its time: SIGNOFF OPEN after 115.8 minutes |
+| cpu_d7cf843_two_cores.md | CPU minutes per bench and corner of that run, written by cpu_table.py from its build folder |
+| ci_d7cf843_six_cores.txt | the signoff output of the six-core run and its time: SIGNOFF OPEN after 47.6 minutes |
+| cpu_d7cf843_six_cores.md | CPU minutes per bench and corner of that run, written by cpu_table.py from its build folder |
+| cpu_table.py | the script that sums ngspice's analysis CPU per run folder |
