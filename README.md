@@ -111,10 +111,11 @@ them at the other corners; their rows stay pending with those figures.
 
 The CI run took 115.8 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), within the
 120 minutes asked for. A second clean clone, run at the same time on the other six cores, took
-47.6 minutes with the same figures; for its last 8 minutes other simulations shared its cores
-(runs/ci). Eight cores were not tried, since the two-core run
-held two of them. No number of cores brings CI under the 30 minutes aimed at, because one ramp
-at typical takes about 48 CPU minutes on its own.
+47.6 minutes with the same figures; for its last 8 minutes other simulations shared its cores.
+On all eight cores, a clean clone of the next commit (2ec71e5: documents, run records and the
+text of signoff/pending) took 47.7 minutes, SIGNOFF OPEN with the same figures (runs/ci). No
+number of cores brings CI under the 30 minutes aimed at, because one ramp at typical takes
+about 48 CPU minutes on its own.
 
 ## Commands
 

@@ -148,8 +148,9 @@ Newton iterations:
   steps of 0.1 ns and more, which decided bits before ("Third round at typical").
 - The latch sensors (runs/speed/sensors.sp) are B sources that copy each latch's output
   difference onto an isolated capacitor, whose truncation error holds the step short while a
-  latch regenerates. They kept the decision times within 0.2 ps of the 0.5 ns run but saved
-  only 12 % over KLU alone, and were not adopted.
+  latch regenerates. They saved only 12 % over KLU alone and were not adopted. With the
+  0.5 ns step, with or without them, comparator 0's decisions came about 0.1 ns earlier than
+  with the 50 ps step.
 - vntol and itl4 change nothing that matters: no timepoint reaches 10 iterations.
 - Timepoints crowd into the 2 ns after each rising CLK edge (46 and 32 per ns against 19 to
   23 elsewhere, runs/speed/timepoints_by_phase.txt). The fastest edges there are the latch

@@ -13,3 +13,8 @@ two-core run after the six-core one had ended.
 | ci_d7cf843_six_cores.txt | the signoff output of the six-core run and its time: SIGNOFF OPEN after 47.6 minutes |
 | cpu_d7cf843_six_cores.md | CPU minutes per bench and corner of that run, written by cpu_table.py from its build folder |
 | cpu_table.py | the script that sums ngspice's analysis CPU per run folder |
+
+ci_2ec71e5_eight_cores.txt is .ci/run on a clean clone of the next commit, 2ec71e5, on all eight
+cores with nothing else running: SIGNOFF OPEN after 47.7 minutes. That commit changed no file
+that signoff/adc.toml's benches read, only documents, run records and the text of
+signoff/pending.
