@@ -3,10 +3,5 @@ llano-window convert: code centres of both ranges, one code a conversion, at 40 
 * recorded inputs afterwards (benches/record_replay.sp).
 .include convert_input.sp
 vpd pd_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
-.include fixture.sp
-.include logic_pins.sp
-xcore VDD 0 AIN REFP REFN CLK PD RANGE q4 q3 q2 q1 q0 done4 done3 done2 done1 done0
-+ dl4 dl3 dl2 dl1 dl0 adc_core
-xpins 0 CLK PD RANGE q4 q3 q2 q1 q0 done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0 logic_pins
-.include record_replay.sp
+.include core.sp
 .end

@@ -7,10 +7,5 @@ vinput input_source 0 pwl(0 {ramp_start} {(first_period + conversions + 2) * 25n
 vrange range_source 0 0
 vpd pd_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 * The core runs alone and the logic's RTL is replayed on the recorded inputs afterwards.
-.include fixture.sp
-.include logic_pins.sp
-xcore VDD 0 AIN REFP REFN CLK PD RANGE q4 q3 q2 q1 q0 done4 done3 done2 done1 done0
-+ dl4 dl3 dl2 dl1 dl0 adc_core
-xpins 0 CLK PD RANGE q4 q3 q2 q1 q0 done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0 logic_pins
-.include record_replay.sp
+.include core.sp
 .end
