@@ -31,7 +31,7 @@ build/logic/replay.vvp: benches/logic_replay.sv rtl/adc_ctrl.sv
 
 # GENERATED NETLISTS
 # Committed beside their scripts; the test target checks that they are current.
-generated: cells/trees.sp benches/convert_input.sp benches/steps_input.sp benches/small_input.sp benches/quick_input.sp benches/release_input.sp
+generated: cells/trees.sp benches/convert_input.sp benches/pdrelease_input.sp benches/small_input.sp benches/quick_input.sp benches/release_input.sp
 
 cells/trees.sp: tools/trees.tcl
 	tclsh tools/trees.tcl > $@
@@ -39,8 +39,8 @@ cells/trees.sp: tools/trees.tcl
 benches/convert_input.sp: tools/levels.tcl
 	tclsh tools/levels.tcl centres > $@
 
-benches/steps_input.sp: tools/levels.tcl
-	tclsh tools/levels.tcl steps > $@
+benches/pdrelease_input.sp: tools/levels.tcl
+	tclsh tools/levels.tcl pdrelease > $@
 
 benches/small_input.sp: tools/levels.tcl
 	tclsh tools/levels.tcl small > $@
@@ -70,7 +70,7 @@ test: all unit signoff
 unit: logic replay
 	tclsh tools/trees.tcl | diff -q - cells/trees.sp
 	tclsh tools/levels.tcl centres | diff -q - benches/convert_input.sp
-	tclsh tools/levels.tcl steps | diff -q - benches/steps_input.sp
+	tclsh tools/levels.tcl pdrelease | diff -q - benches/pdrelease_input.sp
 	tclsh tools/levels.tcl small | diff -q - benches/small_input.sp
 	tclsh tools/levels.tcl short | diff -q - benches/quick_input.sp
 	tclsh tools/levels.tcl release | diff -q - benches/release_input.sp

@@ -158,9 +158,7 @@ XLdl2 dl2 0 cparasitic c=3f
 XLdl1 dl1 0 cparasitic c=3f
 XLdl0 dl0 0 cparasitic c=3f
 
-* At typical, plain Newton and both gmin methods fail on this operating point before source
-* stepping finds it. Going straight to source stepping saves about 5 CPU seconds a transient.
-.options method=gear reltol=1e-4 gminsteps=0
+.options method=gear reltol=1e-4
 
 .control
 save clk done4 done3 done2 done1 done0 xbank.rst4 xbank.rst3 xbank.rst2 xbank.rst1 xbank.rst0

@@ -1,30 +1,41 @@
-llano-window pdrelease: first valid and correct code after a release from power-down
+llano-window pdrelease: first valid and correct code after a release from power-down, then steps
 * Two runs: the release comes 1 ns before a rising CLK edge, then 1 ns after one. Each run
 * starts from the operating point in power-down, the state that a long power-down ends in, with
 * CLK running from the start. PD clears the synchroniser, so one period of clock before the
-* release is enough. The input sits at the centre of wide code 21. Nine captures after the
-* release are read.
+* release is enough. The input sits at the centre of wide code 21, and up to nine captures after
+* the release are read. The first run ends at its first valid and correct code. The second goes
+* on with the kit-cell logic through steps of 0.43 and 0.58 V, 0 V and VDD in both ranges and a
+* RANGE change (benches/pdrelease_input.sp), recorded for tools/convert.tcl.
+.include pdrelease_input.sp
 .include fixture.sp
 .include loads.sp
 xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
-.param first_period=0 conversions=10
-vinput input_source 0 {0.45 + 21.5 * 0.01875}
-vrange range_source 0 0
 .param release=24n
 vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0)
+
 .control
-save v(D4) v(D3) v(D2) v(D1) v(D0) v(VALID)
 let period = 25n
 let half = supply / 2
 set worst = 0
 foreach release 24e-9 26e-9
   alterparam release = $release
   reset
-  run
-  rusage all
-  let found = 0
+  * delete all clears the saves and any stop that the first run left unused.
+  delete all
+  save v(D4) v(D3) v(D2) v(D1) v(D0) v(VALID) v(input_source) v(range_source) v(xadc.done0)
+
+  * CAPTURES
+  * The run stops 2 ns after each capture edge, and the capture is read there.
   let edge = period * (floor($release / period) + 1)
   let count = 0
+  while count < 9
+    let read = edge + count * period + 2n
+    stop when time = $&read
+    let count = count + 1
+  end
+  let found = 0
+  let count = 0
+  run
   while count < 9
     let read = edge + 2n
     meas tran bit4 find v(D4) at=$&read
@@ -45,7 +56,18 @@ foreach release 24e-9 26e-9
     echo "capture $&count after the release at $release: code $&code valid $&valid_bit"
     let edge = edge + period
     let count = count + 1
+    if $release gt 25e-9
+      resume
+    else
+      if found gt 0
+        let count = 9
+      end
+      if count lt 9
+        resume
+      end
+    end
   end
+  rusage all
   if found eq 0
     let found = 1000
   end
@@ -56,4 +78,8 @@ foreach release 24e-9 26e-9
 end
 echo "release_ns = $worst"
 .endc
+
+* STEPS
+* The second run, resumed to its end, is recorded conversion by conversion.
+.include record_codes.sp
 .end

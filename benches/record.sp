@@ -1,42 +1,7 @@
-* Records every conversion in conversions.txt for tools/convert.tcl and tools/ramp.tcl.
-* Conversion n samples in period first_period + n and is captured at the next rising edge.
+* Runs the transient and records every conversion (benches/record_codes.sp).
 .control
 save v(D4) v(D3) v(D2) v(D1) v(D0) v(VALID) v(input_source) v(range_source) v(xadc.done0)
 run
 rusage all
-
-let period = 25n
-let half = supply / 2
-* A run that stopped early leaves the record without its closing line, so the post fails.
-let finished = time[length(time) - 1] ge tstop - 1n
-echo "# conversions $&conversions" > conversions.txt
-let index = 0
-if finished eq 0
-  echo "the transient stopped before tstop"
-  let index = conversions
-end
-while index < conversions
-  let sampled = (first_period + index) * period + 6.4n
-  let captured = sampled - 6.4n + period
-  let read = captured + 2n
-  meas tran level find v(input_source) at=$&sampled
-  meas tran selected find v(range_source) at=$&sampled
-  meas tran bit4 find v(D4) at=$&read
-  meas tran bit3 find v(D3) at=$&read
-  meas tran bit2 find v(D2) at=$&read
-  meas tran bit1 find v(D1) at=$&read
-  meas tran bit0 find v(D0) at=$&read
-  meas tran flag find v(VALID) at=$&read
-  let decided = 1
-  meas tran decided when v(xadc.done0)=$&half rise=1 td=$&sampled
-  let code = 16 * (bit4 gt half) + 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
-  let narrow_bit = selected gt half
-  let valid_bit = flag gt half
-  let margin = (captured - decided) * 1e9
-  echo "$&index $&level $&narrow_bit $&code $&valid_bit $&margin" >> conversions.txt
-  let index = index + 1
-end
-if finished
-  echo "# end" >> conversions.txt
-end
 .endc
+.include record_codes.sp

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tools/levels.tcl [centres|steps|small|short|release] > benches/convert_input.sp
-# (steps_input.sp, small_input.sp, quick_input.sp, release_input.sp)
+# Usage: tclsh tools/levels.tcl [centres|pdrelease|small|short|release] > benches/convert_input.sp
+# (pdrelease_input.sp, small_input.sp, quick_input.sp, release_input.sp)
 
 set period 25e-9
 set settle 10e-9          ;# change level 3.6 ns after the sampling instant, in hold
@@ -31,9 +31,12 @@ switch -- $form {
         lappend levels [list 0 [centre 0 31] 1]
         lappend levels {*}[staircase 1]
     }
-    steps {
-        # Steps of 0.43 and 0.58 V, then 0 V and VDD in both ranges
-        set levels [list [list 0 [centre 0 8] 2] [list 0 [centre 0 31] 2] [list 0 [centre 0 0] 2]]
+    pdrelease {
+        # The centre of wide code 21 through the nine captures after the later power-down
+        # release, then steps of 0.43 and 0.58 V, then 0 V and VDD in both ranges
+        set first_period 8
+        set levels [list [list 0 [centre 0 21] 2]]
+        lappend levels [list 0 [centre 0 8] 2] [list 0 [centre 0 31] 2] [list 0 [centre 0 0] 2]
         lappend levels {0 0.0 2} {0 vdd 3} {1 0.0 2} {1 vdd 2}
     }
     small {
@@ -61,7 +64,7 @@ switch -- $form {
         }
     }
     default {
-        puts stderr "levels: unknown form '$form' (centres, steps, small, short or release)"
+        puts stderr "levels: unknown form '$form' (centres, pdrelease, small, short or release)"
         exit 1
     }
 }

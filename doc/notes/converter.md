@@ -118,12 +118,22 @@ work of the issue on speed and corners.
 ### Bench forms and their cost
 
 The logic only listens to the core, so every bench that judges codes alone runs in the replay
-form: convert (the code centres) and the wide and narrow ramps. The kit cells stay where their
-own timing or current is judged: steps (steps of 0.43 and 0.58 V, 0 V and VDD in both ranges and
-a RANGE change, with the same 0 and 1 LSB bars as the function rows, as own rows), pdrelease,
-power, pdcurrent and stress. Every such bench now starts with power-down ending at 1 ns and 5
-periods before its first conversion, and ends 2 ns after its last capture; the extra period
-that benches/fixture.sp used to add is gone.
+form: convert (the code centres) and the wide and narrow ramps. The stress bench also runs the
+core alone, loaded by the logic's input pins, because the kit cells only swing between the rails.
+The kit cells stay where their own timing or current is judged: pdrelease, power and pdcurrent.
+pdrelease releases power-down twice, 1 ns before and 1 ns after a rising CLK edge. The first
+run stops at its first valid and correct code. The second goes on, with VALID already high,
+through steps of 0.43 and 0.58 V, 0 V and VDD in both ranges and a RANGE change, which
+tools/convert.tcl judges against the same 0 and 1 LSB bars as the function rows (own rows
+steps_typical and steps_corners). This replaced a separate steps bench, which paid for its own
+power-down lead and operating point. Every other whole-converter bench starts with power-down
+ending at 1 ns and 5 periods before its first conversion, and ends 2 ns after its last capture.
+
+With KLU, the offset and delay benches find their operating points by dynamic gmin stepping in
+about 200 iterations. They used to skip gmin stepping, which had failed with the Sparse solver,
+so every transient fell back through source stepping to a transient operating point, about
+1800 iterations each. The offset bench at 30 seeds gave the same sigmas to 0.01 mV with 27 %
+fewer iterations, and the delay bench the same delays.
 
 We looked for the CPU in the make convert deck cut to 3 conversions (8 periods, core alone,
 typical, schematic; runs/speed/step_trials.txt). Device evaluation is about 80 % of the CPU
@@ -152,6 +162,14 @@ Newton iterations:
   0.5 ns step, with or without them, comparator 0's decisions came about 0.1 ns earlier than
   with the 50 ps step.
 - vntol and itl4 change nothing that matters: no timepoint reaches 10 iterations.
+- Looser tolerances (runs/speed/tolerance_trials.txt, the speed_core deck cut to 3 conversions,
+  KLU) cut the Newton iterations by 11 % (reltol 2e-3), 14 % (chgtol 1e-13, with no rejected
+  timepoint) and 2 % (abstol 1e-10). A chgtol of 1e-13 lifts the truncation-error floor above
+  the charge of most device nodes, so the 50 ps cap alone then sets the step, and comparator
+  0's decisions moved by 37 ps. A trtol of 1 moved them by 110 ps the other way. A reltol of
+  2e-3 had already given different codes for identical conversions ("Failures met on the
+  way"). None was adopted, because none comes near halving the cost and each trades away
+  accuracy in the latch timing.
 - Timepoints crowd into the 2 ns after each rising CLK edge (46 and 32 per ns against 19 to
   23 elsewhere, runs/speed/timepoints_by_phase.txt). The fastest edges there are the latch
   outputs cleared at reset and the equaliser inverters, about 21 V/ns over 1.3 V
