@@ -315,9 +315,10 @@ Revised plan
        centres, one code a conversion) and the wide and narrow ramps run the core alone and
        replay the logic's RTL on the recorded inputs afterwards, at about 11 CPU seconds a
        period at typical against the 5 aimed at (converter notes, "Bench forms and their
-       cost"). The kit cells stay in steps (0 V, VDD, the steps and the RANGE change at every
-       corner), pdrelease, power, pdcurrent and stress. The README keeps the CPU table of the
-       CI run and its times on two and on more cores. The ramps at slow and fast do not fit
+       cost"). The kit cells stay in pdrelease, whose later release runs on through 0 V,
+       VDD, the steps and the RANGE change at every corner, and in power and pdcurrent. The
+       stress bench runs the core alone, since the kit cells only swing between the rails.
+       The README keeps the CPU table of the CI run and its times on two and on more cores. The ramps at slow and fast do not fit
        and run with make ramps; their rows stay pending with those figures.
    * - V4
      - At fast with AIN at VDD the S_B gate sits at 2.64 V, so a stress row on any two

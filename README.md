@@ -46,22 +46,23 @@ misses function_typical by one narrow code, pd_current and the stress row, and t
 pd_release at slow, where comparator 0 is released after the capture. The model, the logic flow
 and the drawn bank are not built. Every figure below is from the
 schematic with estimated wire loads, and names the run that made it. "CI run" is .ci/run on a
-clean clone of commit d7cf843 held to two cores of the design machine (SIGNOFF OPEN after 115.8 minutes and 230.7 CPU minutes, every failing row in signoff/pending).
+clean clone of commit d29e27b held to two cores of the design machine (SIGNOFF OPEN after 86.5
+minutes and 170.2 CPU minutes of ngspice, every failing row in signoff/pending).
 
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
 | function_typical | 0 LSB at code centres, typical | 1 LSB (not met): narrow code 16 reads 17 on the conversion after code 15 of the one-code staircase, every other code of both ranges exact | schematic | convert bench at typical, CI run |
 | function_corners | 1 LSB, every corner | 1 LSB at slow and fast (met). At slow comparator 0 is released after the capture, so bit 0 is always 0 and every odd code reads one low; at fast narrow code 16 reads 17 as at typical | schematic | convert bench, CI run |
-| steps_typical, steps_corners (own rows) | 0 LSB at typical, 1 LSB | 0 LSB at typical and fast, 1 LSB at slow (met) | schematic, kit-cell logic | steps bench, CI run |
-| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | 0.25 LSB, 0, 0 at typical (met); 0.25 LSB, 0, 0 at fast (met); 1.12 LSB, 16 missing codes (every odd code), 0 at slow (not met) (not met) | schematic | wide bench at typical in the CI run; `make ramps` at slow and fast |
-| narrow_inl | 0.75 LSB | 0.22 LSB at typical (met); 0.32 LSB at fast (met); 1.31 LSB at slow (not met) (not met) | schematic | narrow bench at typical in the CI run; `make ramps` at slow and fast |
+| steps_typical, steps_corners (own rows) | 0 LSB at typical, 1 LSB | 0 LSB at typical and fast, 1 LSB at slow (met) | schematic, kit-cell logic | pdrelease bench (its later run), CI run |
+| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | 0.25 LSB, 0, 0 at typical (met); 0.25 LSB, 0, 0 at fast (met); 1.12 LSB, 16 missing codes (every odd code), 0 at slow (not met) | schematic | wide bench at typical in the CI run; `make ramps` at slow and fast |
+| narrow_inl | 0.75 LSB | 0.22 LSB at typical (met); 0.32 LSB at fast (met); 1.31 LSB at slow (not met) | schematic | narrow bench at typical in the CI run; `make ramps` at slow and fast |
 | model_agreement | 0.25 LSB | no model yet | model | none |
 | offset_sigma_comp0 to comp4 | 3.5 mV | 3.01, 2.00, 2.65, 2.69, 2.89 mV (met) | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, CI run |
 | decision_delay | 1.8 ns | 1.03 ns (-40 C), 1.19 ns (125 C) (met) | schematic | delay bench at slow, CI run |
 | pd_release | 200 ns | 149 ns at typical and fast; 1000 ns at slow, which marks no correct code within the nine captures read (not met) | schematic | pdrelease bench, CI run |
 | power | 400 uW | 391.8 uW (met) | schematic | power bench at typical, CI run |
 | pd_current | 10 uA | 10.88 uA at fast (not met) | schematic | pdcurrent bench at fast, CI run |
-| max_stress_v (own row) | 1.65 V | 2.45 V at fast, drain junctions of the bootstrap's release cascodes (not met) | schematic | stress bench at fast, CI run |
+| max_stress_v (own row) | 1.65 V | 2.45 V at fast, drain junctions of the bootstrap's release cascodes (not met) | schematic, core alone | stress bench at fast, CI run |
 | logic_reset | 0 | 0 (met) | RTL and kit cells in Icarus | logic bench, CI run |
 | logic_bench, logic_route, logic_setup, logic_hold, logic_derate | see the limits file | logic bench around the model and the OpenROAD flow not built yet | | |
 | sndr (stretch) | 29.5 dB | no model yet | model | none |
@@ -76,46 +77,41 @@ and on the short convert run; their table is in runs/crossings and doc/notes/con
 
 ### CPU
 
-convert, wide and narrow run the core alone and replay the logic's RTL afterwards; the other
-whole-converter benches keep the kit-cell logic (doc/notes/converter.md, "Bench forms and their
-cost"). A period costs about 11 CPU seconds in the first form and 25 in the second at typical,
+convert, wide and narrow run the core alone and replay the logic's RTL afterwards, and stress
+runs the core alone. pdrelease, power and pdcurrent keep the kit-cell logic, and pdrelease's
+later run goes on through the steps (doc/notes/converter.md, "Bench forms and their cost"). A
+period costs about 9 CPU seconds in the core-alone form and 19 with the kit cells at typical,
 against the 5 aimed at. CPU minutes per bench and corner of the CI run, from ngspice's own CPU
 count per run (runs/ci, written by runs/ci/cpu_table.py):
 
 | Bench | Corner | Runs | CPU minutes |
 |---|---|---|---|
-| convert | fast | 1 | 13.0 |
-| convert | slow | 1 | 11.2 |
-| convert | typical | 1 | 12.6 |
-| delay | slow | 2 | 1.4 |
-| narrow | typical | 1 | 48.6 |
-| offset | typical | 30 | 33.4 |
-| pdcurrent | fast | 1 | 1.5 |
-| pdrelease | fast | 1 | 7.4 |
-| pdrelease | slow | 1 | 7.0 |
-| pdrelease | typical | 1 | 7.6 |
-| power | typical | 1 | 5.7 |
-| steps | fast | 1 | 8.2 |
-| steps | slow | 1 | 7.5 |
-| steps | typical | 1 | 8.2 |
-| stress | fast | 1 | 5.1 |
-| wide | typical | 1 | 48.7 |
-| all | | 46 | 227.1 |
+| convert | fast | 1 | 11.2 |
+| convert | slow | 1 | 9.7 |
+| convert | typical | 1 | 10.7 |
+| delay | slow | 2 | 1.1 |
+| narrow | typical | 1 | 38.8 |
+| offset | typical | 30 | 22.7 |
+| pdcurrent | fast | 1 | 1.3 |
+| pdrelease | fast | 1 | 9.8 |
+| pdrelease | slow | 1 | 9.7 |
+| pdrelease | typical | 1 | 9.8 |
+| power | typical | 1 | 4.9 |
+| stress | fast | 1 | 1.8 |
+| wide | typical | 1 | 38.7 |
+| all | | 43 | 170.2 |
 
 The table counts ngspice's analysis CPU, not the stress bench's post (about 2 minutes) or the
-build and tests before the sign-off. Its total is above the 200 CPU minutes aimed at.
+build and tests before the sign-off. Its total is within the 200 CPU minutes aimed at.
 
-The two ramps would add about 100 CPU minutes at slow and 110 at fast (runs/ramps), more than
-CI on two cores can give, so the sign-off simulates them at typical only and `make ramps` runs
-them at the other corners; their rows stay pending with those figures.
+The two ramps would add about 100 CPU minutes at slow and 110 at fast (runs/ramps, run while
+other simulations shared the machine), more than CI on two cores can give, so the sign-off simulates them at typical only and `make ramps`
+runs them at the other corners; their rows stay pending with those figures.
 
-The CI run took 115.8 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), within the
-120 minutes asked for. A second clean clone, run at the same time on the other six cores, took
-47.6 minutes with the same figures; for its last 8 minutes other simulations shared its cores.
-On all eight cores, a clean clone of the next commit (2ec71e5: documents, run records and the
-text of signoff/pending) took 47.7 minutes, SIGNOFF OPEN with the same figures (runs/ci). No
-number of cores brings CI under the 30 minutes aimed at, because one ramp at typical takes
-about 48 CPU minutes on its own.
+The CI run took 86.5 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), within the 120
+minutes asked for. A second clean clone, run at the same time on the other six cores, took 39.9
+minutes with the same figures (runs/ci). No number of cores brings CI under the 30 minutes aimed
+at, because one ramp at typical takes about 39 CPU minutes on its own.
 
 ## Commands
 

@@ -182,10 +182,11 @@ Newton iterations:
   with itl1 raised to 400 it completes at 0.75 V as well (runs/speed/op_trials.txt). The node
   that holds it back was not found.
 
-So the core costs about 11 CPU seconds a period at typical with the 50 ps step, against the
-5 s aimed at, and the kit cells about 25 s. `make speed` prints the counts of a ten-conversion
-deck in both forms. The CI run of commit d7cf843 spent 227 CPU minutes in ngspice, 97 of them in
-the two ramps at typical, and took 115.8 minutes on two cores (README, runs/ci).
+So the core costs about 9 CPU seconds a period at typical with the 50 ps step, against the 5 s
+aimed at, and the kit cells about 19 s. `make speed` prints the counts of a ten-conversion deck
+in both forms. The CI run of commit d29e27b spent 170 CPU minutes in ngspice, 78 of them in the
+two ramps at typical, and took 86.5 minutes on two cores (README, runs/ci). The CPU was brought
+within the 200 minutes by the bench forms above, not by a faster period.
 
 ## Failures met on the way
 

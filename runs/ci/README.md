@@ -1,4 +1,27 @@
-# CI runs of commit d7cf843
+# CI runs
+
+## Commit d29e27b
+
+Two runs of .ci/run on clean clones with an empty HOME, started 30 s apart on the 8-core design
+machine: one held to cores 0 and 1, the other to cores 2 to 7. Nothing else ran on the machine
+while they did. Both ended SIGNOFF OPEN with the same figures, which are also those of the
+d7cf843 runs below.
+
+| Record | What it is |
+|---|---|
+| ci_d29e27b_two_cores.txt | the signoff output of the two-core run and its time: SIGNOFF OPEN after 86.5 minutes |
+| cpu_d29e27b_two_cores.md | CPU minutes per bench and corner of that run (170.2 in all), written by cpu_table.py |
+| ci_d29e27b_six_cores.txt | the signoff output of the six-core run and its time: SIGNOFF OPEN after 39.9 minutes |
+| cpu_d29e27b_six_cores.md | CPU minutes per bench and corner of that run (173.9 in all), written by cpu_table.py |
+
+The benches that d29e27b left as they were (convert, wide, narrow, power, pdcurrent) read
+10 to 20 % less CPU than in the d7cf843 runs, with the same netlists. The d7cf843 runs shared the
+machine with the crossing runs for part of their time; that share was not measured apart. The
+change itself is best read on the benches that it touched: pdrelease and steps together 45.9 to
+29.3 CPU minutes, offset 33.4 to 22.7, stress 5.1 to 1.8, and in the offset bench's Newton
+iterations, 27 % fewer per seed.
+
+## Commit d7cf843
 
 Both runs are .ci/run on a clean clone with an empty HOME, started a minute apart on the 8-core
 design machine: one held to cores 0 and 1, the other to cores 2 to 7. signoff runs as many

@@ -1,7 +1,7 @@
 # Speed of the whole-converter benches
 
 These records back "Bench forms and their cost" in doc/notes/converter.md. Every run is at typical
-on the schematic, with the cells of commit 58b7b13.
+on the schematic, with the cells of commit 58b7b13, which c124baf still has.
 
 | Record | What it is |
 |---|---|
@@ -10,6 +10,8 @@ on the schematic, with the cells of commit 58b7b13.
 | timepoints_by_phase.txt | accepted timepoints per nanosecond after the rising CLK edge in three of the trials |
 | fast_edges.txt | the fastest node edges in three windows of one period, from a 7-period run with every node saved |
 | op_trials.txt | the operating point of the power deck (kit-cell logic) with AIN at 0.75 V and 0.459 V, and with itl1 at 400 |
+| tolerance_trials.txt | counts, CPU and comparator 0's decision times of the speed_core deck of commit c124baf cut to 3 conversions, with reltol, abstol, chgtol and trtol changed alone and abstol with chgtol (KLU) |
+| speed_core_c124baf.txt | make speed's core-alone deck on commit c124baf, run by itself at first: 9.15 CPU s a conversion |
 
 The trials ran as plain ngspice runs of copies of the signoff run folder, several at once on
 the 8-core design machine, so their CPU seconds are good to about 10 %; the timepoints and
