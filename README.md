@@ -62,7 +62,7 @@ minutes and 170.2 CPU minutes of ngspice, every failing row in signoff/pending).
 | pd_release | 200 ns | 149 ns at typical and fast; 1000 ns at slow, which marks no correct code within the nine captures read (not met) | schematic | pdrelease bench, CI run |
 | power | 400 uW | 391.8 uW (met) | schematic | power bench at typical, CI run |
 | pd_current | 10 uA | 10.88 uA at fast (not met) | schematic | pdcurrent bench at fast, CI run |
-| max_stress_v (own row) | 1.65 V | 2.45 V at fast, drain junctions of the bootstrap's release cascodes (not met) | schematic, core alone | stress bench at fast, CI run |
+| max_stress_v (own row) | 1.65 V | 2.45 V at fast, drain junctions of the bootstrap's release cascodes; VGS 2.10 V in comparator 4's equaliser output device (not met) | schematic, core alone | stress bench at fast, CI run |
 | logic_reset | 0 | 0 (met) | RTL and kit cells in Icarus | logic bench, CI run |
 | logic_bench, logic_route, logic_setup, logic_hold, logic_derate | see the limits file | logic bench around the model and the OpenROAD flow not built yet | | |
 | sndr (stretch) | 29.5 dB | no model yet | model | none |

@@ -55,7 +55,7 @@ and its sampled error reads about -1 mV with 1.9 um, where the whole converter s
 within 0.2 mV at 0.6 and 0.7 V (see the converter notes, "Third round at typical"); the
 converter is the case that decides, so the narrower switch stays.
 
-The stress testbench at fast gives max_vgs_v 1.63, max_vgd_v 1.63, max_vds_v 1.81, max_vgb_off_v 1.57, max_junction_v 2.45 and max_stress_v 2.45 V over the whole converter (schematic). The VDS, VGS and VGD maxima lie in the bank and the tree boosters. A device counts as off while its gate is less than 0.3 V beyond both source and drain.
+The stress testbench at fast first gave max_vgs_v 1.63, max_vgd_v 1.63, max_vds_v 1.81, max_vgb_off_v 1.57, max_junction_v 2.45 and max_stress_v 2.45 V over the whole converter (schematic), with the VDS, VGS and VGD maxima in the bank and the tree boosters. The CI run of commit d29e27b, which runs the core alone, gives max_vgs_v 2.10 and max_vgd_v 2.09 V in comparator 4's equaliser output device just after the rising CLK edge, max_vds_v 1.62, max_vgb_off_v 1.55 and max_junction_v 2.45 V. The kit-cell form of commit c124baf gave the same within 0.02 V. A device counts as off while its gate is less than 0.3 V beyond both source and drain.
 
 ## Failures met on the way
 
