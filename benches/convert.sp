@@ -4,4 +4,5 @@ llano-window convert: code centres of both ranges, one code a conversion, at 40 
 .include convert_input.sp
 vpd pd_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 .include core.sp
+.include record_replay.sp
 .end

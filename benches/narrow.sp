@@ -8,4 +8,5 @@ vrange range_source 0 {vdd}
 vpd pd_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 * The core runs alone and the logic's RTL is replayed on the recorded inputs afterwards.
 .include core.sp
+.include record_replay.sp
 .end

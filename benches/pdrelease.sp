@@ -25,19 +25,15 @@ foreach release 24e-9 26e-9
   save v(D4) v(D3) v(D2) v(D1) v(D0) v(VALID) v(input_source) v(range_source) v(xadc.done0)
 
   * CAPTURES
-  * The run stops 2 ns after each capture edge, and the capture is read there.
+  * The run stops 2 ns after each capture edge, and the capture is read there. The first run
+  * stops for good at its first valid and correct code, the second resumes to its end.
   let edge = period * (floor($release / period) + 1)
-  let count = 0
-  while count < 9
-    let read = edge + count * period + 2n
-    stop when time = $&read
-    let count = count + 1
-  end
+  let read = edge + 2n
   let found = 0
   let count = 0
+  stop when time = $&read
   run
   while count < 9
-    let read = edge + 2n
     meas tran bit4 find v(D4) at=$&read
     meas tran bit3 find v(D3) at=$&read
     meas tran bit2 find v(D2) at=$&read
@@ -55,14 +51,18 @@ foreach release 24e-9 26e-9
     end
     echo "capture $&count after the release at $release: code $&code valid $&valid_bit"
     let edge = edge + period
+    let read = read + period
     let count = count + 1
-    if $release gt 25e-9
-      resume
-    else
+    if $release lt period
       if found gt 0
         let count = 9
       end
-      if count lt 9
+    end
+    if count lt 9
+      stop when time = $&read
+      resume
+    else
+      if $release gt period
         resume
       end
     end

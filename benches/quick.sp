@@ -5,4 +5,5 @@ llano-window quick convert: a few levels in both ranges, 0 V and VDD, at 40 MS/s
 .include quick_input.sp
 vpd pd_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 .include core.sp
+.include record_replay.sp
 .end

@@ -5,4 +5,5 @@ llano-window small: 1 mV above the main thresholds of both ranges at 40 MS/s
 .include small_input.sp
 vpd pd_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 .include core.sp
+.include record_replay.sp
 .end

@@ -6,4 +6,5 @@ vinput input_source 0 pwl(0 0.8 {(first_period + conversions + 2) * 25n} 0.85)
 vrange range_source 0 0
 vpd pd_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 .include core.sp
+.include record_replay.sp
 .end

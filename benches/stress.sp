@@ -3,11 +3,7 @@ llano-window stress: terminal voltages of every MOS over conversions at 0 V and 
 * RANGE change 10 ns into a period, after its sampling instant.
 * The core runs alone, loaded by the logic's input pins. The logic's kit cells swing between the
 * rails only, so the bootstrapped and cascoded analog devices are the ones at risk.
-.include fixture.sp
-.include logic_pins.sp
-xcore VDD 0 AIN REFP REFN CLK PD RANGE q4 q3 q2 q1 q0 done4 done3 done2 done1 done0
-+ dl4 dl3 dl2 dl1 dl0 adc_core
-xpins 0 CLK PD RANGE q4 q3 q2 q1 q0 done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0 logic_pins
+.include core.sp
 .param first_period=4 conversions=8
 vinput input_source 0 pwl(0 0 135n 0 135.1n {vdd} 185n {vdd} 185.1n 0 235n 0 235.1n {vdd})
 vrange range_source 0 pwl(0 0 185n 0 185.1n {vdd})

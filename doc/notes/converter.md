@@ -5,9 +5,10 @@
 cells/adc.sp holds two subcircuits. adc_core wires the clock chain, the ladder, the trees, the
 track-and-hold, the bank and the estimated wire loads of cells/wires.sp. adc adds the logic,
 synthesised from rtl/adc_ctrl.sv to 59 kit cells by tools/synth.tcl and written out as SPICE
-by tools/logic_spice.tcl. The benches that judge the logic's own timing (steps, pdrelease,
-power, pdcurrent and stress) run these kit cells; convert and the ramps run adc_core alone and
-replay the logic's RTL afterwards (see "Bench forms and their cost"). The clock chain
+by tools/logic_spice.tcl. The benches that judge the logic's own timing or current
+(pdrelease with its steps, power and pdcurrent) run these kit cells. Convert and the ramps run
+adc_core alone and replay the logic's RTL afterwards, and stress runs adc_core alone (see
+"Bench forms and their cost"). The clock chain
 passes con4 to the bank, which times every release from it, and five deadline taps (dl4 to
 dl0) to the logic.
 
@@ -190,6 +191,11 @@ within the 200 minutes by the bench forms above, not by a faster period.
 
 ## Failures met on the way
 
+- **Captures read past the end of a run.** The first form of the merged pdrelease bench
+  stopped its first run at the first valid and correct code but went on reading the remaining
+  captures, whose instants lay beyond the run's last point. The measures failed and kept
+  their old values, and signoff voided the run. The capture loop now ends with the run, and
+  each stop is set only once the capture before it has been read.
 - **Wrong codes in the first run.** 0.609 V converted to 16 and 0.891 V to 27. S_T opened
   first and S_B then kicked the floating bottom plates by about 0.17 V, so every comparator
   saw a large wrong-sign input until its tree had moved the plate back. The sampling order was
