@@ -110,8 +110,10 @@ runs them at the other corners; their rows stay pending with those figures.
 
 The CI run took 86.5 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), within the 120
 minutes asked for. A second clean clone, run at the same time on the other six cores, took 39.9
-minutes with the same figures (runs/ci). No number of cores brings CI under the 30 minutes aimed
-at, because one ramp at typical takes about 39 CPU minutes on its own.
+minutes with the same figures (runs/ci). On all eight cores, a clean clone of 468542b, which
+rewrote pdrelease's capture loop and moved an include without changing a figure, took 41.0
+minutes (178.9 CPU minutes). No number of cores brings CI under the 30 minutes aimed at,
+because one ramp at typical takes about 39 CPU minutes on its own.
 
 ## Commands
 

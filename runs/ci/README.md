@@ -21,6 +21,14 @@ change itself is best read on the benches that it touched: pdrelease and steps t
 29.3 CPU minutes, offset 33.4 to 22.7, stress 5.1 to 1.8, and in the offset bench's Newton
 iterations, 27 % fewer per seed.
 
+## Commit 468542b
+
+ci_468542b_eight_cores.txt is .ci/run on a clean clone of 468542b on all eight cores with nothing
+else running, empty HOME: SIGNOFF OPEN after 41.0 minutes with the same figures, 178.9 CPU
+minutes (cpu_468542b_eight_cores.md). That commit reorders pdrelease's stops and moves an
+include of the core-alone decks; their flattened netlists and control text are unchanged apart
+from pdrelease's capture loop, whose figures at the three corners were unchanged.
+
 ## Commit d7cf843
 
 Both runs are .ci/run on a clean clone with an empty HOME, started a minute apart on the 8-core
