@@ -8,7 +8,7 @@ CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all logic replay generated convert speed test unit logic_test logic_reset signoff ramps design clean
+.PHONY: all logic replay generated convert speed split test unit logic_test logic_reset signoff ramps design clean
 
 all: logic replay generated
 
@@ -31,13 +31,16 @@ build/logic/replay.vvp: benches/logic_replay.sv rtl/adc_ctrl.sv
 
 # GENERATED NETLISTS
 # Committed beside their scripts; the test target checks that they are current.
-generated: cells/trees.sp benches/convert_input.sp benches/pdrelease_input.sp benches/small_input.sp benches/quick_input.sp benches/release_input.sp
+generated: cells/trees.sp benches/logic_pins.sp benches/convert_input.sp benches/pdrelease_input.sp benches/small_input.sp benches/quick_input.sp benches/release_input.sp
 
 cells/trees.sp: tools/trees.tcl
 	tclsh tools/trees.tcl > $@
 
+benches/logic_pins.sp: tools/logic_pins.tcl build/logic/adc_ctrl.sp
+	tclsh tools/logic_pins.tcl build/logic/adc_ctrl.json $(LIBERTY) > $@
+
 benches/convert_input.sp: tools/levels.tcl
-	tclsh tools/levels.tcl centres > $@
+	tclsh tools/levels.tcl held > $@
 
 benches/pdrelease_input.sp: tools/levels.tcl
 	tclsh tools/levels.tcl pdrelease > $@
@@ -64,12 +67,20 @@ speed: all
 	signoff sim benches/design.toml speed_cells --corner typical
 	signoff sim benches/design.toml speed_core --corner typical
 
+# POWER BY BLOCK
+# Copies of the power bench (typical) and the pdcurrent bench (fast) with a supply for each
+# block, in build/split (tools/split_power.py)
+split: all
+	python3 tools/split_power.py build/split
+	cd build/split && $(MAKE) -s all && signoff sim benches/split.toml power_split --corner typical && signoff sim benches/split.toml pdcurrent_split --corner fast
+
 # TESTS
 test: all unit signoff
 
 unit: logic replay
 	tclsh tools/trees.tcl | diff -q - cells/trees.sp
-	tclsh tools/levels.tcl centres | diff -q - benches/convert_input.sp
+	tclsh tools/logic_pins.tcl build/logic/adc_ctrl.json $(LIBERTY) | diff -q - benches/logic_pins.sp
+	tclsh tools/levels.tcl held | diff -q - benches/convert_input.sp
 	tclsh tools/levels.tcl pdrelease | diff -q - benches/pdrelease_input.sp
 	tclsh tools/levels.tcl small | diff -q - benches/small_input.sp
 	tclsh tools/levels.tcl short | diff -q - benches/quick_input.sp

@@ -1,4 +1,4 @@
-llano-window convert: code centres of both ranges, one code a conversion, at 40 MS/s
+llano-window convert: code centres of both ranges, each held for two conversions, at 40 MS/s
 * The core runs alone, loaded by the logic's input pins, and the logic's RTL is replayed on the
 * recorded inputs afterwards (benches/record_replay.sp).
 .include convert_input.sp

@@ -69,12 +69,12 @@ xhold vdd 0 ain n32 st stb sb sbb con4 con4b vbst pdi pdib
 * COMPARATORS
 * all five are released together, which is enough for their load and kickback, and eq follows
 * rst
-xbias vdd 0 pdi bias comparator_bias
-xcomp4 vdd 0 tref4 tsig4 rst rst bias q4 qb4 comparator
-xcomp3 vdd 0 tref3 tsig3 rst rst bias q3 qb3 comparator
-xcomp2 vdd 0 tref2 tsig2 rst rst bias q2 qb2 comparator
-xcomp1 vdd 0 tref1 tsig1 rst rst bias q1 qb1 comparator
-xcomp0 vdd 0 tref0 tsig0 rst rst bias q0 qb0 comparator
+xbias vdd 0 pdi bias cascode comparator_bias
+xcomp4 vdd 0 tref4 tsig4 rst rst bias cascode q4 qb4 comparator
+xcomp3 vdd 0 tref3 tsig3 rst rst bias cascode q3 qb3 comparator
+xcomp2 vdd 0 tref2 tsig2 rst rst bias cascode q2 qb2 comparator
+xcomp1 vdd 0 tref1 tsig1 rst rst bias cascode q1 qb1 comparator
+xcomp0 vdd 0 tref0 tsig0 rst rst bias cascode q0 qb0 comparator
 
 * rshunt gives the floating top plates a path at the operating point, which fails at slow without it
 .options method=gear reltol=1e-4 rshunt=1e12

@@ -3,14 +3,14 @@
 + done4 done3 done2 done1 done0
 
 * PREAMPLIFIER BIAS
-Xbias VDD VSS pd bias comparator_bias
+Xbias VDD VSS pd bias cascode comparator_bias
 
 * COMPARATORS
-Xcomparator4 VDD VSS tref4 tsig4 rst4 eq4 bias latch_q4 latch_qb4 comparator
-Xcomparator3 VDD VSS tref3 tsig3 rst3 eq3 bias latch_q3 latch_qb3 comparator
-Xcomparator2 VDD VSS tref2 tsig2 rst2 eq2 bias latch_q2 latch_qb2 comparator
-Xcomparator1 VDD VSS tref1 tsig1 rst1 eq1 bias latch_q1 latch_qb1 comparator
-Xcomparator0 VDD VSS tref0 tsig0 rst0 eq0 bias latch_q0 latch_qb0 comparator
+Xcomparator4 VDD VSS tref4 tsig4 rst4 eq4 bias cascode latch_q4 latch_qb4 comparator
+Xcomparator3 VDD VSS tref3 tsig3 rst3 eq3 bias cascode latch_q3 latch_qb3 comparator
+Xcomparator2 VDD VSS tref2 tsig2 rst2 eq2 bias cascode latch_q2 latch_qb2 comparator
+Xcomparator1 VDD VSS tref1 tsig1 rst1 eq1 bias cascode latch_q1 latch_qb1 comparator
+Xcomparator0 VDD VSS tref0 tsig0 rst0 eq0 bias cascode latch_q0 latch_qb0 comparator
 
 * OUTPUT DRIVERS
 * Final stage widths follow the tree load: 15, 7, 3 and 1 gates for bits 4 to 1.
@@ -106,9 +106,15 @@ Xrelease release rstn preamp_replica VDD VSS sg13g2_nand2_1 $ drives one latch c
 .ends bank_chain
 
 * The reference is shared by the bank. Each comparator mirrors it 5 to 1 into its own tail.
-.subckt comparator_bias VDD VSS pd bias
+* The cascode gates sit at VDD while the converter runs and at VSS in power-down. With the tails
+* alone to stop them, the preamplifier loads drew about 0.26 uA a comparator at fast, 125 C, since
+* a 2 um tail at VGS = 0 still leaks its pair's current.
+.subckt comparator_bias VDD VSS pd bias cascode
 XMswitch reference_top pd VDD VDD sg13_lv_pmos w=1u l=0.13u $ off in power-down
-XRreference reference_top bias VSS rppd w=0.5u l=1200u $ 10.5 uA tails at typical, for the power row
+XRreference reference_top bias VSS rppd w=0.5u l=1750u $ 7.3 uA tails at typical, for the power row
 XMdiode bias bias VSS VSS sg13_lv_nmos w=2u l=2u $ long L for mirror accuracy
 XMclamp bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds every tail off in power-down
+XMcascode_on cascode pd VDD VDD sg13_lv_pmos w=2u l=0.13u $ about 3 kohm to VDD for ten cascode gates
+XMcascode_off cascode pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, static
+XCcascode cascode VSS cap_cmim w=6u l=6u $ 54 fF: holds the gates against the cascode sources' steps
 .ends comparator_bias

@@ -110,6 +110,10 @@ xtimerreset timer pdi VSS VSS sg13_lv_nmos w=1u l=0.13u $ empties the capacitor 
 xtimercap VSS timer VSS VSS sg13_lv_nmos w=36u l=10u ng=4 $ 4.5 pF, 100 ns to the sense threshold
 xsensen timern timer VSS VSS sg13_lv_nmos w=0.5u l=0.5u $ long against crowbar on the slow ramp
 xsensep timern timer VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+* Once the sense inverter has tripped, timer is pulled to VDD, so the capacitor does not go on
+* charging through 56 kohm, with the sense inverter near its threshold, for the next 300 ns
+* (8.5 uW at typical in the power bench's window, 150 to 350 ns after the release).
+xtimerhold timer timern VDD VDD sg13_lv_pmos w=1u l=0.13u $ loses to xtimerreset in power-down
 xexpired expired timern VDD VSS sg13g2_inv_1
 xvbst vbst expired pdi VDD VSS sg13g2_nor2_1
 

@@ -1,13 +1,13 @@
-.subckt comparator VDD VSS inp inn rst eq bias q qb
+.subckt comparator VDD VSS inp inn rst eq bias cascode q qb
 
 * PREAMPLIFIER
 XMtail source bias VSS VSS sg13_lv_nmos w=10u l=2u $ 5x the reference
 XMinput_p cascode_n inp source VSS sg13_lv_nmos w=8u l=1.5u ng=2 $ 12 um2 for offset
 XMinput_n cascode_p inn source VSS sg13_lv_nmos w=8u l=1.5u ng=2 $ 12 um2 for offset
-XMcascode_p preamp_n VDD cascode_n VSS sg13_lv_nmos w=1u l=0.3u $ small drain on the output
-XMcascode_n preamp_p VDD cascode_p VSS sg13_lv_nmos w=1u l=0.3u $ small drain on the output
-XRload_p VDD preamp_p VSS rppd w=0.5u l=78u $ gain about 4 at 11 uA
-XRload_n VDD preamp_n VSS rppd w=0.5u l=78u $ gain about 4 at 11 uA
+XMcascode_p preamp_n cascode cascode_n VSS sg13_lv_nmos w=1u l=0.3u $ small drain on the output
+XMcascode_n preamp_p cascode cascode_p VSS sg13_lv_nmos w=1u l=0.3u $ small drain on the output
+XRload_p VDD preamp_p VSS rppd w=0.5u l=78u $ sets the output time constant; gain about 4 at 11 uA, less at 7.3 uA
+XRload_n VDD preamp_n VSS rppd w=0.5u l=78u $ sets the output time constant; gain about 4 at 11 uA, less at 7.3 uA
 
 * EQUALISER
 * A plate step of 0.6 V drives one input device into triode and lifts its cascode source by

@@ -152,10 +152,12 @@ xgaterelease gatemiddle sbn VSS VSS sg13_lv_nmos w=2u l=0.13u
 xgatemiddleup gatemiddle sbn VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ minimum, no load in track
 
 * VB DIVIDER
-* 0.69 VDD at about 7.5 uW; the decoupling and the start-up branch carry the plate charge
-xdivideron dividertop pd VDD VDD sg13_lv_pmos w=2u l=0.13u $ 0.25 % of the upper leg
-xdividerupper dividertop vb VSS rppd w=0.5u l=112u $ 58 kohm
-xdividerlower vb VSS VSS rppd w=0.5u l=262u $ 134 kohm
+* 0.69 VDD at about 2 uW; the decoupling and the start-up branch carry the plate charge. The
+* divider only holds VB between bursts' start-ups against the small net charge of the top plates
+* (160 kohm Thevenin, 3.9 us with the decoupling).
+xdivideron dividertop pd VDD VDD sg13_lv_pmos w=2u l=0.13u $ 0.06 % of the upper leg
+xdividerupper dividertop vb VSS rppd w=0.5u l=448u $ 232 kohm
+xdividerlower vb VSS VSS rppd w=0.5u l=1048u $ 536 kohm
 
 * decoupling
 xdecouple1 VSS vb VSS VSS sg13_lv_nmos w=100u l=10u ng=10 $ 12 pF each, inverted at slow

@@ -6,7 +6,9 @@ working concrete cases by hand: normal operation, limits and mode changes, and t
 Every finding below was accepted and the plan carries its fix. No requirement was eased.
 A second reading of the plan later added S1 to S3, a reading of the first whole converter's
 netlists and waveforms added L1 to L8, and a reading of the plan as revised after them added
-V1 to V5.
+V1 to V5. A review of the converter at its corners added C1 to C7, and a reading of the timing
+plan revised after them added W1 to W5. The timing findings among them (C1, C2, W1 to W4) are
+open: their fixes are the plan's, and their covers are the runs that show them failing today.
 
 The "Cover" column names the testbench or run that exercises the finding, and what it has
 shown so far. Figures are from the schematic with estimated wire loads.
@@ -337,3 +339,105 @@ Revised plan
        the plate path and the preamplifier.
      - The release and the deadlines are timed from rsil, rppd and cap_cmim replicas. The release
        table exists at typical only for the present circuit, so slow and fast stay open.
+   * - C1
+     - ss, 1.08 V, -40 C: each slot of the release chain takes 3.99 ns (decision 1.02, lift
+       replica 0.63, plate replica 0.86, preamplifier replica 1.48), comparator 4 is released
+       4.38 ns after the CLK fall and comparator 0 decides at 21.19 ns, after the capture at
+       18.75 ns. Bit 0 is always 0 at slow: every odd code is missing, pd_release fails.
+     - high
+     - Release each comparator at the 80 % point of its plate and preamplifier together, from
+       one replica that starts with the tree's last gate; the plate path and the lift come down
+       to the slot; comparator 4 within 3.0 ns, every slot within 3.0 ns, the last decision
+       2 ns before the capture at slow, both temperatures.
+     - Open. The wide and narrow ramps at slow (make ramps, runs/ramps) and pd_release at slow
+       in the sign-off run show it failing; wide_dnl, wide_missing, narrow_inl and pd_release
+       stand in the pending list.
+   * - C2
+     - At slow and hot, slow transistors with fast passives, and fast at low supply and hot, the
+       deadline taps run 0.4 to 0.8 ns ahead of the bank's slots, so comparators that decide
+       normally are forced: the short convert run reads 2, 2 and 1 LSB off there.
+     - high
+     - Each comparator's deadline comes from its own release through a replica of its decision
+       window, and the capture edge is the last deadline.
+     - Open. The short convert and small-overdrive runs at the crossings (runs/crossings) show
+       it failing; the crossings row of the pending list.
+   * - C3
+     - 391.8 uW at typical against the 400 uW row; the clock chain, track-and-hold, latches,
+       drivers and replicas take about 195 uW against the plan's 85, and no split by block
+       could be taken, since sense sources in series with each block's supply made the
+       operating point fail.
+     - high
+     - Split the supply by block, give the output loads their own supply, cut where the split
+       shows current, and keep 10 % of the row (360 uW).
+     - The power bench, and a copy of it with a supply for each block (tools/split_power.py,
+       runs/power_split). See the converter notes, "Power by block", for the split and the
+       cuts.
+   * - C4
+     - 10.88 uA in power-down at fast against 10 uA: logic 4.37 uA, bank 3.51, trees 1.66,
+       clock chain 0.70, track-and-hold 0.48.
+     - high
+     - Fewer leaking and clocked devices in the logic, and no bias or select path that
+       conducts in power-down; keep 10 % of the row (9 uA).
+     - The pdcurrent bench at fast, and its copy with a supply for each block (runs/power_split).
+   * - C5
+     - The stress row read 2.45 V at the drain junctions of the bootstrap's release cascodes,
+       because the 1.65 V oxide limit was applied to junctions.
+     - medium
+     - Judge junction reverse bias against the kit's diode breakdown voltages with at most half
+       of them allowed; VGS, VGD, VDS, and VGB while off, stay at 1.65 V.
+     - The stress bench at fast with tools/stress.tcl (tests/stress_test.tcl): the own row
+       max_junction_fraction reads 0.253 (met), max_stress_v stays pending at 2.09 V VGS in the
+       preamplifiers' equaliser devices.
+   * - C6
+     - S_B is 7.4 kohm at slow against its 500 ohm budget, and the first conversion after a
+       full-scale step is 1.88 LSB off at slow (memory bench).
+     - medium
+     - S_B within budget with its injection matched by the reference switch, or the step memory
+       stated for the datasheet at each corner.
+     - Memory and sampling benches at slow, three recorded attempts (runs/step_memory): none
+       within 0.5 LSB; the figure at each corner stands in the sampler notes.
+   * - C7
+     - The CPU table totals 227 CPU minutes against 200, and CI took 96 minutes held to two
+       cores against 120, before the extracted bank and the model add their runs.
+     - high
+     - Merge the kit-cell steps into pdrelease, run stress on the core alone, shorten
+       pdrelease's power-down and cure the operating points of offset and delay.
+     - The README's CPU table and the CI runs held to two cores (runs/ci).
+   * - W1
+     - ss, 1.08 V, 125 C: the worst tap reaches 80 % 1.79 ns after its tree's line edge, so a
+       slot needs about 3.6 ns against 3.1 even with one combined replica.
+     - high
+     - A table of the slot's measured parts at every corner and crossing; the worst taps and
+       the line delay come down first, then the string or the capacitor pairs, with their
+       power and offset in the budgets.
+     - Open: the table is not made yet.
+   * - W2
+     - AIN at 0 V at slow: the pairs of comparators 4 and 3 step by about 0.5 V, five times the
+       preamplifier's linear range, so a fixed equaliser time cannot serve both 0 V and a code
+       centre.
+     - high
+     - Keep the driven input device saturated through the whole step, so that eq can let go
+       with the tree's last gate for every input.
+     - Open. The cascode gates are now one node of the bank (VDD while running, VSS in
+       power-down), which a bias can later drive.
+   * - W3
+     - At slow transistors with fast passives the rsil and cmim replica falls to 0.62 of its
+       slow value while the plate path, mostly MOS switch, falls to 0.91.
+     - high
+     - Build the replica from the path's own parts in their proportions; replica over plate
+       within 10 % at the slow crossings and fast at low supply.
+     - Open.
+   * - W4
+     - A narrow code centre at typical, comparator 1: at the combined 80 % point a fifth of the
+       root gate's 13 mV lift kick is left, 2.5 mV against a quarter LSB of 2.34 mV.
+     - medium
+     - Cancel the root's lift kick at the plate with a dummy, as for the leaves.
+     - Open.
+   * - W5
+     - Halving the string to make the plate path fit W1 would take the converter from 391.8 to
+       about 430 uW.
+     - medium
+     - One table of timing and power per block at the sizes that the slot needs; the cut comes
+       from the clock chain, track-and-hold, latches, drivers and replicas.
+     - The power half: the split by block and the cuts (converter notes, "Power by block"). The
+       timing half is open with W1.

@@ -13,10 +13,24 @@ module adc_ctrl (
 );
 
   // POWER-DOWN SYNCHRONISER
-  // Runs on the ungated clock so that it sees PD in both directions.
-  logic sync_first, running;
+  // PD clears every flop asynchronously (synthesis gives the kit flops' active-low RESET_B one
+  // shared inverter). The synchroniser's two flops are clocked only from the release until
+  // running is set, through a clock gate whose latch takes its enable while CLK is low, so the
+  // release passes only whole clock pulses and the first comes with the next rising edge, as for
+  // an ungated clock. In power-down only the two clock gates' latches see CLK, and once running
+  // is set the synchroniser's flops are no longer clocked.
+  logic pd_n, sync_enable, sync_clock, sync_first, running;
 
-  always_ff @(posedge CLK or posedge PD)
+  assign pd_n = ~PD;
+  assign sync_enable = pd_n & ~running;
+
+  sg13g2_lgcp_1 sync_gate (
+      .CLK (CLK),
+      .GATE(sync_enable),
+      .GCLK(sync_clock)
+  );
+
+  always_ff @(posedge sync_clock or posedge PD)
     if (PD) begin
       sync_first <= 1'b0;
       running    <= 1'b0;
@@ -26,6 +40,7 @@ module adc_ctrl (
     end
 
   // CLOCK GATE
+  // Captures start once the release has passed the synchroniser.
   logic capture_clock;
 
   sg13g2_lgcp_1 gate (
@@ -36,7 +51,9 @@ module adc_ctrl (
 
   // DEADLINES
   // Each done is sampled once, at its own tap, so a comparator that was only released late
-  // still has its whole slot. The taps stay quiet in power-down.
+  // still has its whole slot. The taps stay quiet in power-down. A tap that never rises before
+  // the capture (at slow, dl1 and dl0) leaves its flop as it was, and the release clears it to
+  // "in time".
   logic [4:0] late;
 
   for (genvar k = 0; k < 5; k++) begin : sample
@@ -62,19 +79,21 @@ module adc_ctrl (
   end
 
   // CAPTURE AND VALID
-  logic [2:0] captures;
+  // captures counts the captures after the release and stops at 3, so VALID comes with the
+  // fourth.
+  logic [1:0] captures;
   logic       range_before;
 
   always_ff @(posedge capture_clock or posedge PD)
     if (PD) begin
       D            <= 5'd0;
       VALID        <= 1'b0;
-      captures     <= 3'd0;
+      captures     <= 2'd0;
       range_before <= 1'b0;
     end else begin
       D            <= code;
-      VALID        <= (captures >= 3'd3) && (RANGE == range_before);
-      captures     <= (captures == 3'd4) ? captures : captures + 3'd1;
+      VALID        <= (captures == 2'd3) && (RANGE == range_before);
+      captures     <= (captures == 2'd3) ? captures : captures + 2'd1;
       range_before <= RANGE;
     end
 

@@ -21,7 +21,10 @@ module logic_test;
     deadline_at[0] = 20.2;
   end
 
-  logic CLK = 1'b0, PD = 1'b1, RANGE = 1'b0;
+  // PD rises just after time 0, as with the supply at power-up, so that the flops see its edge:
+  // the synchroniser's clock is gated in power-down, so no clock edge resets them instead.
+  logic CLK = 1'b0, PD = 1'b0, RANGE = 1'b0;
+  initial #0.1 PD = 1'b1;
   logic [4:0] q = '0, done = '0, deadline = '0;
   wire  [4:0] D;
   wire        VALID;

@@ -87,6 +87,16 @@ check "a judged conversion without VALID is a full-scale error" [expr {[same $fi
 lassign [run_convert conversions_staircase.txt] status figures output
 check "a one-code step is judged on its first conversion" [expr {$status == 0 && [same $figures max_error_lsb 3]}] $output
 check "only the first conversion of the run is recorded apart" [same $figures first_error_lsb 0]
+check "a one-code step's error is reported as the step error" [same $figures step_error_lsb 3]
+set status [catch {exec tclsh tools/convert.tcl held tests/cases/conversions_staircase.txt 2>@1} output]
+set figures [dict create]
+foreach line [split $output \n] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+        dict set figures $name $value
+    }
+}
+check "held: only the second conversion of each level is judged" [expr {$status == 0 && [same $figures max_error_lsb 2]}] $output
+check "held: the first conversions after a one-code step are the step error" [expr {[same $figures step_error_lsb 3] && [same $figures first_error_lsb 3]}] $output
 foreach case {conversions_truncated.txt conversions_garbled.txt conversions_not_held.txt conversions_unjudged_range.txt conversions_single_before_range.txt} {
     lassign [run_convert $case] status figures output
     check "$case fails" [expr {$status != 0 && [dict size $figures] == 0}] $output

@@ -30,15 +30,17 @@ proc near {figures name value} {
     expr {[dict exists $figures $name] && abs([dict get $figures $name] - $value) < 1e-3}
 }
 
-# Device xc carries the worst VDS, VGD and junction, xb is off with 1.2 V from gate to bulk, and
-# xa is on with 2 V from gate to bulk, which must not count.
+# Device xc carries the worst VDS, VGD and junction (1.4 V of reverse bias on N+, 0.12 of its
+# breakdown), xb is off with 1.2 V from gate to bulk and its P+ 1.2 V forward over a grounded well,
+# and xa is on with 2 V from gate to bulk, which must not count.
 proc check_known {title status figures output} {
     check "$title runs" [expr {$status == 0}] $output
     check "$title worst is 1.8 V of VDS in xc" [expr {[near $figures max_stress_v 1.8] && [near $figures max_vds_v 1.8]
         && [string match "*worst device: xc.xn, vds 1.800 V*" $output]}] $output
     check "$title VGS and VGD" [expr {[near $figures max_vgs_v 1.0] && [near $figures max_vgd_v 1.7]}]
     check "$title VGB counts only while off" [near $figures max_vgb_off_v 1.2]
-    check "$title junction" [near $figures max_junction_v 1.4]
+    check "$title junction" [expr {[near $figures max_junction_v 1.4] && [near $figures max_junction_fraction [expr {1.4 / 11.64}]]}]
+    check "$title forward bias of xb's P+ over its grounded well" [near $figures max_forward_v 1.2]
 }
 
 # KNOWN WORST, BOTH ORDERS

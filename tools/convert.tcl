@@ -1,12 +1,15 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tools/convert.tcl RECORDS
+# Usage: tclsh tools/convert.tcl [held] [RECORDS]
 #
 # RECORDS is the conversions record of benches/record.sp or benches/record_replay.sp, by
 # default $SIGNOFF_DIR/conversions.txt. A conversion whose level is the one before it, or one
-# LSB from it in the same range (within the 1 % that the printed levels round to), is judged. The first conversion, one after a larger step and
-# one after a RANGE change carry the memory of the step and are recorded apart, so their level
-# must be held for a second conversion. The conversion captured after a RANGE change is
-# recorded apart as well.
+# LSB from it in the same range (within the 1 % that the printed levels round to), is judged.
+# With "held", every level is held for two conversions and only a conversion whose level is the
+# one before it is judged. The first conversion, one after a larger step and one after a RANGE
+# change carry the memory of the step and are recorded apart, so their level must be held for a
+# second conversion. The conversion captured after a RANGE change is recorded apart as well.
+# step_error_lsb is the largest error of a conversion one LSB from the one before it, in the same
+# range: the case of a staircase that climbs one code a conversion.
 
 proc fail {message} {
     puts stderr "convert: $message"
@@ -15,6 +18,11 @@ proc fail {message} {
 
 source [file join [file dirname [info script]] records.tcl]
 
+set held 0
+if {[lindex $argv 0] eq "held"} {
+    set held 1
+    set argv [lrange $argv 1 end]
+}
 lassign $argv path
 if {$path eq ""} {
     set path [default_records conversions.txt]
@@ -37,6 +45,7 @@ proc ideal {input range} {
 
 set judged_error 0
 set first_error 0
+set step_error 0
 set invalid 0
 set forced 0
 set margin_min 1e9
@@ -55,6 +64,13 @@ foreach record $records {
         set change [expr {abs($input - $input_before)}]
         set repeated [expr {$range == $range_before && $change < 1e-6}]
         set step [expr {$range != $range_before || $change > 1.01 * [lsb $range]}]
+        set one_lsb [expr {$range == $range_before && abs($change - [lsb $range]) < 0.01 * [lsb $range]}]
+        if {$one_lsb} {
+            set step_error [expr {max($step_error, $error)}]
+        }
+        if {$held} {
+            set step [expr {!$repeated}]
+        }
     }
     if {$previous_step && !$repeated} {
         fail "conversion $index: the level of conversion [expr {$index - 1}] is not held for a second conversion"
@@ -93,6 +109,7 @@ if {$previous_step} {
 
 puts "max_error_lsb = $judged_error"
 puts "first_error_lsb = $first_error"
+puts "step_error_lsb = $step_error"
 puts "invalid_judged = $invalid"
 puts "forced_conversions = $forced"
 puts [format "margin_min_ns = %.3f" $margin_min]

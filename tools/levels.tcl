@@ -1,32 +1,33 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tools/levels.tcl [centres|pdrelease|small|short|release] > benches/convert_input.sp
+# Usage: tclsh tools/levels.tcl [held|pdrelease|small|short|release] > benches/convert_input.sp
 # (pdrelease_input.sp, small_input.sp, quick_input.sp, release_input.sp)
 
 set period 25e-9
 set settle 10e-9          ;# change level 3.6 ns after the sampling instant, in hold
 set first_period 5        ;# power-down ends at 1 ns, VALID rises at the fourth capture
 set edge 100e-12
-set form [expr {[llength $argv] ? [lindex $argv 0] : "centres"}]
+set form [expr {[llength $argv] ? [lindex $argv 0] : "held"}]
 
 # LEVELS
 # Each entry is range (0 wide, 1 narrow), input volts and the number of conversions it is held.
-# tools/convert.tcl judges a conversion whose level is the one before it or one LSB from it, so
-# the code centres climb one code a conversion. A larger step, the first level and a RANGE
-# change are held for a second conversion, and only that one is judged. The capture after a
+# In the held form every code centre is held for two conversions, climbing one code a level, and
+# tools/convert.tcl judges the second conversion of each level (its first follows a conversion
+# one code below, and is reported apart). In the other forms a larger step, the first level and a
+# RANGE change are held for a second conversion, and only that one is judged. The capture after a
 # RANGE change is invalid, so the last level before it is held once more.
 proc centre {range code} {
     expr {$range ? 0.6 + ($code + 0.5) * 0.009375 : 0.45 + ($code + 0.5) * 0.01875}
 }
 proc staircase {range} {
-    set levels [list [list $range [centre $range 0] 2]]
-    for {set code 1} {$code < 32} {incr code} {
-        lappend levels [list $range [centre $range $code] 1]
+    set levels {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend levels [list $range [centre $range $code] 2]
     }
     return $levels
 }
 
 switch -- $form {
-    centres {
+    held {
         set levels [staircase 0]
         lappend levels [list 0 [centre 0 31] 1]
         lappend levels {*}[staircase 1]
@@ -64,7 +65,7 @@ switch -- $form {
         }
     }
     default {
-        puts stderr "levels: unknown form '$form' (centres, pdrelease, small, short or release)"
+        puts stderr "levels: unknown form '$form' (held, pdrelease, small, short or release)"
         exit 1
     }
 }

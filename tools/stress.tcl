@@ -5,6 +5,13 @@
 # transient of every node (binary or ASCII), by default stress_listing.txt and stress.raw in
 # $SIGNOFF_DIR. A device counts as off while its gate is less than 0.3 V beyond both source and
 # drain, towards conduction, and only then is VGB judged.
+#
+# max_stress_v is the largest VGS, VGD, VDS, or VGB while off: the gate oxide and channel rating.
+# Junctions are judged apart, as reverse bias over the breakdown voltage of the kit's diode models:
+# 11.64 V for N+ in the P substrate (NMOS drain and source to bulk), 12.14 V for P+ in N-well (PMOS
+# drain and source to bulk) and 9.7 V for the N-well to the substrate (PMOS bulk to ground, which
+# is the substrate in every bench). max_junction_fraction is the largest of these ratios.
+# max_forward_v, the largest forward bias of any of those junctions, is printed for reading only.
 
 proc fail {message} {
     puts stderr "stress: $message"
@@ -12,7 +19,11 @@ proc fail {message} {
 }
 
 set threshold 0.3
-set figures {vgs vgd vds vgb_off junction}
+set figures {vgs vgd vds vgb_off junction_fraction junction forward}
+set oxide_figures {vgs vgd vds vgb_off}
+set breakdown_n_plus 11.64
+set breakdown_p_plus 12.14
+set breakdown_well 9.7
 
 lassign $argv listing raw
 if {$listing eq "" || $raw eq ""} {
@@ -195,14 +206,24 @@ while {[set row [next_row]] ne ""} {
             set value(vgd) [expr {abs($vgd)}]
             set value(vds) [expr {abs($vd - $vs)}]
             set value(vgb_off) [expr {$off ? abs($vg - $vb) : 0.0}]
-            set value(junction) [expr {max(abs($vd - $vb), abs($vs - $vb))}]
+            if {$type eq "n"} {
+                set reverse [expr {max($vd - $vb, $vs - $vb)}]
+                set value(junction_fraction) [expr {$reverse / $breakdown_n_plus}]
+                set well 0.0
+            } else {
+                set reverse [expr {max($vb - $vd, $vb - $vs)}]
+                set well $vb
+                set value(junction_fraction) [expr {max($reverse / $breakdown_p_plus, $well / $breakdown_well)}]
+            }
+            set value(junction) [expr {max($reverse, $well, 0.0)}]
+            set value(forward) [expr {max(-$reverse, -$well, 0.0)}]
             foreach figure $figures {
                 if {$value($figure) > $worst($figure)} {
                     set worst($figure) $value($figure)
                     set worstdevice($figure) $number
                     set worsttime($figure) $time
                 }
-                if {$value($figure) > [lindex $devicemax $number]} {
+                if {$figure in $oxide_figures && $value($figure) > [lindex $devicemax $number]} {
                     lset devicemax $number $value($figure)
                     lset devicefigure $number $figure
                 }
@@ -228,19 +249,23 @@ puts [format "%d MOS devices, %d time points from %.3f to %.3f ns" [llength $dev
 set overall vgs
 foreach figure $figures {
     set device [lindex $devices $worstdevice($figure) 0]
-    puts [format "%-9s %.3f V in %s at %.3f ns" $figure $worst($figure) [short $device] [expr {$worsttime($figure) * 1e9}]]
-    if {$worst($figure) > $worst($overall)} {
+    set unit [expr {$figure eq "junction_fraction" ? "" : " V"}]
+    puts [format "%-17s %.3f%s in %s at %.3f ns" $figure $worst($figure) $unit [short $device] [expr {$worsttime($figure) * 1e9}]]
+    if {$figure in $oxide_figures && $worst($figure) > $worst($overall)} {
         set overall $figure
     }
 }
 set device [lindex $devices $worstdevice($overall) 0]
 puts [format "worst device: %s, %s %.3f V at %.3f ns" [short $device] $overall $worst($overall) [expr {$worsttime($overall) * 1e9}]]
 set order [lsort -real -decreasing -indices $devicemax]
-puts "ten worst devices:"
+puts "ten worst devices (VGS, VGD, VDS, VGB while off):"
 foreach number [lrange $order 0 9] {
     puts [format "  %.3f V %-9s %s" [lindex $devicemax $number] [lindex $devicefigure $number] [short [lindex $devices $number 0]]]
 }
-foreach figure $figures {
+foreach figure $oxide_figures {
     puts [format "max_%s_v = %.4f" $figure $worst($figure)]
 }
+puts [format "max_junction_v = %.4f" $worst(junction)]
+puts [format "max_forward_v = %.4f" $worst(forward)]
+puts [format "max_junction_fraction = %.4f" $worst(junction_fraction)]
 puts [format "max_stress_v = %.4f" $worst($overall)]

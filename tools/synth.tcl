@@ -9,6 +9,8 @@ read_slang rtl/adc_ctrl.sv --top adc_ctrl
 hierarchy -check -top adc_ctrl
 synth -top adc_ctrl -flatten
 dfflibmap -liberty $liberty
+# dfflibmap puts an inverter before every active-low reset pin; one is enough.
+opt_merge
 abc -liberty $liberty
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean

@@ -142,6 +142,17 @@ We met the following on the way.
 - With gate-built detection the chain delays were 1.75 times longer at slow than at typical, while the preamplifier's time constant hardly changes. Slots came out at 2.0 ns (typical) and 2.8 ns (slow). Driving the next gate from each replica node, taking done from the sense nodes and dropping the transmission gate from the plate replica brought them to 1.73 and 2.58 ns.
 - With the cross pair, clear devices and second-stage tail at twice the length and width, the offset sigma fell from about 3.0 to 2.4 mV on 6 seeds, but the decision at slow slowed by 0.2 ns and every slot at slow passed 3 ns. The sizes went back. Doubling the input pair area, raising the preamplifier gain from 3.6 to 4.8, widening the loads and reading the plates at release instead of at the end each moved the 6-seed offsets by less than 0.4 mV, so the remaining offset is not from the input pair, the loads or the latch's first stage.
 
+## Tails and cascode gates for power
+
+The reference rppd of comparator_bias is 1750 um long (1200 before), so each tail carries about
+7.3 uA at typical instead of 10.5, for the power row (converter notes, "Power by block"). With
+these tails the offset bench gave 2.44, 2.79, 2.71, 2.37 and 2.74 mV (comparators 0 to 4, 30
+seeds at typical) and the delay bench 1.05 and 1.19 ns at slow (-40 and 125 C), in a scratch
+copy of the working tree before the sign-off run; the README gives the sign-off run's figures.
+The cascode gates were tied to VDD. They are now the node cascode of comparator_bias, pulled to
+VDD by a 2 um PMOS with 54 fF of cmim while the converter runs and to VSS in power-down, where
+the tails alone let each preamplifier draw about 0.26 uA at fast, 125 C.
+
 ## Open
 
 - The slots at slow are about 4 ns against the 2.6 ns of the timing plan, because the lift replica and the longer preamplifier replica add gate and RC delay that grows by about 1.6 from typical to slow. The converter is therefore forced at slow. A chain with fewer kit gates per stage, and a faster booster, are the next steps.

@@ -2,7 +2,7 @@
 
 ## Design
 
-The track-and-hold (cells/trackhold.sp) has five pairs of 150 fF cap_cmim capacitors. All ten top plates go to VB through PMOS switches of 8 um, gated by stb, and each top plate carries a 4 um PMOS dummy gated by st. The signal bottom plates go to AIN through 1 um bootstrapped NMOS switches (S_B), which share one bootstrap. Their gates (switchgate) hang on boost through 10 kohm of rppd and have their own cascode release, driven by the local complement of sb. Each reference bottom plate goes to VSS through a 2.5 um NMOS whose gate combines sb, the pair's own release (con4 or a done bit) and pd. VB is an rppd divider at 0.69 VDD (12.5 uA at typical) with two NMOS decoupling devices of 1000 um2 each, and a start-up divider of about 0.8 kohm that vbst enables.
+The track-and-hold (cells/trackhold.sp) has five pairs of 150 fF cap_cmim capacitors. All ten top plates go to VB through PMOS switches of 8 um, gated by stb, and each top plate carries a 4 um PMOS dummy gated by st. The signal bottom plates go to AIN through 1 um bootstrapped NMOS switches (S_B), which share one bootstrap. Their gates (switchgate) hang on boost through 10 kohm of rppd and have their own cascode release, driven by the local complement of sb. Each reference bottom plate goes to VSS through a 2.5 um NMOS whose gate combines sb, the pair's own release (con4 or a done bit) and pd. VB is an rppd divider at 0.69 VDD (about 1.6 uA at typical) with two NMOS decoupling devices of 1000 um2 each, and a start-up divider of about 0.8 kohm that vbst enables.
 
 We sample on the bottom plates. sb falls first, S_B and the reference switches open while S_T still holds the top plates at VB, and st falls a tap later. con4 then connects node 32 and closes the reference switch of pair 4, and the reference switches of pairs 3 to 0 close as their trees close (on done of the comparator above). Each kick that lands while the tops are held is stored, so the reference switch is sized to store the same kick as S_B.
 
@@ -94,10 +94,30 @@ The stress testbench at fast first gave max_vgs_v 1.63, max_vgd_v 1.63, max_vds_
   for the 1 kohm source only: with 10 ohm the same circuit reads +2.5 mV.
 - **Reference plates lighter than signal plates.** Before the load copies, the reference bottom carried one switch against about 17 fF of wire, S_B and tree-root junctions on the signal bottom (the design review, L2). With the copies, pairs 3 to 0 are -1.8 to 0.0 mV apart at the top plates before their trees close at typical and -2.0 to +1.7 mV at slow, from 0 V to VDD.
 
+## Step memory
+
+The first conversion after a full-scale step carries part of the previous sample: 0.53 narrow
+LSB at typical, 2.03 at slow and 0.20 at fast at the bottom plates, and 0.03, 0.12 and 0.01 LSB
+on the second conversion (memory bench, schematic, runs/step_memory). The budget is 0.5 LSB
+and S_B 500 ohm. Three attempts at slow (S_B 2 um with a 3.8 um reference switch; a 3.3 kohm
+gate feed; both with a 900 fF boost capacitor) gave 1.58, 1.69 and 1.05 LSB, with S_B at
+1.44, 7.01 and 1.11 kohm, so none was adopted and the figures above are the ones for the
+datasheet. A buck controller that acts on the first sample after a load step sees up to 2 LSB
+of the previous level at slow.
+
+## VB divider and start-up timer
+
+The VB divider now draws about 2 uW (232 and 536 kohm at the same 0.69 ratio, four times the
+resistance). It only holds VB against the small net charge of the top plates; the start-up branch
+sets VB after each release. The start-up timer's capacitor used to go on charging through
+56 kohm for a few hundred nanoseconds after the sense inverter tripped, which cost 8.5 uW in the
+power bench's window; xtimerhold now pulls it to VDD once the sense inverter trips, and
+xtimerreset, the stronger device, empties it in power-down.
+
 ## Open points
 
 - The closing kicks of con4 (or a tree gate) and of the reference switch still leave a wrong-sign difference of up to about 10 mV at the top plates for 0.3 to 0.5 ns after con4 at typical, largest at 1.05 V input. rst falls 0.42 ns after con4.
-- S_B at 1 um carries up to 2.0 kohm at typical and 7.4 kohm at slow (AIN at VDD, sampling testbench with the final bootstrap timing), well above the 2 kohm that the 0.4 % memory term allows. The bottom plate after a full-scale step is 1.88 LSB off at slow (0.48 LSB at typical), and 0.11 LSB on the second conversion. The gate drive at high input needs a look before S_B is widened again, because 1 um should give about 1.9 kohm from the 4 um figures.
+- S_B at 1 um carries up to 2.0 kohm at typical and 7.4 kohm at slow (AIN at VDD, sampling testbench with the final bootstrap timing), well above the 2 kohm that the 0.4 % memory term allows. The bottom plate after a full-scale step is 2.03 LSB off at slow (see "Step memory"). A 2 um S_B gave 1.44 kohm at slow, a fifth of the 1 um figure, so the 1 um device sits near its threshold there with AIN at VDD; widening it alone left the first conversion 1.58 LSB off.
 - The sampling testbench needs rshunt=1e9 to find its operating point at slow. The whole converter may need the same.
 - The stress testbench (whole converter, AIN at 0 V and VDD in both ranges, fast, schematic) gives max_stress_v = 2.45 V against 1.65 V. In the track-and-hold and the clock chain the only figures above 1.65 V are the drain junctions of xcascode and xgatecascode (2.45 V), whose drains sit on boost and switchgate. Every NMOS that pulls a bootstrapped node to VSS in a p-substrate sees this, so meeting the row needs an isolated p-well for these two devices or a release path without an NMOS drain on the boosted nodes. Their largest VDS is 1.64 V (xgatecascode), VGS and VGD at most 1.56 V (top-plate dummies), VGB while off at most 1.39 V. S_B gates face the substrate with 2.4 V only while the devices conduct, which the row does not judge.
 - The design review (V4) judges junctions against the kit's rating, while the stress row holds them to 1.65 V. The lv model cards carry a junction breakdown parameter of 10 V, which is not a rating.
