@@ -31,7 +31,7 @@ build/logic/replay.vvp: benches/logic_replay.sv rtl/adc_ctrl.sv
 
 # GENERATED NETLISTS
 # Committed beside their scripts; the test target checks that they are current.
-generated: cells/trees.sp benches/logic_pins.sp benches/convert_input.sp benches/pdrelease_input.sp benches/small_input.sp benches/quick_input.sp benches/release_input.sp
+generated: cells/trees.sp benches/logic_pins.sp benches/convert_input.sp benches/convert_staircase_input.sp benches/pdrelease_input.sp benches/small_input.sp benches/quick_input.sp benches/release_input.sp
 
 cells/trees.sp: tools/trees.tcl
 	tclsh tools/trees.tcl > $@
@@ -41,6 +41,9 @@ benches/logic_pins.sp: tools/logic_pins.tcl build/logic/adc_ctrl.sp
 
 benches/convert_input.sp: tools/levels.tcl
 	tclsh tools/levels.tcl held > $@
+
+benches/convert_staircase_input.sp: tools/levels.tcl
+	tclsh tools/levels.tcl staircase > $@
 
 benches/pdrelease_input.sp: tools/levels.tcl
 	tclsh tools/levels.tcl pdrelease > $@
@@ -81,6 +84,7 @@ unit: logic replay
 	tclsh tools/trees.tcl | diff -q - cells/trees.sp
 	tclsh tools/logic_pins.tcl build/logic/adc_ctrl.json $(LIBERTY) | diff -q - benches/logic_pins.sp
 	tclsh tools/levels.tcl held | diff -q - benches/convert_input.sp
+	tclsh tools/levels.tcl staircase | diff -q - benches/convert_staircase_input.sp
 	tclsh tools/levels.tcl pdrelease | diff -q - benches/pdrelease_input.sp
 	tclsh tools/levels.tcl small | diff -q - benches/small_input.sp
 	tclsh tools/levels.tcl short | diff -q - benches/quick_input.sp

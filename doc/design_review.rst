@@ -314,7 +314,8 @@ Revised plan
      - Code centres and ramps run the logic's RTL through d_cosim; the kit-cell logic stays in
        the benches that need it.
      - d_cosim's event instances raised the rejected timepoints fivefold, so convert (the code
-       centres, one code a conversion) and the wide and narrow ramps run the core alone and
+       centres, each held for two conversions at typical and one code a conversion at slow and
+       fast) and the wide and narrow ramps run the core alone and
        replay the logic's RTL on the recorded inputs afterwards, at about 11 CPU seconds a
        period at typical against the 5 aimed at (converter notes, "Bench forms and their
        cost"). The kit cells stay in pdrelease, whose later release runs on through 0 V,

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tools/levels.tcl [held|pdrelease|small|short|release] > benches/convert_input.sp
-# (pdrelease_input.sp, small_input.sp, quick_input.sp, release_input.sp)
+# Usage: tclsh tools/levels.tcl [held|staircase|pdrelease|small|short|release] > benches/convert_input.sp
+# (convert_staircase_input.sp, pdrelease_input.sp, small_input.sp, quick_input.sp, release_input.sp)
 
 set period 25e-9
 set settle 10e-9          ;# change level 3.6 ns after the sampling instant, in hold
@@ -11,26 +11,33 @@ set form [expr {[llength $argv] ? [lindex $argv 0] : "held"}]
 # LEVELS
 # Each entry is range (0 wide, 1 narrow), input volts and the number of conversions it is held.
 # In the held form every code centre is held for two conversions, climbing one code a level, and
-# tools/convert.tcl judges the second conversion of each level (its first follows a conversion
-# one code below, and is reported apart). In the other forms a larger step, the first level and a
-# RANGE change are held for a second conversion, and only that one is judged. The capture after a
+# tools/convert.tcl held judges the second conversion of each level (its first follows a
+# conversion one code below, and is reported apart). In the staircase form the code centres climb
+# one code a conversion, and tools/convert.tcl judges every conversion within one LSB of the one
+# before. In every form a larger step, the first level and a RANGE change are held for a second
+# conversion, and only that one is judged. The capture after a
 # RANGE change is invalid, so the last level before it is held once more.
 proc centre {range code} {
     expr {$range ? 0.6 + ($code + 0.5) * 0.009375 : 0.45 + ($code + 0.5) * 0.01875}
 }
-proc staircase {range} {
-    set levels {}
-    for {set code 0} {$code < 32} {incr code} {
-        lappend levels [list $range [centre $range $code] 2]
+proc staircase {range hold} {
+    set levels [list [list $range [centre $range 0] 2]]
+    for {set code 1} {$code < 32} {incr code} {
+        lappend levels [list $range [centre $range $code] $hold]
     }
     return $levels
 }
 
 switch -- $form {
     held {
-        set levels [staircase 0]
+        set levels [staircase 0 2]
         lappend levels [list 0 [centre 0 31] 1]
-        lappend levels {*}[staircase 1]
+        lappend levels {*}[staircase 1 2]
+    }
+    staircase {
+        set levels [staircase 0 1]
+        lappend levels [list 0 [centre 0 31] 1]
+        lappend levels {*}[staircase 1 1]
     }
     pdrelease {
         # The centre of wide code 21 through the nine captures after the later power-down
@@ -65,7 +72,7 @@ switch -- $form {
         }
     }
     default {
-        puts stderr "levels: unknown form '$form' (held, pdrelease, small, short or release)"
+        puts stderr "levels: unknown form '$form' (held, staircase, pdrelease, small, short or release)"
         exit 1
     }
 }
