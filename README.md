@@ -46,8 +46,8 @@ power-down current rows and the own junction row. It misses the own staircase ro
 code, the stress row (VGS in the preamplifiers' equaliser devices), and the ramps and pd_release
 at slow, where comparator 0 is released after the capture. The model, the logic flow and the
 drawn bank are not built. Every figure below is from the schematic with estimated wire loads,
-and names the run that made it. "CI run" is .ci/run on a clean clone of commit 02e9d29 held to
-two cores of the design machine (SIGNOFF OPEN after CI2_MIN minutes and CI2_CPU CPU minutes of
+and names the run that made it. "CI run" is .ci/run on a clean clone of commit 4f6ab05 held to
+two cores of the design machine (SIGNOFF OPEN after 97.7 minutes and 191.8 CPU minutes of
 ngspice, every failing row in signoff/pending).
 
 | Row | Limit | Figure | From | Run |
@@ -56,16 +56,16 @@ ngspice, every failing row in signoff/pending).
 | staircase (own row) | 0 LSB at typical | 1 LSB (not met): narrow code 16 reads 17 on its first conversion, which follows a conversion of code 15; every other first conversion exact | schematic | convert bench at typical (held form, first conversions), CI run |
 | function_corners | 1 LSB, every corner | 1 LSB at slow and fast (met). At slow comparator 0 is released after the capture, so bit 0 is always 0 and every odd code reads one low; at fast narrow code 16 reads 17 after code 15, as in the staircase row | schematic | convert bench at slow and fast (one code a conversion, every conversion judged), CI run |
 | steps_typical, steps_corners (own rows) | 0 LSB at typical, 1 LSB | 0 LSB at typical and fast, 1 LSB at slow (met) | schematic, kit-cell logic | pdrelease bench (its later run), CI run |
-| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | 0.25 LSB, 0, 0 at typical (met); 0.25 LSB, 0, 0 at fast (met); 1.12 LSB, 16 missing codes (every odd code), 0 at slow (not met) | schematic | wide bench at typical in the CI run; `make ramps` at slow and fast |
-| narrow_inl | 0.75 LSB | 0.22 LSB at typical (met); 0.32 LSB at fast (met); 1.31 LSB at slow (not met) | schematic | narrow bench at typical in the CI run; `make ramps` at slow and fast |
+| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | 0.25 LSB, 0, 0 at typical (met); on commit 3f02ec4, 0.25 LSB, 0, 0 at fast (met) and 1.12 LSB, 16 missing codes (every odd code), 0 at slow (not met) | schematic | wide bench at typical in the CI run; `make ramps` at slow and fast on commit 3f02ec4 (runs/ramps) |
+| narrow_inl | 0.75 LSB | 0.34 LSB at typical (met); 0.32 LSB at fast (met) and 1.31 LSB at slow (not met) on commit 3f02ec4 | schematic | narrow bench at typical in the CI run; `make ramps` at slow and fast on commit 3f02ec4 (runs/ramps) |
 | model_agreement | 0.25 LSB | no model yet | model | none |
-| offset_sigma_comp0 to comp4 | 3.5 mV | OFFSETS mV (met) | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, CI run |
-| decision_delay | 1.8 ns | DELAYS (met) | schematic | delay bench at slow, CI run |
+| offset_sigma_comp0 to comp4 | 3.5 mV | 2.44, 2.79, 2.71, 2.37, 2.74 mV (met) | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, CI run |
+| decision_delay | 1.8 ns | 1.05 ns (-40 C), 1.19 ns (125 C) (met) | schematic | delay bench at slow, CI run |
 | pd_release | 200 ns | 149 ns at typical and fast; 1000 ns at slow, which marks no correct code within the nine captures read (not met) | schematic | pdrelease bench, CI run |
-| power | 400 uW | POWER uW (met), split by block in doc/notes/converter.md, "Power by block" | schematic | power bench at typical, CI run |
-| pd_current | 10 uA | PDCURRENT uA at fast (met), split by block in the same notes | schematic | pdcurrent bench at fast, CI run |
-| max_stress_v (own row) | 1.65 V | STRESS V at fast, VGS and VGD of the preamplifiers' equaliser PMOS as the latch reset kicks the preamplifier outputs above VDD (not met) | schematic, core alone | stress bench at fast, CI run |
-| max_junction_fraction (own row) | 0.5 of the kit's breakdown voltage | JUNCTION at fast (met): the N-well of the bootstrap's boosted PMOS at 2.45 V against 9.7 V | schematic, core alone | stress bench at fast, CI run |
+| power | 400 uW | 355.4 uW (met; 391.8 before the cuts), split by block in doc/notes/converter.md, "Power by block" | schematic | power bench at typical, CI run |
+| pd_current | 10 uA | 8.15 uA at fast (met; 10.88 before), split by block in the same notes | schematic | pdcurrent bench at fast, CI run |
+| max_stress_v (own row) | 1.65 V | 2.09 V at fast, VGS and VGD of the preamplifiers' equaliser PMOS as the latch reset kicks the preamplifier outputs above VDD (not met) | schematic, core alone | stress bench at fast, CI run |
+| max_junction_fraction (own row) | 0.5 of the kit's breakdown voltage | 0.253 at fast (met): the N-well of the bootstrap's boosted PMOS at 2.45 V against 9.7 V | schematic, core alone | stress bench at fast, CI run |
 | logic_reset | 0 | 0 (met) | RTL and kit cells in Icarus | logic bench, CI run |
 | logic_bench, logic_route, logic_setup, logic_hold, logic_derate | see the limits file | logic bench around the model and the OpenROAD flow not built yet | | |
 | sndr (stretch) | 29.5 dB | no model yet | model | none |
@@ -93,20 +93,20 @@ count per run (runs/ci, written by runs/ci/cpu_table.py):
 
 | Bench | Corner | Runs | CPU minutes |
 |---|---|---|---|
-| convert | fast | 1 | 11.2 |
-| convert | slow | 1 | 9.7 |
-| convert | typical | 1 | 10.7 |
-| delay | slow | 2 | 1.1 |
-| narrow | typical | 1 | 38.8 |
-| offset | typical | 30 | 22.7 |
-| pdcurrent | fast | 1 | 1.3 |
-| pdrelease | fast | 1 | 9.8 |
-| pdrelease | slow | 1 | 9.7 |
-| pdrelease | typical | 1 | 9.8 |
-| power | typical | 1 | 4.9 |
-| stress | fast | 1 | 1.8 |
-| wide | typical | 1 | 38.7 |
-| all | | 43 | 170.2 |
+| convert | fast | 1 | 11.9 |
+| convert | slow | 1 | 10.7 |
+| convert | typical | 1 | 21.1 |
+| delay | slow | 2 | 1.4 |
+| narrow | typical | 1 | 40.6 |
+| offset | typical | 30 | 25.1 |
+| pdcurrent | fast | 1 | 1.5 |
+| pdrelease | fast | 1 | 10.6 |
+| pdrelease | slow | 1 | 10.2 |
+| pdrelease | typical | 1 | 10.4 |
+| power | typical | 1 | 5.3 |
+| stress | fast | 1 | 2.0 |
+| wide | typical | 1 | 40.9 |
+| all | | 43 | 191.8 |
 
 The table counts ngspice's analysis CPU, not the stress bench's post (about 2 minutes) or the
 build and tests before the sign-off. Its total is within the 200 CPU minutes aimed at.
@@ -115,12 +115,12 @@ The two ramps would add about 100 CPU minutes at slow and 110 at fast (runs/ramp
 other simulations shared the machine), more than CI on two cores can give, so the sign-off simulates them at typical only and `make ramps`
 runs them at the other corners; their rows stay pending with those figures.
 
-The CI run took 86.5 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), within the 120
-minutes asked for. A second clean clone, run at the same time on the other six cores, took 39.9
-minutes with the same figures (runs/ci). On all eight cores, a clean clone of 468542b, which
-rewrote pdrelease's capture loop and moved an include without changing a figure, took 41.0
-minutes (178.9 CPU minutes). No number of cores brings CI under the 30 minutes aimed at,
-because one ramp at typical takes about 39 CPU minutes on its own.
+The CI run took 97.7 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), within the 120
+minutes asked for. A second clean clone, run at the same time on the other six cores, took 41.9
+minutes with the same figures (runs/ci). No eight-core run of 4f6ab05 was made, since those two
+runs held the machine; the last eight-core run, of commit 468542b before the convert and power
+changes, took 41.0 minutes (178.9 CPU minutes). No number of cores brings CI under the 30
+minutes aimed at, because one ramp at typical takes about 41 CPU minutes on its own.
 
 ## Commands
 

@@ -1,5 +1,28 @@
 # CI runs
 
+## Commit 4f6ab05
+
+Two runs of .ci/run on clean clones with an empty HOME, started 30 s apart on the 8-core design
+machine: one held to cores 0 and 1, the other to cores 2 to 7. Nothing else ran on the machine
+while they did. Both ended SIGNOFF OPEN with the same figures (14 of 27 items met).
+
+| Record | What it is |
+|---|---|
+| ci_4f6ab05_two_cores.txt | the signoff output of the two-core run and its time: SIGNOFF OPEN after 97.7 minutes |
+| cpu_4f6ab05_two_cores.md | CPU minutes per bench and corner of that run (191.8 in all), written by cpu_table.py |
+| ci_4f6ab05_six_cores.txt | the signoff output of the six-core run and its time: SIGNOFF OPEN after 41.9 minutes |
+| cpu_4f6ab05_six_cores.md | CPU minutes per bench and corner of that run (191.9 in all), written by cpu_table.py |
+
+## Commit 02e9d29
+
+ci_02e9d29_six_cores.txt is .ci/run on a clean clone of 02e9d29 held to cores 2 to 7, empty HOME,
+started 30 s after a two-core run of the same commit: SIGNOFF OPEN after 44.5 minutes, with
+215.4 CPU minutes (cpu_02e9d29_six_cores.md), over the 200 aimed at, because convert held every
+code centre for two conversions at all three corners (61.0 CPU minutes against 31.6 for the
+one-code staircase of d29e27b). The two-core run was stopped after 78 minutes, with convert, the
+wide ramp and half of the offset seeds done, once 4f6ab05 had put the staircase back at slow
+and fast; it left no record.
+
 ## Commit d29e27b
 
 Two runs of .ci/run on clean clones with an empty HOME, started 30 s apart on the 8-core design
