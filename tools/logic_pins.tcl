@@ -3,19 +3,12 @@
 # benches that run the core alone. Each value sums the Liberty input capacitance of every kit
 # cell pin on that input net of the Yosys netlist.
 # Usage: tclsh tools/logic_pins.tcl NETLIST.json LIBERTY.lib > benches/logic_pins.sp
-package require json
+source [file join [file dirname [info script]] netlist.tcl]
 
 lassign $argv json_path liberty_path
 if {$liberty_path eq ""} {
     puts stderr "usage: logic_pins.tcl NETLIST.json LIBERTY.lib"
     exit 2
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # LIBERTY
@@ -33,21 +26,12 @@ foreach line [split [slurp $liberty_path] \n] {
     }
 }
 
-set design [json::json2dict [slurp $json_path]]
-set module [dict get $design modules adc_ctrl]
+set module [load_logic $json_path]
 
 # INPUT NETS
 # The core's side of the logic, in the order of the subcircuit's pins.
 set inputs {CLK PD RANGE q4 q3 q2 q1 q0 done4 done3 done2 done1 done0 deadline4 deadline3 deadline2 deadline1 deadline0}
-set bit_name [dict create]
-dict for {port body} [dict get $module ports] {
-    if {[dict get $body direction] ne "input"} continue
-    set bits [dict get $body bits]
-    set width [llength $bits]
-    for {set index 0} {$index < $width} {incr index} {
-        dict set bit_name [lindex $bits $index] [expr {$width == 1 ? $port : "$port$index"}]
-    }
-}
+set bit_name [port_names $module input]
 set load [dict create]
 set pins [dict create]
 foreach name $inputs {

@@ -1,19 +1,12 @@
 #!/usr/bin/env tclsh
 # Writes the synthesised logic as a SPICE subcircuit of kit cells.
 # Usage: tclsh tools/logic_spice.tcl NETLIST.json KIT_CELLS.spice OUT.sp
-package require json
+source [file join [file dirname [info script]] netlist.tcl]
 
 lassign $argv json_path kit_path out_path
 if {$out_path eq ""} {
     puts stderr "usage: logic_spice.tcl NETLIST.json KIT_CELLS.spice OUT.sp"
     exit 2
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # KIT PORT ORDER
@@ -24,20 +17,10 @@ foreach line [split [slurp $kit_path] \n] {
     }
 }
 
-set design [json::json2dict [slurp $json_path]]
-set module [dict get $design modules adc_ctrl]
+set module [load_logic $json_path]
 
 # NET NAMES
-# Ports keep their names, with the bit index appended to buses (q[4] becomes q4).
-set names [dict create]
-dict for {port body} [dict get $module ports] {
-    set bits [dict get $body bits]
-    set width [llength $bits]
-    for {set index 0} {$index < $width} {incr index} {
-        set name [expr {$width == 1 ? $port : "$port$index"}]
-        dict set names [lindex $bits $index] $name
-    }
-}
+set names [port_names $module]
 proc net {bit} {
     global names
     if {$bit in {0 1 x z}} {

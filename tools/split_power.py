@@ -5,7 +5,9 @@ Usage: python3 tools/split_power.py BUILD_DIR
 
 Copies the project's files into BUILD_DIR, gives each block (and some parts of the bank, clock
 chain and trees) its own supply node, a global node held by its own source, writes copies of
-benches/power.sp and benches/pdcurrent.sp that measure every such source, and leaves
+benches/power.sp and benches/pdcurrent.sp that keep their own measures and add the average of
+every such source over the same window (the benches' own totals then count only what is left on
+VDD, and the references), and leaves
 BUILD_DIR/benches/split.toml for `signoff sim` (run from BUILD_DIR). Only the supply pins change:
 every device, size and signal node is the project's own. The judged benches keep one supply,
 because sense sources in their netlists have made transients stop (known-here).
@@ -71,41 +73,28 @@ def rewrite(root):
     return nodes
 
 
-def deck(root, name, nodes, title, measures):
+def deck(root, name, nodes, title, quantity, unit):
+    """Writes benches/NAME_split.sp: the bench's own deck and control section, with a source for
+    every supply node, and the average of QUANTITY (an expression of a source's current, %s) over
+    the bench's own window (start to stop) for each source, in UNIT (scaled by 1e6)."""
     source = open(os.path.join(root, 'benches', name + '.sp')).read()
-    body, control = source.split('.control', 1)
+    body, control = source.split('.control\n', 1)
+    control, tail = control.split('.endc', 1)
     lines = body.split('\n')
     lines[0] = title
     lines.insert(1, '.global ' + ' '.join(nodes))
     lines += ['v%s %s 0 {vdd}' % (node, node) for node in nodes]
     sources = ['vsupply'] + ['v' + node for node in nodes]
-    text = '\n'.join(lines) + '\n.control\n'
-    text += 'save i(vrefp) i(vrefn) v(REFP) v(REFN) ' + ' '.join('i(%s)' % s for s in sources) + '\n'
-    text += 'run\nrusage all\n' + measures(sources) + '.endc\n.end\n'
-    open(os.path.join(root, 'benches', name + '_split.sp'), 'w').write(text)
-
-
-def power_measures(sources):
-    text = 'let start = first_period * 25n\nlet stop = (first_period + conversions) * 25n\n'
+    measures = ''
     for source in sources:
-        text += 'let p_%s = -supply * i(%s)\n' % (source, source)
-        text += 'meas tran %s_uw avg p_%s from=$&start to=$&stop\n' % (source, source)
-        text += 'let %s_uw = %s_uw * 1e6\n' % (source, source)
-    text += 'let reference_power = -(v(REFP) * i(vrefp) + v(REFN) * i(vrefn))\n'
-    text += 'meas tran reference_uw avg reference_power from=$&start to=$&stop\n'
-    text += 'let reference_uw = reference_uw * 1e6\n'
-    for source in sources + ['reference']:
-        text += 'echo "split %s $&%s_uw uW"\n' % (source, source)
-    return text
-
-
-def current_measures(sources):
-    text = 'let start = 40 * 25n\nlet stop = 50 * 25n\n'
-    for source in sources + ['vrefp']:
-        text += 'meas tran %s_a avg i(%s) from=$&start to=$&stop\n' % (source, source)
-        text += 'let %s_ua = -%s_a * 1e6\n' % (source, source)
-        text += 'echo "split %s $&%s_ua uA"\n' % (source, source)
-    return text
+        measures += 'let split_%s = %s\n' % (source, quantity % ('i(%s)' % source))
+        measures += 'meas tran split_%s_avg avg split_%s from=$&start to=$&stop\n' % (source, source)
+        measures += 'let split_%s_avg = split_%s_avg * 1e6\n' % (source, source)
+        measures += 'echo "split %s $&split_%s_avg %s"\n' % (source, source, unit)
+    text = '\n'.join(lines) + '\n.control\n'
+    text += 'save ' + ' '.join('i(%s)' % s for s in sources) + '\n'
+    text += control + measures + '.endc' + tail
+    open(os.path.join(root, 'benches', name + '_split.sp'), 'w').write(text)
 
 
 def main():
@@ -122,8 +111,10 @@ def main():
         os.makedirs(os.path.join(root, os.path.dirname(path)), exist_ok=True)
         shutil.copy2(path, os.path.join(root, path))
     nodes = rewrite(root)
-    deck(root, 'power', nodes, 'llano-window power, supply split by block (tools/split_power.py)', power_measures)
-    deck(root, 'pdcurrent', nodes, 'llano-window pdcurrent, supply split by block (tools/split_power.py)', current_measures)
+    deck(root, 'power', nodes, 'llano-window power, supply split by block (tools/split_power.py)',
+         '-supply * %s', 'uW')
+    deck(root, 'pdcurrent', nodes, 'llano-window pdcurrent, supply split by block (tools/split_power.py)',
+         '-%s', 'uA')
     open(os.path.join(root, 'benches', 'split.toml'), 'w').write(
         'include = "signoff/adc.toml"\nname = "split"\n\n'
         '[[bench]]\nname = "power_split"\ndeck = "benches/power_split.sp"\nminutes = 60\n\n'
