@@ -104,17 +104,3 @@ XRpreamp settled preamp_replica VSS rppd w=0.5u l=84u $ the load, 88 % at releas
 XCpreamp preamp_replica VSS cap_cmim w=3.5u l=3.5u $ 18 fF
 Xrelease release rstn preamp_replica VDD VSS sg13g2_nand2_1 $ drives one latch clock
 .ends bank_chain
-
-* The reference is shared by the bank. Each comparator mirrors it 5 to 1 into its own tail.
-* The cascode gates sit at VDD while the converter runs and at VSS in power-down. With the tails
-* alone to stop them, the preamplifier loads drew about 0.26 uA a comparator at fast, 125 C, since
-* a 2 um tail at VGS = 0 still leaks its pair's current.
-.subckt comparator_bias VDD VSS pd bias cascode
-XMswitch reference_top pd VDD VDD sg13_lv_pmos w=1u l=0.13u $ off in power-down
-XRreference reference_top bias VSS rppd w=0.5u l=1750u $ 7.3 uA tails at typical, for the power row
-XMdiode bias bias VSS VSS sg13_lv_nmos w=2u l=2u $ long L for mirror accuracy
-XMclamp bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds every tail off in power-down
-XMcascode_on cascode pd VDD VDD sg13_lv_pmos w=2u l=0.13u $ about 3 kohm to VDD for ten cascode gates
-XMcascode_off cascode pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, static
-XCcascode cascode VSS cap_cmim w=6u l=6u $ 54 fF: holds the gates against the cascode sources' steps
-.ends comparator_bias

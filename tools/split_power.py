@@ -43,9 +43,9 @@ RULES = [
     ('cells/bank.sp', 'bank_chain', r'^Xstart_gate', 'vdd_plate_replicas'),
     ('cells/bank.sp', 'bank_chain', r'^Xplate_sense', 'vdd_preamp_replicas'),
     ('cells/bank.sp', 'bank_chain', r'^X(eq|release)\b', 'vdd_chain_other'),
-    ('cells/comparator.sp', None, r'^XM(rst)', 'vdd_latch_clock'),
-    ('cells/comparator.sp', None, r'^X(R|Meq)', 'vdd_preamplifiers'),
-    ('cells/comparator.sp', None, r'^XM(first|charge|second|cross|clear)', 'vdd_latches'),
+    ('cells/comparator.sp', 'comparator', r'^XM(rst)', 'vdd_latch_clock'),
+    ('cells/comparator.sp', 'comparator', r'^X(R|Meq)', 'vdd_preamplifiers'),
+    ('cells/comparator.sp', 'comparator', r'^XM(first|charge|second|cross|clear)', 'vdd_latches'),
 ]
 
 
