@@ -11,6 +11,7 @@ xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
 * is the bottom plate 0.2 ns before S_B opens.
 .control
 save v(input_source) v(range_source) v(xadc.xcore.con4) v(D4) v(D3) v(D2) v(D1) v(D0)
+save v(xadc.done0) v(xadc.done4)
 save v(xadc.xcore.xbank.rst4) v(xadc.xcore.xbank.rst3) v(xadc.xcore.xbank.rst2) v(xadc.xcore.xbank.rst1) v(xadc.xcore.xbank.rst0)
 save v(xadc.xcore.xbank.xcomparator4.preamp_p) v(xadc.xcore.xbank.xcomparator4.preamp_n)
 save v(xadc.xcore.xbank.xcomparator3.preamp_p) v(xadc.xcore.xbank.xcomparator3.preamp_n)
@@ -26,6 +27,9 @@ let period = 25n
 let half = supply / 2
 let finished = time[length(time) - 1] ge tstop - 1n
 echo "# conversions $&conversions" > release.txt
+let margin_least = 1
+let slot_most = 0
+let first_most = 0
 let index = 0
 if finished eq 0
   echo "the transient stopped before tstop"
@@ -65,13 +69,25 @@ while index < conversions
     let at_mv = (plus_release - minus_release) * 1000
     let settled_mv = (plus_settled - minus_settled) * 1000
     let overdrive_mv = (sample - threshold) * 1000
-    let release_ns = (release - sampled + 6.4n) * 1e9
+    let release_ns = (release - sampled + 0.1n) * 1e9
     echo "$&index $&level $&narrow_bit $k $&code $&release_ns $&at_mv $&settled_mv $&overdrive_mv" >> release.txt
+    if $k eq 4
+      let first_most = max(first_most, release_ns)
+    else
+      let slot_most = max(slot_most, release_ns - release_above)
+    end
+    let release_above = release_ns
   end
+  let decided = captured
+  meas tran decided when v(xadc.done0)=$&half rise=1 td=$&connect
+  let margin_least = min(margin_least, (captured - decided) * 1e9)
   let index = index + 1
 end
 if finished
   echo "# end" >> release.txt
 end
+echo "release4_most_ns = $&first_most"
+echo "slot_most_ns = $&slot_most"
+echo "decision_margin_least_ns = $&margin_least"
 .endc
 .end
