@@ -114,6 +114,8 @@ alterparam start_gate = 0
 reset
 save cascode_present cascode_new rst pd i(vsupply_present) i(vsupply_new)
 save xbias_new.pump xbias_new.pump_gate xbias_new.supply xbias_new.off_middle
+save xset_new.xcomparator.cascode_n xset_new.xcomparator.cascode_p
+save xset_new.xcomparator.preamp_n xset_new.xcomparator.preamp_p
 tran 20p 330n 0 50p
 
 * Level at each fall of rst, and the first fall from which it stays within 20 mV of the last
@@ -179,6 +181,17 @@ let pair = abs(v(xbias_new.off_middle))
 let stress = stress + (pair - stress)*(pair gt stress)
 meas tran bias_stress max stress from=1n to=330n
 echo new_bias_stress_v = $&bias_stress
+
+* Largest gate-source and gate-drain voltage of the cascodes
+let stress = abs(v(cascode_new) - v(xset_new.xcomparator.cascode_n))
+let pair = abs(v(cascode_new) - v(xset_new.xcomparator.cascode_p))
+let stress = stress + (pair - stress)*(pair gt stress)
+let pair = abs(v(cascode_new) - v(xset_new.xcomparator.preamp_n))
+let stress = stress + (pair - stress)*(pair gt stress)
+let pair = abs(v(cascode_new) - v(xset_new.xcomparator.preamp_p))
+let stress = stress + (pair - stress)*(pair gt stress)
+meas tran cascode_stress max stress from=1n to=330n
+echo new_cascode_stress_v = $&cascode_stress
 
 * Pumped state for the step runs, 6.8 ns into the last rst-high phase
 meas tran start_c find v(cascode_new) at=321.8n
