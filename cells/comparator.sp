@@ -68,8 +68,8 @@ XMrefill_gate pump_gate pump supply VSS sg13_lv_nmos w=0.5u l=0.13u
 XMtransfer cascode pump_gate pump cascode sg13_lv_pmos w=1u l=0.13u $ N-well on the highest node
 
 * LEVEL
-* The clamp returns the pumped charge above VDD plus its own VSG, which tracks the
-* driven cascode's need from slow and cold to fast and hot.
+* The clamp returns the pumped charge above VDD plus its own VSG. Above about 1.4 V the
+* cascodes leave saturation at the quiescent output and the small-signal output slows.
 XMlimit supply supply cascode cascode sg13_lv_pmos w=10u l=0.13u $ wide: a low VSG keeps the cascodes out of triode
 XMstart cascode supply supply VSS sg13_lv_nmos w=1u l=0.13u $ VDD - Vth at once after power-down
 XMoff_top cascode VDD off_middle VSS sg13_lv_nmos w=0.5u l=0.13u $ splits the pumped level
