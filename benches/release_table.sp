@@ -27,7 +27,7 @@ let period = 25n
 let half = supply / 2
 let finished = time[length(time) - 1] ge tstop - 1n
 echo "# conversions $&conversions" > release.txt
-let margin_least = 1
+let margin_least = 100
 let slot_most = 0
 let first_most = 0
 let index = 0

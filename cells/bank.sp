@@ -98,9 +98,9 @@ Xstart_gate eq start rstn VDD VSS sg13g2_nand2_2
 * inverter reads the pair at half swing, which with the gates comes where the plate and
 * preamplifier of the slowest tap have reached 80 %.
 XRnode eq node VSS rsil w=0.5u l=175u $ ladder node
-XMpass_n node VDD plate VSS sg13_lv_nmos w=1u l=0.13u $ select and tree gates
-XMpass_p node VSS plate VDD sg13_lv_pmos w=2u l=0.13u $ select and tree gates
-XCplate plate VSS cap_cmim w=3.6u l=3.6u $ capacitor pair
+XMpass_n node VDD plate VSS sg13_lv_nmos w=0.7u l=0.13u $ select and tree gates
+XMpass_p node VSS plate VDD sg13_lv_pmos w=1.4u l=0.13u $ select and tree gates
+XCplate plate VSS cap_cmim w=3u l=3u $ capacitor pair
 XMgate VSS plate VSS VSS sg13_lv_nmos w=1u l=0.75u $ preamplifier input
 XRpreamp plate preamp VSS rppd w=0.5u l=84u $ preamplifier load
 XCpreamp preamp VSS cap_cmim w=1.5u l=1.5u $ preamplifier output
@@ -113,7 +113,7 @@ Xrelease release ready rstn VDD VSS sg13g2_nand2_1 $ drives one latch clock
 Xrelease_invert released release VDD VSS sg13g2_inv_1
 XMwindow_charge window released VDD VDD sg13_lv_pmos w=2u l=0.26u $ as the latch's charge device
 XMwindow_pair window VDD window_tail VSS sg13_lv_nmos w=3u l=0.5u $ as a first-stage device
-XMwindow_tail window_tail released VSS VSS sg13_lv_nmos w=0.5u l=4u $ a tenth of the first-stage tail, for power
-XCwindow window VSS cap_cmim w=3u l=3u $ sets the window
+XMwindow_tail window_tail released VSS VSS sg13_lv_nmos w=0.5u l=5.6u $ a fourteenth of the first-stage tail, for power
+XCwindow window VSS cap_cmim w=2u l=2u $ sets the window
 Xwindow_sense deadline window VDD VSS sg13g2_inv_1
 .ends bank_chain

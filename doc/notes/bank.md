@@ -12,24 +12,25 @@ Each latch output goes through a driver whose first device (sense) has its sourc
 
 ## Release chain
 
-Every comparator has its own chain stage. The stage of comparator 4 starts on con4, the others on the decision of the comparator above, because that decision closes their tree. A stage holds two replica delays in series:
+Every comparator has its own chain stage. The stage of comparator 4 starts on con4, the others on the lift of the boosted line that the decision above drives (bank_lift, a copy of the line booster's delay, gap and lift stages), because that lift is the last gate that moves their plate. A stage holds:
 
-- The plate replica is 2.8 kohm of rsil (tree and ladder node) into a 58 fF cmim, the capacitance that a bottom plate drives through the 150 fF plate in series with the top. eq stays high until this node has settled.
-- The preamplifier replica is an rppd as long as the load into an 18 fF cmim, so it lasts about two output time constants. The latch stays in reset until this node has settled.
+- A NAND of start and not-rst, whose output is eq. eq falls with the last gate, so the preamplifier follows the plate from the start of its step. With AIN at 0 V or VDD the driven side of comparators 4 and 3 leaves saturation in that step, and the preamplifier recovers only partly by the release (fractions of 0.2 to 0.6 in the release table), though with the right sign in every run so far.
+- One replica of plate and preamplifier together, discharged from VDD by eq: rsil for the ladder node's share (0.5 um x 175 um), a transmission gate for the select and tree gates (NMOS 1 um, PMOS 2 um), a 3.6 um cmim with an NMOS gate for the capacitor pair and the preamplifier input, and a second pole of the preamplifier's own rppd into a small cmim. A kit inverter senses the second pole at half swing and a NAND with not-rst releases the latch. With the gates, this comes where the plate and preamplifier have reached about 80 % on most taps (release table below).
+- A decision window: a copy of the latch's first stage (the same charge device and pair device, the tail at ten times its length) on a 3 um cmim, started by the release. Its sense inverter gives the deadline dl_k, about twice the decision time at 5 mV after the release (2.1 times at slow and -40 C, 2.8 times at 125 C, delay bench). dl_k falls when the latch is reset, and the logic samples done_k on its rising edge.
 
-The replica nodes drive the next kit gate directly, so the path holds three kit gates (NAND of start and not-rst, inverter, NAND with not-rst) instead of six. Gate delays do not track the passives, and removing three of them brought the ratio between the slow and typical chain delays from about 1.75 down to about 1.6. A rising rst resets every latch through the last NAND at once, and a falling start clears both replicas through the first.
+A rising rst resets every latch through the release NAND at once, and a falling start recharges the replica through eq. rst now falls with con4, because no latch is released before its own replica has run.
 
-The eq timing is the same for every stage. eq rises within about 0.3 ns of the start falling (rst, or the decision above resetting) and stays high through track. It falls once the plate replica settles after the start rises, which is 0.50 ns after con4 or after done_(k+1) at typical and 0.84 to 0.89 ns at slow. The latch is released 0.49 ns (typical) and 0.70 ns (slow) after eq falls, about 1.6 and 2.2 output time constants. These figures come from a single run of the release bench's fixture at 4.69 mV, without mismatch, in which the decision of comparator 4 took 0.73 ns (typical) and 1.04 ns (slow) from release to done.
+The previous chain read a plate replica (rsil into cmim) at half swing to let eq go and then waited on a preamplifier replica of about two output time constants. The plate replica's inverter read the plate as settled at half its swing, so the preamplifier replica had to be lengthened until the preamplifier reached 0.8 of its settled output in the converter, which took 3.5 output time constants at typical and 4.8 at slow. Its slot was 3.99 ns at slow and -40 C and 4.23 ns at 125 C, and comparator 0 decided after the capture at slow. The deadlines were RC taps in the clock chain started from con4, which ran ahead of the bank's slots at the slow crossings and at fast with low supply.
 
 ## Ports
 
 | Subcircuit | Ports |
 |---|---|
-| comparator_bias | VDD VSS pd bias |
-| comparator | VDD VSS inp inn rst eq bias q qb |
-| bank | VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst con4 pd q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0 done4 done3 done2 done1 done0 |
+| comparator_bias | VDD VSS pd rst bias cascode |
+| comparator | VDD VSS inp inn rst eq bias cascode q qb |
+| bank | VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst con4 pd q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0 done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0 |
 
-con4 is new. It must be low through reset and track and rise when node 32 is connected to the plate of comparator 4. The chain stage of comparator 4 starts once con4 is high and rst is low, so a rst that falls after con4 delays every release by the difference. The clock chain lets rst fall 0.38 ns after con4 at typical and 0.54 to 0.59 ns after it at slow.
+con4 must be low through reset and track and rise when node 32 is connected to the plate of comparator 4. The chain stage of comparator 4 starts once con4 is high and rst is low. dl_k is low in reset and in power-down and rises once per conversion, at the end of comparator k's decision window.
 
 ## Testbenches
 
