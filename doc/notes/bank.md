@@ -160,3 +160,74 @@ the tails alone let each preamplifier draw about 0.26 uA at fast, 125 C.
 - In the converter, comparator 0 decides as if it had about 2 to 3 mV of offset towards 1 (input-referred) with no mismatch. In one run it gave 1 with -6 mV at its preamplifier output, which stayed negative through the decision. The offset bench, with the same bank alone, gives a mean below 1 mV. The third round found the causes (converter notes, "Third round at typical"): the latch regenerated across integration steps of 0.1 ns and more, which decided the bit against a right-sign input; the reference kick exceeded the signal kick by 1.4 mV at the bottom plates; and the ladder sags 1.4 to 1.8 mV while the trees are closed. The first two are mended (50 ps step, 1.9 um reference switches), the sag stays open.
 - The offset sigma is 2.0 to 3.0 mV at typical (30 seeds, on the clock chain), which meets the 3.5 mV row but not the 2.5 mV design target.
 - Power leaves 0.7 uW to the 400 uW row.
+
+## Cascode bias
+
+The cascode gates are now pumped above VDD. A 0.75 V step of a signal bottom plate lifts the
+driven input's gate by about 0.6 V, and its source follows. With the cascode gates at VDD the
+driven cascode then has too little VGS to carry the tail current, so the shared source node
+has to be discharged by the tail alone, and at slow the preamplifier output 80 ps before a
+release 1.3 ns after eq still had the wrong sign (-28 mV against +348 mV settled).
+
+comparator_bias takes the bank's rst as a clock. A doubler of two cmim capacitors (30 fF and
+10 fF) and cross-coupled switches charges the cascode node once a period, while rst is high,
+so nothing in the bias switches during an evaluation. A 10 um PMOS diode from the cascode node
+to VDD sets the level at VDD plus its VSG at a few hundred nA. An NMOS from VDD brings the node
+to VDD minus a threshold as soon as pd falls, and a stack of two NMOS pulls it to VSS in
+power-down. The pump's supply and both clocks are low in power-down, so the PMOS wells, which
+sit on the cascode node, are never forward biased.
+
+| Port | Function |
+|---|---|
+| VDD, VSS | supply |
+| pd | power-down, high pulls bias and cascode to VSS |
+| rst | the bank's latch reset, the pump clock |
+| bias | tail mirror gate |
+| cascode | cascode gates, pumped |
+
+The figures below come from the overload bench (benches/overload.sp), schematic, with the
+present bias and the pumped one side by side in the same deck. The records are in
+runs/cascode_bias.
+
+| Figure | typical | slow | slow_hot | fast |
+|---|---|---|---|---|
+| cascode level at the start of an evaluation | 1.52 V | 1.53 V | 1.38 V | 1.47 V |
+| highest cascode level (pump stroke) | 1.61 V | 1.59 V | 1.45 V | 1.60 V |
+| +0.75 V step, output 80 ps before release, present / pumped | -29 / +77 mV | -28 / +144 mV | -42 / -16 mV | -13 / +11 mV |
+| +0.75 V step, settled, present / pumped | 370 / 397 mV | 348 / 382 mV | 247 / 321 mV | 345 / 361 mV |
+| +0.75 V step, latch decision, present / pumped | 0 / 1 | 0 / 1 | 0 / 1 | 1 / 1 |
+| +0.3 V step, output 80 ps before release, present / pumped | +207 / +328 mV | +145 / +330 mV | +70 / +210 mV | +209 / +242 mV |
+| 5 mV (4.2 to 4.6 mV at the plates), output before release, present / pumped | 12.4 / 11.4 mV | 13.9 / 13.2 mV | 7.6 / 8.1 mV | 10.4 / 9.9 mV |
+| 5 mV, gain settled, present / pumped | 3.32 / 3.35 | 3.88 / 3.96 | 2.14 / 2.28 | 2.60 / 2.61 |
+| 5 mV, release to done, present / pumped | 0.623 / 0.623 ns | 0.863 / 0.881 ns | 1.021 / 1.019 ns | 0.582 / 0.581 ns |
+| start-up after pd falls, to within 20 mV | 85 ns | 110 ns | 85 ns | 60 ns |
+| bias power, present / pumped | 1.26 / 3.39 uW | 0.83 / 2.41 uW | 0.91 / 2.72 uW | 1.83 / 4.67 uW |
+| bias current in power-down, present / pumped | 1.3 / 3.8 nA | 1.1 / 3.3 nA | 2.2 / 5.0 nA | 43.6 / 57.7 nA |
+| largest voltage across a bias device / a cascode | 1.20 / 1.24 V | 1.09 / 1.11 V | 1.09 / 1.11 V | 1.32 / 1.37 V |
+
+The -0.75 V and -0.3 V steps decide right with both biases at every corner, since the driven
+device is then the reference input, whose gate stays at VB. At slow the level is 1.37 V at the
+fourth fall of rst after power-down (85 ns), which already gives the overload the right sign
+at release (the fixed-level sweep in runs/cascode_bias/cascode_level_probe.txt).
+
+We met the following on the way.
+
+- **Saturation is out of reach.** The driven input's drain cannot rise above the preamplifier
+  output, which falls to about 0.84 V at slow when one side takes the whole tail, while its
+  gate sits near 1.35 V. Its VDS deficit stays at 160 to 250 mV for any cascode level, so the
+  bias can only keep the driven cascode conducting, which is what clears the step.
+- **Level against small signal.** Above about 1.40 V the cascodes leave saturation at the
+  quiescent output (VDD minus half the tail drop), and the 5 mV output at release falls (0.86 to
+  0.80 of its settled value at typical from 1.40 to 1.50 V). The first clamp (0.5 um by 1 um)
+  put the level at 1.69 V at typical, with the 5 mV output at release 19 % below the present
+  bias. The 10 um clamp brings it to 1.52 V, 8 % below at typical and 5 % below at slow, with
+  gain and decision time unchanged.
+- **Hot corners.** The clamp's VSG falls with temperature, so the level is lowest at slow_hot
+  (1.38 V), where the +0.75 V step still has the wrong sign at release (-16 mV) although the
+  latch decides 1. At fast the output is only +11 mV at release.
+
+## Open on the cascode bias
+
+- The level needs about 1.45 V at slow_hot and 1.6 V at fast for the overload, and at most about
+  1.40 V at typical and slow for the 5 mV output at release. A level that follows the
+  preamplifier's quiescent output rather than VDD plus a PMOS VSG is the next step.
