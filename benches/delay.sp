@@ -168,7 +168,7 @@ XLdl0 dl0 0 cparasitic c=3f
 .options method=gear reltol=1e-4
 
 .control
-save clk done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0 xbank.rst4 xbank.rst3 xbank.rst2 xbank.rst1 xbank.rst0
+save clk done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0 xbank.lifted4 xbank.eq3 xbank.rst4 xbank.rst3 xbank.rst2 xbank.rst1 xbank.rst0
 + psig4 psig3 psig2 psig1 psig0 pref4 pref3 pref2 pref1 pref0
 setplot const
 let step = vector(5)*0
@@ -178,6 +178,7 @@ let slot = vector(8)*0
 let plate_used = vector(2)*0
 let last_release = vector(2)*0
 let window = vector(10)*0
+let parts = vector(8)*0
 
 * CALIBRATION
 * Two runs at known thresholds give the plate difference at each comparator's own release as
@@ -232,6 +233,12 @@ foreach polarity 0 1
     meas tran deadline$k when v(dl$k)=vhalf rise=1
     let window[$k + 5*$polarity] = 1e9*(deadline$k - release$k)
   end
+  meas tran lifted_at when v(xbank.lifted4)=vhalf rise=1
+  meas tran equalised_at when v(xbank.eq3)=vhalf fall=1
+  let parts[4*$polarity] = 1e9*(decided4 - release4)
+  let parts[1 + 4*$polarity] = 1e9*(lifted_at - decided4)
+  let parts[2 + 4*$polarity] = 1e9*(equalised_at - lifted_at)
+  let parts[3 + 4*$polarity] = 1e9*(release3 - equalised_at)
   let slot[4*$polarity] = 1e9*(release3 - release4)
   let slot[1 + 4*$polarity] = 1e9*(release2 - release3)
   let slot[2 + 4*$polarity] = 1e9*(release1 - release2)
@@ -268,6 +275,16 @@ let worst = maximum(delay)
 echo delay_ns = $&worst
 let worst = maximum(slot)
 echo slot_ns = $&worst
+* Parts of the slot of comparator 3, the larger of the two polarities: decision of comparator 4,
+* lift replica, eq gate, plate and preamplifier replica
+let d = max(parts[0], parts[4])
+echo slot_decision_ns = $&d
+let d = max(parts[1], parts[5])
+echo slot_lift_ns = $&d
+let d = max(parts[2], parts[6])
+echo slot_eq_ns = $&d
+let d = max(parts[3], parts[7])
+echo slot_replica_ns = $&d
 let shortest = minimum(window)
 echo window_ns = $&shortest
 let ratio = minimum(window)/maximum(delay)

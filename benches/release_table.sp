@@ -12,6 +12,7 @@ xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
 .control
 save v(input_source) v(range_source) v(xadc.xcore.con4) v(D4) v(D3) v(D2) v(D1) v(D0)
 save v(xadc.done0) v(xadc.done4)
+save v(xadc.xcore.xbank.lifted4) v(xadc.xcore.xbank.lifted3) v(xadc.xcore.xbank.lifted2) v(xadc.xcore.xbank.lifted1)
 save v(xadc.xcore.xbank.rst4) v(xadc.xcore.xbank.rst3) v(xadc.xcore.xbank.rst2) v(xadc.xcore.xbank.rst1) v(xadc.xcore.xbank.rst0)
 save v(xadc.xcore.xbank.xcomparator4.preamp_p) v(xadc.xcore.xbank.xcomparator4.preamp_n)
 save v(xadc.xcore.xbank.xcomparator3.preamp_p) v(xadc.xcore.xbank.xcomparator3.preamp_n)
@@ -28,6 +29,11 @@ let half = supply / 2
 let finished = time[length(time) - 1] ge tstop - 1n
 echo "# conversions $&conversions" > release.txt
 let margin_least = 100
+let replica_least = 100
+let replica_most = 0
+foreach k 4 3 2 1 0
+  let difference$k = v(xadc.xcore.xbank.xcomparator{$k}.preamp_p) - v(xadc.xcore.xbank.xcomparator{$k}.preamp_n)
+end
 let slot_most = 0
 let first_most = 0
 let index = 0
@@ -66,6 +72,20 @@ while index < conversions
       meas tran sample find v(xadc.xcore.bsig{$k}) at=$&held_at
       meas tran threshold find v(xadc.xcore.bsig{$k}) at=$&settled_at
     end
+    if $k eq 4
+      let start = connect
+    else
+      let above = $k + 1
+      meas tran start when v(xadc.xcore.xbank.lifted{$&above})=$&half rise=1 td=$&connect
+    end
+    let eighty = 0.8 * (plus_settled - minus_settled)
+    let reached = start
+    meas tran reached when difference$k=$&eighty cross=1 td=$&start
+    if reached gt start
+      let ratio = (release - start) / (reached - start)
+      let replica_least = min(replica_least, ratio)
+      let replica_most = max(replica_most, ratio)
+    end
     let at_mv = (plus_release - minus_release) * 1000
     let settled_mv = (plus_settled - minus_settled) * 1000
     let overdrive_mv = (sample - threshold) * 1000
@@ -89,5 +109,7 @@ end
 echo "release4_most_ns = $&first_most"
 echo "slot_most_ns = $&slot_most"
 echo "decision_margin_least_ns = $&margin_least"
+echo "replica_over_plate_least = $&replica_least"
+echo "replica_over_plate_most = $&replica_most"
 .endc
 .end
