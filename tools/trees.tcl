@@ -25,7 +25,7 @@ set dummy_pmos_width 4.5u
 # Root dummies. The root gate of each tree kicks its plate up as its line lifts, so each
 # plate has an NMOS on the gap node of every booster that lifts one of its roots, which
 # falls at the same moment.
-set root_dummy_width 2u
+set root_dummy_width 2.5u
 
 # booster capacitors, about 1.2x the line they lift
 array set booster_side {4 8u 3 7u 2 5.5u 1 4u}
@@ -120,8 +120,8 @@ proc booster {name input input_n line side} {
     put "x${name}_gap_n ${name}_late ${name}_late_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u"
     put "x${name}_gap_pb ${name}_gap ${name}_late VDD VDD sg13_lv_pmos w=0.5u l=0.13u"
     put "x${name}_gap_nb ${name}_gap ${name}_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u"
-    put "x${name}_lift_p ${name}_lift ${name}_gap VDD VDD sg13_lv_pmos w=4u l=0.13u \$ drives the booster plate"
-    put "x${name}_lift_n ${name}_lift ${name}_gap VSS VSS sg13_lv_nmos w=3u l=0.13u \$ holds the plate down while the line charges"
+    put "x${name}_lift_p ${name}_lift ${name}_gap VDD VDD sg13_lv_pmos w=3u l=0.13u \$ drives the booster plate"
+    put "x${name}_lift_n ${name}_lift ${name}_gap VSS VSS sg13_lv_nmos w=1.5u l=0.13u \$ holds the plate down while the line charges"
     put "x${name}_window_p ${name}_charge_n $input VDD VDD sg13_lv_pmos w=0.5u l=0.13u"
     put "x${name}_window_pl ${name}_charge_n ${name}_late_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u"
     put "x${name}_window_n ${name}_charge_n $input ${name}_window VSS sg13_lv_nmos w=1u l=0.13u"
