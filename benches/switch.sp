@@ -73,7 +73,8 @@ rqb1n qb1n_drive qb1n 500
 
 * BOTTOM PLATES
 * Precharged 60 mV above the selected tap while the trees are open, as S_B would
-* leave them, then released at 7 ns. The kick cases precharge to the tap itself. A 2 uA step at 18 ns gives the path resistance.
+* leave them, then released at 7 ns. The kick cases precharge to the tap itself.
+* A 2 uA step at 18 ns gives the path resistance.
 * Each top plate is reset to 0.7 VDD with its bottom plate and then floats on 64 fF, the
 * preamplifier input and top-plate wiring at an attenuation of 0.7, as in the converter.
 vstep step 0 pwl(0 0.06 {warmup + 32 * period} 0.06 {warmup + 32 * period + 100p} 0)
