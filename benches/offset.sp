@@ -155,13 +155,6 @@ XLdl2 dl2 0 cparasitic c=3f
 XLdl1 dl1 0 cparasitic c=3f
 XLdl0 dl0 0 cparasitic c=3f
 
-* PUMPED CASCODE BIAS
-* The run starts from the operating point, which the rst-clocked pump has not charged yet. Its
-* nodes start where the pump holds them late in the rst-high phase: cascode and pump at VDD plus
-* 0.3 V, within 0.15 V of the level that the pump reaches at typical, slow, slow and hot and fast
-* (overload bench), and the pump's gate node at VDD.
-.ic v(xbank.cascode)={vdd+0.3} v(xbank.xbias.pump)={vdd+0.3} v(xbank.xbias.pump_gate)={vdd}
-
 .options method=gear reltol=1e-4
 
 .control
