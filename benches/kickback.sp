@@ -37,7 +37,7 @@ XSsig psig stn vb VDD sg13_lv_pmos w=2u l=0.13u
 XSref pref stn vb VDD sg13_lv_pmos w=2u l=0.13u
 
 * COMPARATOR AND DRIVERS
-Xbias VDD 0 pd rst bias cascode comparator_bias
+Xbias VDD 0 pd bias cascode comparator_bias
 Xcomparator VDD 0 pref psig rst eq bias cascode latch_q latch_qb comparator
 Xdrive_q VDD 0 latch_q latch_qb q qn sense_q bank_driver wn=2.2u wp=3.36u
 Xdrive_qb VDD 0 latch_qb latch_q qb qbn sense_qb bank_driver wn=2.2u wp=3.36u

@@ -3,7 +3,7 @@
 + done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0
 
 * PREAMPLIFIER BIAS
-Xbias VDD VSS pd rst bias cascode comparator_bias
+Xbias VDD VSS pd bias cascode comparator_bias
 
 * COMPARATORS
 Xcomparator4 VDD VSS tref4 tsig4 rst4 eq4 bias cascode latch_q4 latch_qb4 comparator
