@@ -43,36 +43,15 @@ XMclear_qb qb fall_n VSS VSS sg13_lv_nmos w=3u l=0.13u $ 2x pull-up: holds qb lo
 .ends comparator
 
 * The reference is shared by the bank. Each comparator mirrors it 5 to 1 into its own tail.
-* The cascode gates are pumped above VDD while the converter runs and sit at VSS in power-down.
-* At VDD a 0.75 V plate step lifts the driven input's source until its cascode turns off, and
-* the preamplifier output at release can take the wrong sign.
-.subckt comparator_bias VDD VSS pd rst bias cascode
+* The cascode gates sit at VDD while the converter runs and at VSS in power-down. With the tails
+* alone to stop them, the preamplifier loads drew about 0.26 uA a comparator at fast, 125 C, since
+* a 2 um tail at VGS = 0 still leaks its pair's current.
+.subckt comparator_bias VDD VSS pd bias cascode
 XMswitch reference_top pd VDD VDD sg13_lv_pmos w=1u l=0.13u $ off in power-down
 XRreference reference_top bias VSS rppd w=0.5u l=1750u $ 7.3 uA tails at typical, for the power row
 XMdiode bias bias VSS VSS sg13_lv_nmos w=2u l=2u $ long L for mirror accuracy
 XMclamp bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds every tail off in power-down
-
-* PUMP CLOCKS
-* The pump charges the cascode node once a period, while rst is high, so the node is quiet
-* through every evaluation. Both clocks and the pump supply are low in power-down.
-Xsupply supply pd VDD VSS sg13g2_inv_1
-Xgate_clock gate_clock rst pd VDD VSS sg13g2_nor2_1
-Xpump_clock pump_clock gate_clock pd VDD VSS sg13g2_nor2_1
-
-* DOUBLER
-* pump and pump_gate swing between VDD and about 2 VDD, so no device sees more than VDD.
-XCpump pump pump_clock cap_cmim w=4.5u l=4.5u $ 30 fF: up within about four periods
-XCgate pump_gate gate_clock cap_cmim w=2.6u l=2.6u $ 10 fF: drives gates only
-XMrefill pump pump_gate supply VSS sg13_lv_nmos w=1u l=0.13u
-XMrefill_gate pump_gate pump supply VSS sg13_lv_nmos w=0.5u l=0.13u
-XMtransfer cascode pump_gate pump cascode sg13_lv_pmos w=1u l=0.13u $ N-well on the highest node
-
-* LEVEL
-* The clamp returns the pumped charge above VDD plus its own VSG. Above about 1.4 V the
-* cascodes leave saturation at the quiescent output and the small-signal output slows.
-XMlimit supply supply cascode cascode sg13_lv_pmos w=10u l=0.13u $ wide: a low VSG keeps the cascodes out of triode
-XMstart cascode supply supply VSS sg13_lv_nmos w=1u l=0.13u $ VDD - Vth at once after power-down
-XMoff_top cascode VDD off_middle VSS sg13_lv_nmos w=0.5u l=0.13u $ splits the pumped level
-XMoff off_middle pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMcascode_on cascode pd VDD VDD sg13_lv_pmos w=2u l=0.13u $ about 3 kohm to VDD for ten cascode gates
+XMcascode_off cascode pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, static
 XCcascode cascode VSS cap_cmim w=6u l=6u $ 54 fF: holds the gates against the cascode sources' steps
 .ends comparator_bias
