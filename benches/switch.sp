@@ -4,9 +4,7 @@ switch paths of comparator 0 through selects and trees
 .options method=gear reltol=1e-4
 
 * One conversion every 25 ns. After four conversions comparator 0
-* walks its 16 taps in the wide range and its 16 taps in the narrow range. Four more
-* conversions in the narrow range hold the plate at its tap, so that the root's kick
-* shows alone. The last two flip bit 4 to reach two taps above mid-scale.
+* walks its 16 taps in the wide range and its 16 taps in the narrow range.
 .param period=25n
 .param warmup=100n
 .param lsb={(vrefp - vrefn) / 64}
@@ -24,8 +22,6 @@ vbit1 bit1 0 pulse(0 1 {warmup + period + 0.5n} 10p 10p {period - 20p} {2 * peri
 vbit2 bit2 0 pulse(0 1 {warmup + 2 * period + 0.5n} 10p 10p {2 * period - 20p} {4 * period})
 vbit3 bit3 0 pulse(0 1 {warmup + 4 * period + 0.5n} 10p 10p {4 * period - 20p} {8 * period})
 vbit4 bit4 0 pulse(0 1 {warmup + 8 * period + 0.5n} 10p 10p {8 * period - 20p} {16 * period})
-vflip flip 0 pulse(0 1 {warmup + 34 * period + 0.5n} 10p 10p 1 2)
-bbit4 bit4_flipped 0 v = abs(v(bit4) - v(flip))
 vrange range_drive 0 pulse(0 {vdd} {warmup + 16 * period + 0.5n} 100p 100p 1 2)
 rrange range_drive RANGE 1k
 
@@ -38,10 +34,10 @@ vdecide1 decide1 0 pulse(0 1 11n 100p 100p 13.7n {period})
 
 * Q LINES
 * Ideal levels behind 500 ohm, about the output resistance of the bank's drivers
-bq4 q4_drive 0 v = {vdd} * v(bit4_flipped) * v(decide4)
-bq4n q4n_drive 0 v = {vdd} * (1 - v(bit4_flipped) * v(decide4))
-bqb4 qb4_drive 0 v = {vdd} * (1 - v(bit4_flipped)) * v(decide4)
-bqb4n qb4n_drive 0 v = {vdd} * (1 - (1 - v(bit4_flipped)) * v(decide4))
+bq4 q4_drive 0 v = {vdd} * v(bit4) * v(decide4)
+bq4n q4n_drive 0 v = {vdd} * (1 - v(bit4) * v(decide4))
+bqb4 qb4_drive 0 v = {vdd} * (1 - v(bit4)) * v(decide4)
+bqb4n qb4n_drive 0 v = {vdd} * (1 - (1 - v(bit4)) * v(decide4))
 rq4 q4_drive q4 500
 rq4n q4n_drive q4n 500
 rqb4 qb4_drive qb4 500
@@ -73,13 +69,11 @@ rqb1n qb1n_drive qb1n 500
 
 * BOTTOM PLATES
 * Precharged 60 mV above the selected tap while the trees are open, as S_B would
-* leave them, then released at 7 ns. The kick cases precharge to the tap itself.
-* A 2 uA step at 18 ns gives the path resistance.
+* leave them, then released at 7 ns. A 2 uA step at 18 ns gives the path resistance.
 * Each top plate is reset to 0.7 VDD with its bottom plate and then floats on 64 fF, the
 * preamplifier input and top-plate wiring at an attenuation of 0.7, as in the converter.
-vstep step 0 pwl(0 0.06 {warmup + 32 * period} 0.06 {warmup + 32 * period + 100p} 0)
-bprecharge precharge 0 v = {vrefn} + {lsb} * (v(range_drive) > {vdd / 2} ? 16 + v(code) : 2 * v(code)) + v(step)
-bcode code 0 v = 16 * v(bit4_flipped) + 8 * v(bit3) + 4 * v(bit2) + 2 * v(bit1) + 1
+bprecharge precharge 0 v = {vrefn} + {lsb} * (v(range_drive) > {vdd / 2} ? 16 + v(code) : 2 * v(code)) + 0.06
+bcode code 0 v = 16 * v(bit4) + 8 * v(bit3) + 4 * v(bit2) + 2 * v(bit1) + 1
 vsample sample 0 pulse(0 1 1n 100p 100p 5.8n {period})
 .model sample_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 vtop top 0 {0.7 * vdd}
@@ -127,7 +121,7 @@ xtrees VDD 0 RANGE n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n1
 .save v(qb1n) v(qb1n_drive)
 
 .control
-tran 20p 1000n
+tran 20p 900n
 let period = 25n
 let warmup = 100n
 let top = v(refp_source)[0]
@@ -216,43 +210,6 @@ echo "line_delay_max_ns = $&worst_delay"
 echo "settle_tau_max_ns = $&worst_tau"
 echo "settle_80_max_ns = $&worst_eighty"
 echo "tap_error_max_mv = $&worst_error"
-
-* ROOT KICK
-* The plate starts at its tap, so what moves it after the q1 edge is the kick of the root
-* gate: down as its PMOS closes, up as its NMOS line lifts. Both are taken against the
-* plate's own settled level, which leaves out the ladder's small static error. Cases 32
-* and 34 follow a jump of the tap, whose tree nodes still hold the old voltage, so only
-* cases 33 and 35 enter the maxima.
-let worst_kick = 0
-let worst_left = 0
-let case = 32
-while case < 36
-  let start = warmup + case * period
-  let code = 2 * (case % 16) + 1
-  if case ge 34
-    let code = code + 16
-  end
-  let node = 16 + code
-  meas tran settled find v(bsig0) at=$&start+17.9n
-  meas tran kick_high max v(bsig0) from=$&start+11n to=$&start+14n
-  meas tran kick_low min v(bsig0) from=$&start+11n to=$&start+14n
-  meas tran kick_late find v(bsig0) at=$&start+12.1n
-  let up = (kick_high - settled) * 1e3
-  let down = (settled - kick_low) * 1e3
-  let late = (kick_late - settled) * 1e3
-  echo "kick case $&case tap $&node: up $&up mV, down $&down mV, left 1.1 ns after the edge $&late mV"
-  if case % 2 eq 1
-    if up > worst_kick
-      let worst_kick = up
-    end
-    if abs(late) > worst_left
-      let worst_left = abs(late)
-    end
-  end
-  let case = case + 1
-end
-echo "root_kick_max_mv = $&worst_kick"
-echo "root_kick_left_max_mv = $&worst_left"
 
 * BOOSTED LINES
 meas tran boost_high max v(xtrees.boost_qb4) from=$&warmup to=900n

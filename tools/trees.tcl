@@ -22,11 +22,6 @@ set low_pmos_dummy_width 3u
 set dummy_nmos_width 1u
 set dummy_pmos_width 4.5u
 
-# Root dummies. The root gate of each tree kicks its plate up as its line lifts, so each
-# plate has an NMOS on the gap node of every booster that lifts one of its roots, which
-# falls at the same moment.
-set root_dummy_width 2.5u
-
 # booster capacitors, about 1.2x the line they lift
 array set booster_side {4 8u 3 7u 2 5.5u 1 4u}
 
@@ -120,8 +115,8 @@ proc booster {name input input_n line side} {
     put "x${name}_gap_n ${name}_late ${name}_late_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u"
     put "x${name}_gap_pb ${name}_gap ${name}_late VDD VDD sg13_lv_pmos w=0.5u l=0.13u"
     put "x${name}_gap_nb ${name}_gap ${name}_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u"
-    put "x${name}_lift_p ${name}_lift ${name}_gap VDD VDD sg13_lv_pmos w=3u l=0.13u \$ drives the booster plate"
-    put "x${name}_lift_n ${name}_lift ${name}_gap VSS VSS sg13_lv_nmos w=1.5u l=0.13u \$ holds the plate down while the line charges"
+    put "x${name}_lift_p ${name}_lift ${name}_gap VDD VDD sg13_lv_pmos w=2u l=0.13u \$ drives the booster plate"
+    put "x${name}_lift_n ${name}_lift ${name}_gap VSS VSS sg13_lv_nmos w=1u l=0.13u"
     put "x${name}_window_p ${name}_charge_n $input VDD VDD sg13_lv_pmos w=0.5u l=0.13u"
     put "x${name}_window_pl ${name}_charge_n ${name}_late_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u"
     put "x${name}_window_n ${name}_charge_n $input ${name}_window VSS sg13_lv_nmos w=1u l=0.13u"
@@ -240,15 +235,6 @@ for {set k 3} {$k >= 0} {incr k -1} {
             pmos tree${k}_leaf_${bits}0_p $node qb4n [threshold_net $low] VDD $low_pmos_width
         }
         pmos tree${k}_leaf_${bits}1 $node q4n [threshold_net $high] VDD $leaf_pmos_width
-    }
-
-    # root dummies
-    if {$k == 3} {
-        nmos tree3_root_dummy bsig3 boost_qb4_gap bsig3 $root_dummy_width
-    } else {
-        set root [expr {$k + 1}]
-        nmos tree${k}_root_dummy_q bsig$k boost_q${root}_gap bsig$k $root_dummy_width
-        nmos tree${k}_root_dummy_qb bsig$k boost_qb${root}_gap bsig$k $root_dummy_width
     }
 
     # upper levels: bit b drops the leftmost remaining digit

@@ -18,7 +18,7 @@ With 149 ohm units the same bench gave 0.0013, 0.032 and 0.043 wide LSB at typic
 
 ## Trees and selects
 
-The trees pass the lower taps through NMOS gates driven above VDD. Every NMOS line (qb4, q3, qb3, q2, qb2, q1, qb1) has its own bootstrapped driver. The driver charges the line to VDD through a PMOS, then lifts it through a cap_cmim of about 1.2 times the line. That same PMOS, with VDD on its gate, bleeds the line back towards VDD + |Vtp|, which keeps it near 1.5 to 1.8 V. The leaves on the q4 side pass taps above threshold 16 and are PMOS only. The boosted NMOS leaves of thresholds 10 to 15 (0.64 V and up) are left with little overdrive at slow, so they get a PMOS in parallel. The selects are static transmission gates at L = 0.25 um, sized from a DC table for 700 ohm at slow.
+The trees pass the lower taps through NMOS gates driven above VDD. Every NMOS line (qb4, q3, qb3, q2, qb2, q1, qb1) has its own bootstrapped driver. The driver charges the line to VDD through a PMOS, then lifts it through a cap_cmim of about 1.2 times the line. That same PMOS, with VDD on its gate, bleeds the line back towards VDD + |Vtp|, which keeps it near 1.5 to 1.7 V. The leaves on the q4 side pass taps above threshold 16 and are PMOS only. The boosted NMOS leaves of thresholds 10 to 15 (0.64 V and up) are left with little overdrive at slow, so they get a PMOS in parallel. The selects are static transmission gates at L = 0.25 um, sized from a DC table for 700 ohm at slow.
 
 Every leaf has a dummy on its threshold node with source and drain shorted, gated by the line that moves the other way:
 
@@ -28,64 +28,23 @@ Every leaf has a dummy on its threshold node with source and drain shorted, gate
 
 When the leaves close or open, the dummies take or return the same charge, so the 15 thresholds of one half are no longer pulled together and the string has no slow mode to settle. Full-width dummies overshoot, because a leaf that opens at reset leaves part of its channel charge on the open tree. The widths above gave the lowest error in the transient bench at typical.
 
-The root gate of each tree (b1 for comparator 0, b2 for 1, b3 for 2 and the b4 leaves for 3) kicks its plate up when its line lifts, and that kick decays through the plate and the preamplifier like the overdrive. Each plate therefore has a root dummy, a 2.5 um NMOS with source and drain on the plate, on the gap node of every booster that lifts one of its roots (boost_q1_gap and boost_qb1_gap for plate 0, boost_qb4_gap alone for plate 3). The gap node falls as the lift rises, so the dummy returns charge of the other sign at the same moment. It is on during track with both ends on the plate, so it adds a few fF to the plate and no conducting path, also in power-down.
-
 Note that boost_qb4n is lifted only on a rising edge of qb4n. After a long run of conversions in the upper half it droops by leakage, and the first conversion in the lower half is then less well cancelled. It is also unboosted from power-up until the first conversion in the lower half has been reset.
 
-The switch bench drives comparator 0 through all 16 taps of each range (schematic, 150 fF cap_cmim with 20 fF on each bottom plate). Each top plate is reset to 0.7 VDD with its bottom plate and then floats on 64 fF, which stands for the preamplifier input and top-plate wiring at the attenuation of 0.7 given in the architecture. Comparators 3 to 1 close their trees 3, 2 and 1 ns before the root of comparator 0. The path is from a 2 uA step into the settled plate and includes the ladder node. The line delay runs from q1 or qb1 at VDD/2 to its boosted line at VDD. Tau is read from the plate's own decay between half and half over e of its 60 mV step, so it excludes the line delay. The 80 % time runs from the same q1 edge to a fifth of the step left. Case 16 comes 0.5 ns after RANGE rises and is printed but left out of the maxima. Four more conversions start the plate at its own tap, so that only the root's kick moves it (narrow taps 17 and 19, then 37 and 39 with bit 4 flipped). The kick is read up and down against the plate's settled level, and as what is left of it 1.1 ns after the q1 edge. Cases 32 and 34 follow a jump of the tap, whose tree nodes still hold the old voltage, so only cases 33 and 35 enter the kick maxima.
+The switch bench drives comparator 0 through all 16 taps of each range (schematic, 150 fF cap_cmim with 20 fF on each bottom plate). Each top plate is reset to 0.7 VDD with its bottom plate and then floats on 64 fF, which stands for the preamplifier input and top-plate wiring at the attenuation of 0.7 given in the architecture. The path is from a 2 uA step into the settled plate and includes the ladder node. The line delay runs from q1 or qb1 at VDD/2 to its boosted line at VDD. Tau is read from the plate's own decay between half and half over e of its 60 mV step, so it excludes the line delay. The 80 % time runs from the same q1 edge to a fifth of the step left. Case 16 comes 0.5 ns after RANGE rises and is printed but left out of the maxima.
 
-| Corner | Line delay (ns) | Worst tap, 80 % time (ns) | Largest tau (ns) | Largest path (ohm) | Worst tap path (ohm), tau over path (fF) | Root kick up, left at 1.1 ns (mV) | Boosted line peak, leaves and root (V) | Trees power (uW) |
-|---|---|---|---|---|---|---|---|---|
-| typical | 0.29 | node 30, 0.74 | 0.55 (node 58) | 6915 (node 34) | 4490, 98 | 13.8, -1.4 (without dummies 32.8, +6.5) | 1.76, 1.69 | 49.9 |
-| slow | 0.37 | node 30, 1.16 | 0.78 (node 58) | 7950 (node 34) | 5658, 94 | 20.8, +2.3 (without dummies 40.6, +11.8) | 1.51, 1.73 | 40.0 |
-| fast | 0.28 | node 30, 0.50 | 0.38 (node 54) | 6720 (node 34) | 4202, 59 | 16.0, -3.7 | 1.83, 1.62 | 62.2 |
-| slow_hot | 0.49 | node 30, 1.21 | 0.89 (node 58) | 9989 (node 34) | 6852, 104 | 11.8, +4.2 | 1.62, 1.55 | 41.4 |
-| slow_fast_passives | 0.35 | node 30, 1.02 | 0.72 (node 58) | 7329 (node 34) | 5836, 69 | 20.8, +2.0 | 1.54, 1.71 | 38.1 |
-| fast_low_hot | 0.35 | node 23, 0.66 | 0.47 (node 46) | 8804 (node 25) | 7558, 47 | 9.5, -5.1 | 1.54, 1.37 | 41.1 |
+| Corner | Largest path (ohm) | Worst tap | Line delay (ns) | Largest tau (ns) | Largest 80 % time (ns) | Boosted line peak (V) | Trees power (uW) |
+|---|---|---|---|---|---|---|---|
+| slow | 6727 | node 34 | 0.50 | 1.11 | 1.59 | 1.63 | 40.0 |
+| typical | 5528 | node 34 | 0.43 | 0.96 | 1.18 | 1.73 | 48.9 |
+| fast | 5181 | node 34 | 0.44 | 0.76 | 0.82 | 1.72 | 61.6 |
 
-The worst tap is node 30 at every corner but fast_low_hot (threshold 15 of the wide range, 0.73 V, on the NMOS leaf with its parallel PMOS). At slow it reaches 80 % in 1.16 ns, and every other tap within 1.08 ns. At slow_hot node 30 takes 1.21 ns, and seven more taps lie between 1.10 and 1.17 ns, six of them in the lower half. The largest path is the PMOS-only leaf of node 34, 7.95 kohm at slow and 10.0 kohm at slow_hot. Its tau is short, so it is not the tap that limits the slot. The largest tau, at nodes 58 and 62, is the tail of the ladder node's own recovery near REFP and does not delay their 80 % point (0.78 and 0.73 ns at slow). A replica of the worst path copies node 30, 5.7 kohm into 94 fF at slow and 6.9 kohm into 104 fF at slow_hot.
+The path is within 8 kohm at slow. The tau of 0.5 ns and the 80 % within about 1 ns are not met. At slow, tau lies between 0.22 and 0.65 ns on every tap but node 62, where the plate reaches 80 % in 1.10 ns and the largest figure comes from the ladder node's own recovery after the jump. The 80 % time is 1.10 to 1.59 ns after the q1 edge, of which 0.50 ns is the boosted line's own delay. The PMOS on the low leaves took nodes 30 and 31 from 6.9 and 7.0 kohm to 5.4 and 5.3 kohm, and node 30 from 1.82 to 1.59 ns. The largest path is now the PMOS-only leaf of node 34 (0.77 V). The plate is still 2.1 to 2.3 mV from its tap 6.9 ns after the q1 edge on nodes 33 and 34 at slow (up to 3.1 mV at fast), the first taps after b4 changes, and within 1.2 mV elsewhere. We have not separated the share of the tree nodes, which keep the previous conversion's voltage, from the ladder's own recovery. These measures were not run with the top plate held at 0.7 VDD, which would load the bottom plate with the whole 150 fF.
 
-Against the design before the root dummies and the new lift stage (switch bench at slow, runs/plate_path), the worst 80 % time went from 1.67 to 1.16 ns and the line delay from 0.40 to 0.37 ns. Most of the gain comes from the root dummies. Without them the root's kick pushes the plate away from its tap just as it settles. The kick was still 4.5 to 6.5 mV 1.1 ns after the edge at typical and 9.6 to 11.8 mV at slow, and the worst 80 % time was 1.15 and 1.56 ns, against 0.74 and 1.16 ns with them. With the 2.5 um dummies the kick left at 1.1 ns is within 1.4 mV at typical and 2.3 mV at slow. It is over-cancelled at fast (3.7 mV left, of the other sign) and under-cancelled at slow_hot (4.2 mV), because the dummy's channel, gated from VDD, and the root's channel, gated from the boosted line, do not follow the corners alike. The peak of the kick is 14 mV at typical and 21 mV at slow with the dummies, down from 33 and 41 mV. What is left of the peak comes from the PMOS and NMOS edges of the root transmission gate, which are 0.3 ns apart.
-
-Scratch runs at slow (runs/plate_path/scratch_slow.md, cases 0 to 9, before the root dummies) bound what the trees can still give. With every booster replaced by an ideal 1.65 V source without delay, node 30 still took 1.26 ns and node 38 1.19 ns, and with plates 1 to 3 removed as well, 0.88 and 1.02 ns. The rest of the 80 % time at these taps is therefore the ladder's recovery from the charge of the plates that closed before and of the plate itself, not the switches. Decisions 3 ns apart instead of 1 ns moved node 30 from 1.55 to 1.49 ns and node 34 from 1.05 to 1.29 ns, so the bench's spacing does not flatter the worst tap. A boosted NMOS beside the PMOS-only leaves near mid-scale was not tried. It needs a boosted q4 line with its own booster and a falling boosted twin for its dummy, the trees power has 0.5 uW left of the 5 uW allowed for this change, and node 34 now reaches 80 % within 0.87 ns at every corner.
-
-The plate is still 4.5 to 4.7 mV from its tap 6.9 ns after the q1 edge on nodes 33 and 34 at slow (8.4 mV at slow_hot), the first taps after b4 changes, and within 1.6 mV elsewhere. We have not separated the share of the tree nodes, which keep the previous conversion's voltage, from the ladder's own recovery. These measures were not run with the top plate held at 0.7 VDD, which would load the bottom plate with the whole 150 fF.
-
-The effective capacitance that each line presents (switched charge over VDD, switch bench at typical) is 100 fF on q4n, 84 fF on q4, 42 fF on qb4n, 35 fF on qb4, 34 and 32 fF on q3n and qb3n, 22 and 20 fF on q2n and qb2n, 12 and 11 fF on q1n and qb1n, and 9 fF on each of q3, qb3, q2, qb2, q1 and qb1. Before the dummies, q4 drove nothing and qb4n and qb4 presented 4 and 13 fF.
-
-The root dummies cost some of the leaves' cancellation in the ladder_transient bench at typical (runs/plate_path). Its worst narrow error went from 0.065 to 0.092 narrow LSB (0.25 mV more), while its worst wide error went from 0.076 to 0.072. The effect does not scale with the dummy:
-
-| Root dummies | ladder_transient, worst narrow error (narrow LSB) | Worst 80 % time at slow (ns) | Kick left at 1.1 ns at slow (mV) |
-|---|---|---|---|
-| none | 0.072 | 1.56 | 11.8 |
-| 1.25 um | 0.068 | 1.38 | 7.1 |
-| 2.5 um | 0.092 | 1.16 | 2.3 |
-
-A dummy gated through a slow inverter from the lift node, so that it turns on at reset only after the root has opened, gave 0.090, so its turn-on at reset is not the cause. We have not found the cause. The 2.5 um dummies stay, because the slot needs their 80 % time.
+The effective capacitance that each line presents (switched charge over VDD, switch bench at typical) is 99 fF on q4n, 84 fF on q4, 46 fF on qb4n, 38 fF on qb4, 33 and 32 fF on q3n and qb3n, 22 and 20 fF on q2n and qb2n, 12 and 11 fF on q1n and qb1n, and 13 fF on each of q3, qb3, q2, qb2, q1 and qb1. Before the dummies, q4 drove nothing and qb4n and qb4 presented 4 and 13 fF.
 
 ## Booster delay
 
-Each booster charges its line through the charge PMOS while the delay NMOS pulls late_n down, and then two gap inverters and the lift inverter drive the bottom plate of the booster capacitor. The release chain of the bank copies the delay, gap and lift stages (bank_lift in cells/bank.sp), so every slot contains this delay, and the copy must keep the sizes below.
-
-| Stage | PMOS | NMOS |
-|---|---|---|
-| delay | 0.5 um / 0.13 um | 0.5 um / 1.2 um, with a 1 um / 1 um NMOS load on late_n |
-| first gap inverter | 0.5 um / 0.13 um | 0.5 um / 0.13 um |
-| second gap inverter | 0.5 um / 0.13 um | 0.5 um / 0.13 um |
-| lift inverter | 3 um / 0.13 um | 1.5 um / 0.13 um |
-
-The lift inverter was 2 um and 1 um. Its NMOS holds the capacitor's bottom plate low while the line charges, and at 1 um it did not. The charging current pulled the bottom plate of the qb4 booster up to 0.47 V through the capacitor, so the line stood at 0.86 V when the lift came and peaked at 1.44 V (switch bench at slow, schematic, runs/plate_path). With the larger lift stage the qb4 line peaks at 1.51 V at slow and the line delay falls from 0.40 to 0.37 ns. Lift stages of 4 um and 3 um, and of 3 um and 2 um, gave the same timing at slow and cost about 3 uW and 0.5 uW more at typical.
-
-| Corner | Line delay (ns) | Before (ns) |
-|---|---|---|
-| typical | 0.29 | 0.31 |
-| slow | 0.37 | 0.40 |
-| fast | 0.28 | not run |
-| slow_hot | 0.49 | not run |
-| slow_fast_passives | 0.35 | not run |
-| fast_low_hot | 0.35 | not run |
-
-The line delay cannot be much shorter with this booster. A delay NMOS of 0.5 um x 1.0 um gained 0.01 ns at slow, but the lift then came before the qb4 line had charged (peak 1.44 V), and node 30 reached 80 % 0.1 ns later. A 6 um charge PMOS charged the qb4 line to a 1.60 V peak, but the line bled back to 1.46 V and every tap came later. Both were dropped (runs/plate_path/scratch_slow.md).
+The delay device of each line booster was 0.5 um x 2 um. The release chain of the bank copies the booster (its lift replica), so every slot contains this delay. To shorten the slots the device is now 0.5 um x 1.2 um. The slots at slow are still about 4 ns (delay bench), and the switch bench was not rerun with the shorter device.
 
 ## Reference settling
 
@@ -132,8 +91,6 @@ boosted lines at 1.99 V instead of drooping from 1.72 to 1.48 V, and cut that st
 about 1.6 to 0.8 fC/ns; the rest is the string's own recovery. Neither a booster whose charge
 device stays off above VDD within the 1.65 V stress row nor a lower string resistance within
 the 400 uW power row was tried, so this stays open.
-
-The same bleed costs overdrive within the slot. In the switch bench at slow, before the new lift stage, the qb1 line lifted to 1.67 V and fell to 1.55 V within 0.4 ns and to 1.52 V within 0.8 ns. A wider charge PMOS makes this worse (see "Booster delay"). A charge device that stays off above VDD was not tried in this round either. Note that such a device lets the lines rise further at fast, where the qb4 line already peaks at 1.83 V.
 
 ## Failures on the way
 
