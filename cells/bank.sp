@@ -79,8 +79,8 @@ XMlate_p late late_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as the line booster
 XMlate_n late late_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMgap_p gap late VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as the line booster
 XMgap_n gap late VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMlift_p lifted gap VDD VDD sg13_lv_pmos w=3u l=0.13u $ as the lift driver
-XMlift_n lifted gap VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XMlift_p lifted gap VDD VDD sg13_lv_pmos w=2u l=0.13u $ as the lift driver
+XMlift_n lifted gap VSS VSS sg13_lv_nmos w=1u l=0.13u
 XClift lifted VSS cap_cmim w=5u l=5u $ part of the booster plate
 .ends bank_lift
 
