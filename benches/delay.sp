@@ -170,7 +170,7 @@ let delay = vector(10)*0
 let slot = vector(8)*0
 let plate_used = vector(2)*0
 let last_release = vector(2)*0
-let window = vector(10)*0
+let window = vector(10)*0 + 99
 let parts = vector(8)*0
 
 * CALIBRATION
@@ -223,8 +223,11 @@ foreach polarity 0 1
   foreach k 0 1 2 3 4
     meas tran decided$k when v(done$k)=vhalf rise=1
     let delay[$k + 5*$polarity] = 1e9*(decided$k - release$k)
+    let deadline$k = 0
     meas tran deadline$k when v(dl$k)=vhalf rise=1
-    let window[$k + 5*$polarity] = 1e9*(deadline$k - release$k)
+    if deadline$k gt release$k
+      let window[$k + 5*$polarity] = 1e9*(deadline$k - release$k)
+    end
   end
   meas tran lifted_at when v(xbank.lifted4)=vhalf rise=1
   meas tran equalised_at when v(xbank.eq3)=vhalf fall=1
@@ -268,6 +271,8 @@ let worst = maximum(delay)
 echo delay_ns = $&worst
 let worst = maximum(slot)
 echo slot_ns = $&worst
+* A deadline that comes after the capture is left out of window_ns, since the capture judges
+* that comparator.
 * Parts of the slot of comparator 3, the larger of the two polarities: decision of comparator 4,
 * lift replica, eq gate, plate and preamplifier replica
 let d = max(parts[0], parts[4])

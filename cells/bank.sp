@@ -43,10 +43,10 @@ Xlift4 VDD VSS done4 lifted4 bank_lift
 Xlift3 VDD VSS done3 lifted3 bank_lift
 Xlift2 VDD VSS done2 lifted2 bank_lift
 Xlift1 VDD VSS done1 lifted1 bank_lift
-Xchain3 VDD VSS lifted4 rst rstn eq3 rst3 dl3 bank_chain
+Xchain3 VDD VSS lifted4 rst rstn eq3 rst3 dl3 bank_chain preamp_side=3u
 Xchain2 VDD VSS lifted3 rst rstn eq2 rst2 dl2 bank_chain
 Xchain1 VDD VSS lifted2 rst rstn eq1 rst1 dl1 bank_chain
-Xchain0 VDD VSS lifted1 rst rstn eq0 rst0 dl0 bank_chain
+Xchain0 VDD VSS lifted1 rst rstn eq0 rst0 dl0 bank_chain preamp_side=3u
 .ends bank
 
 * The sense device has its source on the opposite latch output, so it conducts only once
@@ -84,7 +84,7 @@ XMlift_n lifted gap VSS VSS sg13_lv_nmos w=1u l=0.13u
 XClift lifted VSS cap_cmim w=5u l=5u $ part of the booster plate
 .ends bank_lift
 
-.subckt bank_chain VDD VSS start rst rstn eq release deadline
+.subckt bank_chain VDD VSS start rst rstn eq release deadline plate_side=3u preamp_side=1.5u
 
 * EQUALISER
 * eq lets the preamplifier go as the plate starts to move, because the cascodes keep the driven
@@ -92,19 +92,20 @@ XClift lifted VSS cap_cmim w=5u l=5u $ part of the booster plate
 Xstart_gate eq start rstn VDD VSS sg13g2_nand2_2
 
 * PLATE AND PREAMPLIFIER REPLICA
-* The plate path in its own parts, discharged from VDD by eq: rsil for the ladder node, a
-* transmission gate for the select and tree gates, and cmim with a MOS gate for the capacitor
-* pair and the preamplifier input. The second pole copies the preamplifier load. The sense
-* inverter reads the pair at half swing, which with the gates comes where the plate and
-* preamplifier of the slowest tap have reached 80 %.
-XRnode eq node VSS rsil w=0.5u l=175u $ ladder node
+* The plate path in its own parts, charged by start itself, a gate earlier than eq: rsil for the
+* ladder node, a transmission gate for the select and tree gates, and cmim with a MOS gate for
+* the capacitor pair and the preamplifier input. The second pole copies the preamplifier load.
+* The sense inverter reads the pair at half swing, which with the gates comes where the plate
+* and preamplifier of most taps have reached 80 %. The release NAND waits for rst as well.
+XRnode start node VSS rsil w=0.5u l=175u $ ladder node
 XMpass_n node VDD plate VSS sg13_lv_nmos w=0.7u l=0.13u $ select and tree gates
 XMpass_p node VSS plate VDD sg13_lv_pmos w=1.4u l=0.13u $ select and tree gates
-XCplate plate VSS cap_cmim w=3u l=3u $ capacitor pair
+XCplate plate VSS cap_cmim w={plate_side} l={plate_side} $ capacitor pair
 XMgate VSS plate VSS VSS sg13_lv_nmos w=1u l=0.75u $ preamplifier input
 XRpreamp plate preamp VSS rppd w=0.5u l=84u $ preamplifier load
-XCpreamp preamp VSS cap_cmim w=1.5u l=1.5u $ preamplifier output
-Xsense ready preamp VDD VSS sg13g2_inv_1
+XCpreamp preamp VSS cap_cmim w={preamp_side} l={preamp_side} $ preamplifier output
+Xsense waiting preamp VDD VSS sg13g2_inv_1
+Xready ready waiting VDD VSS sg13g2_inv_1
 Xrelease release ready rstn VDD VSS sg13g2_nand2_1 $ drives one latch clock
 
 * DECISION WINDOW

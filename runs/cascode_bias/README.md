@@ -1,0 +1,13 @@
+# Cascode bias pumped above VDD
+
+Records of the attempt at W2 of the design review, made on its own branch (commits 5bfd1bd to
+f328c7d) and taken out of the bank again. The bias pumped the cascode gates to about 1.5 V from
+rst, once a period, with a PMOS clamp at VDD plus its VSG.
+
+- overload_*.txt: `signoff sim benches/design.toml overload --corner CORNER` on commit 4ffa36b,
+  one comparator with the present bias and the pumped bias side by side, plate steps of
+  +-0.75 V, +-0.3 V and 5 mV with eq falling at the step and the latch released 1.3 ns later.
+- cascode_level_probe.txt: the same bench with the cascode gates held at fixed levels.
+- offset_typical_pumped.txt and offset_typical_plain.txt: `signoff sim signoff/adc.toml offset
+  --corner typical -j 3`, 30 seeds, on the rebuilt release chain with the pumped bias (commit
+  6e69057, the pump's nodes started at VDD + 0.3 V) and with the plain bias (commit eb8f6c9).
