@@ -14,11 +14,11 @@ bank decision delay at 5 mV behind its capacitor pairs
 
 * SUPPLY AND CLOCK
 * The run starts in the high quarter of a 40 MHz period, with PD released long before, so the
-* operating point is the settled track state. CLK falls at 0.2 ns, and sb, st, con4 and rst
-* follow from the clock chain. The next rising edge resets the latches as in the converter, so a
-* comparator released too late for it gives no delay.
+* operating point is the settled track state. CLK falls once, at 0.2 ns, and sb, st, con4 and
+* rst follow from the clock chain. At slow comparator 0 is released after the edge that would
+* start the next period, so that edge is left out and every comparator gets to decide.
 Vdd VDD 0 {vdd}
-Vclk clk_source 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 18.95n 0 19.05n {vdd})
+Vclk clk_source 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
 Rclk clk_source clk 100
 Vpd pd_source 0 0
 Rpd pd_source pd 1k
@@ -108,7 +108,7 @@ XSref0 pref0 stb vb VDD sg13_lv_pmos w=2u l=0.13u
 * BANK
 Xbank VDD 0 psig4 psig3 psig2 psig1 psig0 pref4 pref3 pref2 pref1 pref0 rst con4 pdi
 + q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0
-+ done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0 bank
++ done4 done3 done2 done1 done0 bank
 
 * TREE AND LOGIC LOADS
 * 5 fF per transmission gate side, 2 fF per logic input
@@ -138,7 +138,7 @@ XLdone0 done0 0 cparasitic c=2f
 * CLOCK CHAIN
 * Placed after the bank and the plates, so that each seed gives their devices the same
 * mismatch as before the chain was added.
-Xclock VDD 0 clk pd st stb sb sbb con4 con4b rst vbst pdi pdib clockgen
+Xclock VDD 0 clk pd st stb sb sbb con4 con4b rst vbst pdi pdib dl4 dl3 dl2 dl1 dl0 clockgen
 
 * loads
 * the converter's gates and wires beyond those in this bench, from their gate charge at typical
@@ -161,7 +161,7 @@ XLdl0 dl0 0 cparasitic c=3f
 .options method=gear reltol=1e-4
 
 .control
-save clk done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0 xbank.lifted4 xbank.eq3 xbank.rst4 xbank.rst3 xbank.rst2 xbank.rst1 xbank.rst0
+save clk done4 done3 done2 done1 done0 xbank.rst4 xbank.rst3 xbank.rst2 xbank.rst1 xbank.rst0
 + psig4 psig3 psig2 psig1 psig0 pref4 pref3 pref2 pref1 pref0
 setplot const
 let step = vector(5)*0
@@ -170,8 +170,6 @@ let delay = vector(10)*0
 let slot = vector(8)*0
 let plate_used = vector(2)*0
 let last_release = vector(2)*0
-let window = vector(10)*0 + 99
-let parts = vector(8)*0
 
 * CALIBRATION
 * Two runs at known thresholds give the plate difference at each comparator's own release as
@@ -207,7 +205,7 @@ foreach polarity 0 1
     let value = 0.75 + step[$k]
     alter vlevel$k dc = $&value
   end
-  stop when v(dl0) gt $&vdecided
+  stop when v(done0) gt $&vdecided
   tran 20p 30n
   delete all
   meas tran release4 when v(xbank.rst4)=vhalf fall=1
@@ -223,18 +221,7 @@ foreach polarity 0 1
   foreach k 0 1 2 3 4
     meas tran decided$k when v(done$k)=vhalf rise=1
     let delay[$k + 5*$polarity] = 1e9*(decided$k - release$k)
-    let deadline$k = 0
-    meas tran deadline$k when v(dl$k)=vhalf rise=1
-    if deadline$k gt release$k
-      let window[$k + 5*$polarity] = 1e9*(deadline$k - release$k)
-    end
   end
-  meas tran lifted_at when v(xbank.lifted4)=vhalf rise=1
-  meas tran equalised_at when v(xbank.eq3)=vhalf fall=1
-  let parts[4*$polarity] = 1e9*(decided4 - release4)
-  let parts[1 + 4*$polarity] = 1e9*(lifted_at - decided4)
-  let parts[2 + 4*$polarity] = 1e9*(equalised_at - lifted_at)
-  let parts[3 + 4*$polarity] = 1e9*(release3 - equalised_at)
   let slot[4*$polarity] = 1e9*(release3 - release4)
   let slot[1 + 4*$polarity] = 1e9*(release2 - release3)
   let slot[2 + 4*$polarity] = 1e9*(release1 - release2)
@@ -271,22 +258,6 @@ let worst = maximum(delay)
 echo delay_ns = $&worst
 let worst = maximum(slot)
 echo slot_ns = $&worst
-* A deadline that comes after the capture is left out of window_ns, since the capture judges
-* that comparator.
-* Parts of the slot of comparator 3, the larger of the two polarities: decision of comparator 4,
-* lift replica, eq gate, plate and preamplifier replica
-let d = max(parts[0], parts[4])
-echo slot_decision_ns = $&d
-let d = max(parts[1], parts[5])
-echo slot_lift_ns = $&d
-let d = max(parts[2], parts[6])
-echo slot_eq_ns = $&d
-let d = max(parts[3], parts[7])
-echo slot_replica_ns = $&d
-let shortest = minimum(window)
-echo window_ns = $&shortest
-let ratio = minimum(window)/maximum(delay)
-echo window_over_delay = $&ratio
 let worst = maximum(last_release)
 echo last_release_ns = $&worst
 let d = plate_used[0]

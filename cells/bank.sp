@@ -1,6 +1,6 @@
 .subckt bank VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst con4 pd
 + q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0
-+ done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0
++ done4 done3 done2 done1 done0
 
 * PREAMPLIFIER BIAS
 Xbias VDD VSS pd bias cascode comparator_bias
@@ -35,18 +35,17 @@ Xdecided1 done1 sense_q1 sense_qb1 VDD VSS sg13g2_nand2_1
 Xdecided0 done0 sense_q0 sense_qb0 VDD VSS sg13g2_nand2_1
 
 * RELEASE CHAIN
-* Comparator 4 starts from con4, every other comparator from the lift of the line that closed
-* its tree's last gate.
-Xrst_invert rstn rst VDD VSS sg13g2_inv_4 $ ten chain gates
-Xchain4 VDD VSS con4 rst rstn eq4 rst4 dl4 bank_chain
+* Comparator 4 starts from con4, every other comparator from the decision above.
+Xrst_invert rstn rst VDD VSS sg13g2_inv_1
+Xchain4 VDD VSS con4 rst rstn eq4 rst4 bank_chain
 Xlift4 VDD VSS done4 lifted4 bank_lift
 Xlift3 VDD VSS done3 lifted3 bank_lift
 Xlift2 VDD VSS done2 lifted2 bank_lift
 Xlift1 VDD VSS done1 lifted1 bank_lift
-Xchain3 VDD VSS lifted4 rst rstn eq3 rst3 dl3 bank_chain preamp_side=3u
-Xchain2 VDD VSS lifted3 rst rstn eq2 rst2 dl2 bank_chain
-Xchain1 VDD VSS lifted2 rst rstn eq1 rst1 dl1 bank_chain
-Xchain0 VDD VSS lifted1 rst rstn eq0 rst0 dl0 bank_chain preamp_side=3u
+Xchain3 VDD VSS lifted4 rst rstn eq3 rst3 bank_chain
+Xchain2 VDD VSS lifted3 rst rstn eq2 rst2 bank_chain
+Xchain1 VDD VSS lifted2 rst rstn eq1 rst1 bank_chain
+Xchain0 VDD VSS lifted1 rst rstn eq0 rst0 bank_chain
 .ends bank
 
 * The sense device has its source on the opposite latch output, so it conducts only once
@@ -68,6 +67,13 @@ XMout_n out sense VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ one logic input
 XMout_p out sense VDD VDD sg13_lv_pmos w=1.12u l=0.13u $ one logic input
 .ends bank_buffer
 
+* Two replica delays follow each start (con4, or the decision above). The plate replica is the
+* tree and node resistance in rsil into the capacitance that a bottom plate drives, and eq stays
+* high until it has settled. The preamplifier replica is two thirds of the load rppd into a cmim
+* of 1.5 times the output capacitance, so it lasts about two output time constants, and the latch
+* stays in reset until it has settled. Each replica node drives the next gate directly, which
+* keeps three kit gates in the path instead of six. A rising rst resets the latch through the
+* last gate, whatever the replicas hold.
 * A tree's boosted NMOS gates conduct fully only once their line booster has lifted, about
 * 0.6 ns after the decision at typical. This copies the booster's delay and gap stages, so the
 * plate replica of comparators 3 to 0 starts with the lift and tracks it over the corners.
@@ -84,37 +90,31 @@ XMlift_n lifted gap VSS VSS sg13_lv_nmos w=1u l=0.13u
 XClift lifted VSS cap_cmim w=5u l=5u $ part of the booster plate
 .ends bank_lift
 
-.subckt bank_chain VDD VSS start rst rstn eq release deadline plate_side=3u preamp_side=1.5u
+.subckt bank_chain VDD VSS start rst rstn eq release
 
-* EQUALISER
-* eq lets the preamplifier go as the plate starts to move, because the cascodes keep the driven
-* input device saturated through the whole step.
-Xstart_gate eq start rstn VDD VSS sg13g2_nand2_2
+* PLATE REPLICA
+Xstart_gate startb start rstn VDD VSS sg13g2_nand2_2
+XRplate startb plate_replica VSS rsil w=0.5u l=200u $ tree and ladder node, about 2.8 kohm
+XCplate plate_replica VSS cap_cmim w=6.2u l=6.2u $ 58 fF, 150 fF plate in series with the top
+Xplate_sense settled plate_replica VDD VSS sg13g2_inv_1
+Xeq eq settled VDD VSS sg13g2_inv_1
 
-* PLATE AND PREAMPLIFIER REPLICA
-* The plate path in its own parts, charged by start itself, a gate earlier than eq: rsil for the
-* ladder node, a transmission gate for the select and tree gates, and cmim with a MOS gate for
-* the capacitor pair and the preamplifier input. The second pole copies the preamplifier load.
-* The sense inverter reads the pair at half swing, which with the gates comes where the plate
-* and preamplifier of most taps have reached 80 %. The release NAND waits for rst as well.
-XRnode start node VSS rsil w=0.5u l=175u $ ladder node
-XMpass_n node VDD plate VSS sg13_lv_nmos w=0.7u l=0.13u $ select and tree gates
-XMpass_p node VSS plate VDD sg13_lv_pmos w=1.4u l=0.13u $ select and tree gates
-XCplate plate VSS cap_cmim w={plate_side} l={plate_side} $ capacitor pair
-XMgate VSS plate VSS VSS sg13_lv_nmos w=1u l=0.75u $ preamplifier input
-XRpreamp plate preamp VSS rppd w=0.5u l=84u $ preamplifier load
-XCpreamp preamp VSS cap_cmim w={preamp_side} l={preamp_side} $ preamplifier output
-Xsense waiting preamp VDD VSS sg13g2_inv_1
-Xready ready waiting VDD VSS sg13g2_inv_1
-Xrelease release ready rstn VDD VSS sg13g2_nand2_1 $ drives one latch clock
-
-* DECISION WINDOW
-* The latch's first stage with its whole tail on one side and a large fall node, so it reaches
-* the sense threshold well after a latch deciding at 5 mV.
-Xrelease_invert released release VDD VSS sg13g2_inv_1
-XMwindow_charge window released VDD VDD sg13_lv_pmos w=2u l=0.26u $ as the latch's charge device
-XMwindow_pair window VDD window_tail VSS sg13_lv_nmos w=3u l=0.5u $ as a first-stage device
-XMwindow_tail window_tail released VSS VSS sg13_lv_nmos w=0.5u l=5.6u $ a fourteenth of the first-stage tail, for power
-XCwindow window VSS cap_cmim w=2u l=2u $ sets the window
-Xwindow_sense deadline window VDD VSS sg13g2_inv_1
+* PREAMPLIFIER REPLICA
+XRpreamp settled preamp_replica VSS rppd w=0.5u l=84u $ the load, 88 % at release
+XCpreamp preamp_replica VSS cap_cmim w=3.5u l=3.5u $ 18 fF
+Xrelease release rstn preamp_replica VDD VSS sg13g2_nand2_1 $ drives one latch clock
 .ends bank_chain
+
+* The reference is shared by the bank. Each comparator mirrors it 5 to 1 into its own tail.
+* The cascode gates sit at VDD while the converter runs and at VSS in power-down. With the tails
+* alone to stop them, the preamplifier loads drew about 0.26 uA a comparator at fast, 125 C, since
+* a 2 um tail at VGS = 0 still leaks its pair's current.
+.subckt comparator_bias VDD VSS pd bias cascode
+XMswitch reference_top pd VDD VDD sg13_lv_pmos w=1u l=0.13u $ off in power-down
+XRreference reference_top bias VSS rppd w=0.5u l=1750u $ 7.3 uA tails at typical, for the power row
+XMdiode bias bias VSS VSS sg13_lv_nmos w=2u l=2u $ long L for mirror accuracy
+XMclamp bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds every tail off in power-down
+XMcascode_on cascode pd VDD VDD sg13_lv_pmos w=2u l=0.13u $ about 3 kohm to VDD for ten cascode gates
+XMcascode_off cascode pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, static
+XCcascode cascode VSS cap_cmim w=6u l=6u $ 54 fF: holds the gates against the cascode sources' steps
+.ends comparator_bias

@@ -41,17 +41,3 @@ XMcross_n_qb qb q VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ slow and cold decision
 XMclear_q q fall_p VSS VSS sg13_lv_nmos w=3u l=0.13u $ 2x pull-up: holds q low
 XMclear_qb qb fall_n VSS VSS sg13_lv_nmos w=3u l=0.13u $ 2x pull-up: holds qb low
 .ends comparator
-
-* The reference is shared by the bank. Each comparator mirrors it 5 to 1 into its own tail.
-* The cascode gates sit at VDD while the converter runs and at VSS in power-down. With the tails
-* alone to stop them, the preamplifier loads drew about 0.26 uA a comparator at fast, 125 C, since
-* a 2 um tail at VGS = 0 still leaks its pair's current.
-.subckt comparator_bias VDD VSS pd bias cascode
-XMswitch reference_top pd VDD VDD sg13_lv_pmos w=1u l=0.13u $ off in power-down
-XRreference reference_top bias VSS rppd w=0.5u l=1750u $ 7.3 uA tails at typical, for the power row
-XMdiode bias bias VSS VSS sg13_lv_nmos w=2u l=2u $ long L for mirror accuracy
-XMclamp bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds every tail off in power-down
-XMcascode_on cascode pd VDD VDD sg13_lv_pmos w=2u l=0.13u $ about 3 kohm to VDD for ten cascode gates
-XMcascode_off cascode pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum, static
-XCcascode cascode VSS cap_cmim w=6u l=6u $ 54 fF: holds the gates against the cascode sources' steps
-.ends comparator_bias

@@ -7,8 +7,8 @@ Every finding below was accepted and the plan carries its fix. No requirement wa
 A second reading of the plan later added S1 to S3, a reading of the first whole converter's
 netlists and waveforms added L1 to L8, and a reading of the plan as revised after them added
 V1 to V5. A review of the converter at its corners added C1 to C7, and a reading of the timing
-plan revised after them added W1 to W5. The release chain has been rebuilt for C1 and C2; W1 to
-W4 are open in part, as their rows say.
+plan revised after them added W1 to W5. The timing findings among them (C1, C2, W1 to W4) are
+open: their fixes are the plan's, and their covers are the runs that show them failing today.
 
 The "Cover" column names the testbench or run that exercises the finding, and what it has
 shown so far. Figures are from the schematic with estimated wire loads.
@@ -350,12 +350,9 @@ Revised plan
        one replica that starts with the tree's last gate; the plate path and the lift come down
        to the slot; comparator 4 within 3.0 ns, every slot within 3.0 ns, the last decision
        2 ns before the capture at slow, both temperatures.
-     - The release table (benches/design.toml release_table, runs/release_chain) at typical,
-       slow at -40 and 125 C and fast, and the delay bench with the next rising CLK edge in
-       place. At slow and -40 C comparator 4 is released 2.97 ns after the CLK fall, the slots
-       are at most 2.95 ns and comparator 0 is released by 14.4 ns; at 125 C 3.12 ns, 3.30 ns
-       and 15.9 ns, so the last decision comes about 1.7 ns before the capture there, short of
-       the 2 ns. The ramps at slow have not been rerun (make ramps).
+     - Open. The wide and narrow ramps at slow (make ramps, runs/ramps) and pd_release at slow
+       in the sign-off run show it failing; wide_dnl, wide_missing, narrow_inl and pd_release
+       stand in the pending list.
    * - C2
      - At slow and hot, slow transistors with fast passives, and fast at low supply and hot, the
        deadline taps run 0.4 to 0.8 ns ahead of the bank's slots, so comparators that decide
@@ -363,10 +360,8 @@ Revised plan
      - high
      - Each comparator's deadline comes from its own release through a replica of its decision
        window, and the capture edge is the last deadline.
-     - The logic's Icarus test (tests/logic_test.sv) covers the rule as changed, including
-       deadlines that come after the capture. The decision window is 2.1 to 3.4 times the 5 mV
-       decision at slow (delay bench). The crossing runs have not been repeated on the new
-       chain; the crossings row of the pending list.
+     - Open. The short convert and small-overdrive runs at the crossings (runs/crossings) show
+       it failing; the crossings row of the pending list.
    * - C3
      - 391.8 uW at typical against the 400 uW row; the clock chain, track-and-hold, latches,
        drivers and replicas take about 195 uW against the plan's 85, and no split by block
@@ -416,11 +411,7 @@ Revised plan
      - A table of the slot's measured parts at every corner and crossing; the worst taps and
        the line delay come down first, then the string or the capacitor pairs, with their
        power and offset in the budgets.
-     - In part. The slot's parts at slow, read from one conversion on the delay bench's
-       circuit: decision 1.0 (-40 C) and 1.15 ns (125 C), lift replica 0.63 and 0.83 ns, eq
-       0.25 ns, replica to release 1.4 to 1.5 ns. The worst taps (narrow code 31, comparators 1
-       and 0) still reach only 0.13 to 0.6 of their settled output at release in the release
-       table; the trees' worst taps and line delay are not changed yet.
+     - Open: the table is not made yet.
    * - W2
      - AIN at 0 V at slow: the pairs of comparators 4 and 3 step by about 0.5 V, five times the
        preamplifier's linear range, so a fixed equaliser time cannot serve both 0 V and a code
@@ -428,29 +419,21 @@ Revised plan
      - high
      - Keep the driven input device saturated through the whole step, so that eq can let go
        with the tree's last gate for every input.
-     - Open. eq now lets go with the last gate. With the cascode gates at VDD the release table
-       gives 0.2 to 0.6 of the settled output for comparators 4 and 3 at 0 V, with the right sign
-       and code in every run. A cascode bias pumped above VDD from rst was tried on a single
-       comparator (right bit on a 0.75 V step at typical, slow, slow and hot and fast), but it
-       needs several periods to pump up, so the single-conversion offset and delay benches,
-       which start from the operating point, saw a cascode near VDD minus a threshold and a
-       decision of 2.8 ns at slow; it was taken out again.
+     - Open. The cascode gates are now one node of the bank (VDD while running, VSS in
+       power-down), which a bias can later drive.
    * - W3
      - At slow transistors with fast passives the rsil and cmim replica falls to 0.62 of its
        slow value while the plate path, mostly MOS switch, falls to 0.91.
      - high
      - Build the replica from the path's own parts in their proportions; replica over plate
        within 10 % at the slow crossings and fast at low supply.
-     - In part. The replica is now rsil, a transmission gate, cmim with a MOS gate and the
-       preamplifier's rppd load. The fraction reached at release in the release table is lower
-       at typical (0.56 to 0.80 on most taps) than at slow (0.73 to 0.86), so the kit gates of
-       the chain still weigh on it. Not run at the crossings.
+     - Open.
    * - W4
      - A narrow code centre at typical, comparator 1: at the combined 80 % point a fifth of the
        root gate's 13 mV lift kick is left, 2.5 mV against a quarter LSB of 2.34 mV.
      - medium
      - Cancel the root's lift kick at the plate with a dummy, as for the leaves.
-     - Open: the trees are not changed yet.
+     - Open.
    * - W5
      - Halving the string to make the plate path fit W1 would take the converter from 391.8 to
        about 430 uW.

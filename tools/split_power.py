@@ -24,6 +24,8 @@ RULES = [
     ('cells/adc.sp', None, r'^xtrees', 'vdd_trees'),
     ('cells/adc.sp', None, r'^xlogic', 'vdd_logic'),
     ('cells/clockgen.sp', None, r'^x(delay|tap)\d', 'vdd_clock_line'),
+    ('cells/clockgen.sp', None, r'^xrise\d', 'vdd_taps_rise'),
+    ('cells/clockgen.sp', None, r'^x(late|dl)\d', 'vdd_taps_gates'),
     ('cells/clockgen.sp', None, r'^x(timer|sense|expired|vbst)', 'vdd_vb_timer'),
     ('cells/clockgen.sp', None, r'^x(sbn|sb|stb\d|st|sbb|con4|con4b)\b', 'vdd_track_gates'),
     ('cells/clockgen.sp', None, r'^x(rstn|rst)\b', 'vdd_reset_gates'),
@@ -38,12 +40,12 @@ RULES = [
     ('cells/bank.sp', 'bank', r'^Xdecided', 'vdd_decided'),
     ('cells/bank.sp', 'bank', r'^Xlift', 'vdd_lift_replicas'),
     ('cells/bank.sp', 'bank', r'^Xrst_invert', 'vdd_chain_other'),
-    ('cells/bank.sp', 'bank_chain', r'^Xstart_gate', 'vdd_replicas'),
-    ('cells/bank.sp', 'bank_chain', r'^X(release_invert|Mwindow|window_sense)', 'vdd_windows'),
-    ('cells/bank.sp', 'bank_chain', r'^X(sense|release)\b', 'vdd_chain_other'),
-    ('cells/comparator.sp', 'comparator', r'^XM(rst)', 'vdd_latch_clock'),
-    ('cells/comparator.sp', 'comparator', r'^X(R|Meq)', 'vdd_preamplifiers'),
-    ('cells/comparator.sp', 'comparator', r'^XM(first|charge|second|cross|clear)', 'vdd_latches'),
+    ('cells/bank.sp', 'bank_chain', r'^Xstart_gate', 'vdd_plate_replicas'),
+    ('cells/bank.sp', 'bank_chain', r'^Xplate_sense', 'vdd_preamp_replicas'),
+    ('cells/bank.sp', 'bank_chain', r'^X(eq|release)\b', 'vdd_chain_other'),
+    ('cells/comparator.sp', None, r'^XM(rst)', 'vdd_latch_clock'),
+    ('cells/comparator.sp', None, r'^X(R|Meq)', 'vdd_preamplifiers'),
+    ('cells/comparator.sp', None, r'^XM(first|charge|second|cross|clear)', 'vdd_latches'),
 ]
 
 

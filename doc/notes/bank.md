@@ -12,25 +12,24 @@ Each latch output goes through a driver whose first device (sense) has its sourc
 
 ## Release chain
 
-Every comparator has its own chain stage. The stage of comparator 4 starts on con4, the others on the lift of the boosted line that the decision above drives (bank_lift, a copy of the line booster's delay, gap and lift stages), because that lift is the last gate that moves their plate. A stage holds:
+Every comparator has its own chain stage. The stage of comparator 4 starts on con4, the others on the decision of the comparator above, because that decision closes their tree. A stage holds two replica delays in series:
 
-- A NAND of start and not-rst, whose output is eq. eq falls with the last gate, so the preamplifier follows the plate from the start of its step. With AIN at 0 V or VDD the driven side of comparators 4 and 3 leaves saturation in that step, and the preamplifier recovers only partly by the release (fractions of 0.2 to 0.6 in the release table), though with the right sign in every run so far.
-- One replica of plate and preamplifier together, charged by the start itself, a gate ahead of eq: rsil for the ladder node's share (0.5 um x 175 um), a transmission gate for the select and tree gates (NMOS 0.7 um, PMOS 1.4 um), a 3 um cmim with an NMOS gate for the capacitor pair and the preamplifier input, and a second pole of the preamplifier's own rppd into a small cmim. Two kit inverters sense the second pole at half swing and a NAND with not-rst releases the latch. The stages of comparators 3 and 0 have a 3 um second-pole cmim instead of 1.5 um, about 0.4 ns more at typical. Their thresholds are the ones that the leaf kicks of q4 and q4n and the ladder's slow recovery move most. With the shorter replica, narrow code 23 read 24 at typical (comparator 3 had +8.5 mV at its preamplifier at release against -7.2 mV settled), and comparator 0 had the wrong sign at release on narrow code 23.
-- A decision window: a copy of the latch's first stage (the same charge device and pair device, the tail at 14 times its length) on a 2 um cmim, started by the release. Its sense inverter gives the deadline dl_k, about twice the decision time at 5 mV after the release (2.1 times at slow and -40 C, 2.8 times at 125 C, delay bench). dl_k falls when the latch is reset, and the logic samples done_k on its rising edge.
+- The plate replica is 2.8 kohm of rsil (tree and ladder node) into a 58 fF cmim, the capacitance that a bottom plate drives through the 150 fF plate in series with the top. eq stays high until this node has settled.
+- The preamplifier replica is an rppd as long as the load into an 18 fF cmim, so it lasts about two output time constants. The latch stays in reset until this node has settled.
 
-A rising rst resets every latch through the release NAND at once, and a falling start empties the replica. rst now falls with con4, because no latch is released before its own replica has run.
+The replica nodes drive the next kit gate directly, so the path holds three kit gates (NAND of start and not-rst, inverter, NAND with not-rst) instead of six. Gate delays do not track the passives, and removing three of them brought the ratio between the slow and typical chain delays from about 1.75 down to about 1.6. A rising rst resets every latch through the last NAND at once, and a falling start clears both replicas through the first.
 
-The previous chain read a plate replica (rsil into cmim) at half swing to let eq go and then waited on a preamplifier replica of about two output time constants. The plate replica's inverter read the plate as settled at half its swing, so the preamplifier replica had to be lengthened until the preamplifier reached 0.8 of its settled output in the converter, which took 3.5 output time constants at typical and 4.8 at slow. Its slot was 3.99 ns at slow and -40 C and 4.23 ns at 125 C, and comparator 0 decided after the capture at slow. The deadlines were RC taps in the clock chain started from con4, which ran ahead of the bank's slots at the slow crossings and at fast with low supply.
+The eq timing is the same for every stage. eq rises within about 0.3 ns of the start falling (rst, or the decision above resetting) and stays high through track. It falls once the plate replica settles after the start rises, which is 0.50 ns after con4 or after done_(k+1) at typical and 0.84 to 0.89 ns at slow. The latch is released 0.49 ns (typical) and 0.70 ns (slow) after eq falls, about 1.6 and 2.2 output time constants. These figures come from a single run of the release bench's fixture at 4.69 mV, without mismatch, in which the decision of comparator 4 took 0.73 ns (typical) and 1.04 ns (slow) from release to done.
 
 ## Ports
 
 | Subcircuit | Ports |
 |---|---|
-| comparator_bias | VDD VSS pd rst bias cascode |
-| comparator | VDD VSS inp inn rst eq bias cascode q qb |
-| bank | VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst con4 pd q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0 done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0 |
+| comparator_bias | VDD VSS pd bias |
+| comparator | VDD VSS inp inn rst eq bias q qb |
+| bank | VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst con4 pd q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0 done4 done3 done2 done1 done0 |
 
-con4 must be low through reset and track and rise when node 32 is connected to the plate of comparator 4. The chain stage of comparator 4 starts once con4 is high and rst is low. dl_k is low in reset and in power-down and rises once per conversion, at the end of comparator k's decision window.
+con4 is new. It must be low through reset and track and rise when node 32 is connected to the plate of comparator 4. The chain stage of comparator 4 starts once con4 is high and rst is low, so a rst that falls after con4 delays every release by the difference. The clock chain lets rst fall 0.38 ns after con4 at typical and 0.54 to 0.59 ns after it at slow.
 
 ## Testbenches
 
@@ -142,7 +141,6 @@ We met the following on the way.
 - The first cascoded preamplifier (6 um x 0.3 um latch pair on its outputs) had an output time constant of 0.39 ns at slow. The latch pair went to 3 um x 0.5 um, which brought it to 0.30 ns with slightly less area.
 - With gate-built detection the chain delays were 1.75 times longer at slow than at typical, while the preamplifier's time constant hardly changes. Slots came out at 2.0 ns (typical) and 2.8 ns (slow). Driving the next gate from each replica node, taking done from the sense nodes and dropping the transmission gate from the plate replica brought them to 1.73 and 2.58 ns.
 - With the cross pair, clear devices and second-stage tail at twice the length and width, the offset sigma fell from about 3.0 to 2.4 mV on 6 seeds, but the decision at slow slowed by 0.2 ns and every slot at slow passed 3 ns. The sizes went back. Doubling the input pair area, raising the preamplifier gain from 3.6 to 4.8, widening the loads and reading the plates at release instead of at the end each moved the 6-seed offsets by less than 0.4 mV, so the remaining offset is not from the input pair, the loads or the latch's first stage.
-- A cascode bias pumped above VDD (W2 of the design review) was built and taken out again. A doubler clocked by rst charged the cascode gates to about 1.5 V once a period, with a PMOS clamp at VDD plus its VSG. On one comparator with eq falling at a 0.75 V plate step and the latch released 1.3 ns later, it turned a wrong bit into a right one at typical and slow and gave 0.46 instead of 0.015 of the settled output at release for comparator 4 at 0 V in the release table at typical. The driven input device still left saturation (its drain cannot rise above the preamplifier output). Above about 1.4 V the cascodes also leave saturation at the quiescent output, and on the rebuilt release chain the offset sigmas at typical rose from 2.49 to 3.15 mV to 3.20 to 4.15 mV (runs/cascode_bias). The pump also needs about 110 ns to come up at slow, so the single-conversion offset and delay benches had to start its nodes at a pumped level. A level that follows the preamplifier's quiescent output is the next thing to try.
 
 ## Tails and cascode gates for power
 

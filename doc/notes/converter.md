@@ -14,27 +14,18 @@ dl0) to the logic.
 
 ## Forcing rule
 
-The logic samples each done bit at the rising edge of that comparator's own deadline, which the
-bank gives at the end of a copy of the comparator's decision window, timed from its release. A
-comparator whose deadline has not come by the capture (one released late) is judged by its done
-at the capture edge, so the capture is the last deadline. At the capture the highest late
-comparator is forced to 1 and every bit below it to 0, and the bits above come from the
-comparators. A comparator that was only released late, because the one above it resolved late,
-still has its whole window, so a metastable comparator 4 that resolves at 24 ns gives 16
-instead of 24. The sampled done is read only while its deadline is high, that is after the edge
-that loaded it, so no flop has to be cleared between conversions. Note that a deadline rising
-within a clock-to-output delay of the capture can let the previous conversion's sample through.
-The comparator then had its window end at the capture, which only a release far too late for
-the period gives.
-
-tests/logic_test.sv checks the rule in Icarus on the RTL and on the synthesised kit cells (make
-unit): each comparator that never decides, each that decides after its deadline but before the
-capture with either bit, each that decides just before its deadline, each whose deadline comes
-only after the capture with and without a decision before it, the metastable case above, two
-late comparators, VALID after a release and after a RANGE change, and power-down during a
-conversion, with D and VALID checked for unknowns at every capture. It gives 153 checks, all
-passed on both. The synthesised logic has 44 kit cells. The same test of the kit cells is the
-logic bench of signoff/adc.toml, which prints unknown_outputs.
+The logic samples the inverse of each done bit at the rising edge of that comparator's own
+deadline tap. At the capture the highest comparator that missed its deadline is forced to 1
+and every bit below it to 0, and the bits above come from the comparators. A comparator that
+was only released late, because the one above it resolved late, still has its whole slot, so a
+metastable comparator 4 that resolves at 24 ns gives 16 instead of 24. tests/logic_test.sv
+checks the rule in Icarus on the RTL and on the synthesised kit cells (make unit): each
+comparator that never decides, each that decides after its deadline but before the capture
+with either bit, each that decides just before its deadline, the case above, two late
+comparators, VALID after a release and after a RANGE change, and power-down during a
+conversion, with D and VALID checked for unknowns at every capture. It gives 113 checks, all
+passed on both. The same test of the kit cells is the logic bench of signoff/adc.toml, which
+prints unknown_outputs.
 
 The whole-converter benches share benches/fixture.sp (sources and impedances) and write one
 line per conversion for tools/convert.tcl and tools/ramp.tcl, through benches/record.sp with

@@ -6,7 +6,7 @@ The track-and-hold (cells/trackhold.sp) has five pairs of 150 fF cap_cmim capaci
 
 We sample on the bottom plates. sb falls first, S_B and the reference switches open while S_T still holds the top plates at VB, and st falls a tap later. con4 then connects node 32 and closes the reference switch of pair 4, and the reference switches of pairs 3 to 0 close as their trees close (on done of the comparator above). Each kick that lands while the tops are held is stored, so the reference switch is sized to store the same kick as S_B.
 
-The clock chain (cells/clockgen.sp) gates CLK with PD at its first NAND and then drives a line of four long-channel inverter pairs, which gives taps about 0.15 ns apart at typical. Kit NAND, NOR and inverter cells combine the taps into st, sb, con4 and rst. sb falls with the clock, st with tap2, con4 rises and rst falls with tap4. The start-up timer charges 4.5 pF of MOS capacitance through 56 kohm of rppd, and PD empties it.
+The clock chain (cells/clockgen.sp) gates CLK with PD at its first NAND and then drives a line of six long-channel inverter pairs, which gives taps about 0.15 ns apart at typical. Kit NAND, NOR and inverter cells combine the taps into st, sb, con4 and rst. sb falls with the clock, st with tap2, con4 rises with tap4 and rst falls with tap6. The start-up timer charges 4.5 pF of MOS capacitance through 56 kohm of rppd, and PD empties it.
 
 Note that sbb is not the exact complement of sb. It is NOR(sb, st), so it rises only once st has fallen, a tap after sb. By then the S_B gates are low (0.32 to 0.35 ns ahead at typical, 0.40 to 0.43 ns at slow, sampling testbench), and the collapse of boost can no longer reach AIN or the bottom plates through S_B.
 
@@ -18,7 +18,20 @@ We keep sb first and st a tap later. The sampling testbench was run with both or
 
 ### Deadline taps
 
-The deadline taps have left the clock chain. Each comparator's deadline now comes from its own release through a copy of its latch's first stage in the bank (see the bank notes, "Release chain"), so the chain's delay line ends at tap4, which clocks con4 and rst. The RC taps started from con4 ran 0.4 to 0.8 ns ahead of the bank's slots at slow_hot, slow_fast_passives and fast_low_hot, and forced comparators that were deciding normally (runs/crossings). They took about 7 uW at typical.
+clockgen gives five deadline taps, dl4 to dl0, on which the logic samples each done bit. A chain of five RC stages starts from con4. Each stage charges a 25 fF cap_cmim through rppd from a PMOS of L = 0.2 um and is sensed by a kit inverter, so its delay follows the passives of the preamplifier replica and the transistors. The first stage (113 kohm) gives the release of comparator 4 and one slot, the others (83 kohm) one slot and 0.2 ns each. All stages are emptied at once while con4 is low, and a NOR with the clock clears every tap at the capture edge.
+
+| Port | Direction | Function |
+|---|---|---|
+| dl4 to dl0 | output | deadline of comparator k, rising once per conversion, low from capture to its edge and in power-down |
+
+| Figure (clocks testbench, schematic) | typical | slow |
+|---|---|---|
+| con4 rise after CLK rise (ns) | 7.17 | 7.49 |
+| dl4 after con4 (ns) | 4.15 | 5.68 |
+| slots dl4 to dl0 (ns) | 2.74 to 2.76 | 3.75 to 3.75 (dl3 to dl2) |
+| dl0 after con4 (ns) | 15.14 | after the capture |
+
+At typical the taps leave each comparator about 1.5 ns after its release in the converter. At slow dl1 and dl0 come after the capture, so those comparators are never forced there, while the bank's slots at slow (about 4 ns) already miss the period (see the bank notes). The first taps charged 100 fF cap_cmim through rsil (18.6 and 12.2 kohm), 29 uW at typical. They went to 25 fF on rppd for the power row, and were lengthened because the release chain of the converter had grown to slots of about 2.6 ns at typical.
 
 ## Results
 
@@ -110,4 +123,5 @@ xtimerreset, the stronger device, empties it in power-down.
 - The design review (V4) judges junctions against the kit's rating, while the stress row holds them to 1.65 V. The lv model cards carry a junction breakdown parameter of 10 V, which is not a rating.
 - xinput shares switchgate with S_B, so the capacitor's bottom starts to move while xinput is still turning off. AIN falls up to 76 mV below its source at typical before S_B is off (45 mV at slow), and the sampled error stays within 0.86 mV at typical and 2.5 mV at slow. A separate gate (see the failures above) did not work out.
 - Pair 4 is 0.7 to 3.6 mV apart at typical (2.0 to 7.1 mV at slow) just before con4. con4 drives its signal plate with the whole step from the input to node 32, so this matters only near node 32.
+- The deadline taps were run at typical, slow and fast, not at the slow and hot crossing, where the slot budget is 2.9 ns and dl0 must still come 0.5 ns before the next rising edge.
 - The top-plate switch is a PMOS with its well at VDD. From a plate at 0.44 V it carries 5.9 kohm at slow (chord to VB), and 2.3 kohm in small signal at VB.
