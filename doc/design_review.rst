@@ -9,6 +9,9 @@ netlists and waveforms added L1 to L8, and a reading of the plan as revised afte
 V1 to V5. A review of the converter at its corners added C1 to C7, and a reading of the timing
 plan revised after them added W1 to W5. The timing findings among them (C1, C2, W1 to W4) are
 open: their fixes are the plan's, and their covers are the runs that show them failing today.
+A rebuilt release chain that met the slot budget at slow and -40 C is recorded in the bank notes
+("A rebuilt release chain, not in the converter yet") and in runs/release_chain; it is not in the
+converter, because AIN at 0 V then converts wrongly (W2).
 
 The "Cover" column names the testbench or run that exercises the finding, and what it has
 shown so far. Figures are from the schematic with estimated wire loads.
@@ -352,7 +355,10 @@ Revised plan
        2 ns before the capture at slow, both temperatures.
      - Open. The wide and narrow ramps at slow (make ramps, runs/ramps) and pd_release at slow
        in the sign-off run show it failing; wide_dnl, wide_missing, narrow_inl and pd_release
-       stand in the pending list.
+       stand in the pending list. The rebuilt chain (commit be98f1d, release table and delay
+       bench, runs/release_chain) released comparator 4 within 2.95 ns, with slots of 2.8 to
+       3.5 ns and the last decision 2.4 to 3.2 ns before the capture at slow and -40 C, and
+       0.6 to 1.8 ns at 125 C.
    * - C2
      - At slow and hot, slow transistors with fast passives, and fast at low supply and hot, the
        deadline taps run 0.4 to 0.8 ns ahead of the bank's slots, so comparators that decide
@@ -361,7 +367,10 @@ Revised plan
      - Each comparator's deadline comes from its own release through a replica of its decision
        window, and the capture edge is the last deadline.
      - Open. The short convert and small-overdrive runs at the crossings (runs/crossings) show
-       it failing; the crossings row of the pending list.
+       it failing; the crossings row of the pending list. In the rebuilt chain each deadline
+       came from a copy of the latch's first stage after its own release, and the logic's
+       Icarus test covered the changed rule; its short runs at slow_hot, slow_fast_passives
+       and fast_low_hot forced no conversion (runs/release_chain).
    * - C3
      - 391.8 uW at typical against the 400 uW row; the clock chain, track-and-hold, latches,
        drivers and replicas take about 195 uW against the plan's 85, and no split by block
@@ -411,7 +420,11 @@ Revised plan
      - A table of the slot's measured parts at every corner and crossing; the worst taps and
        the line delay come down first, then the string or the capacitor pairs, with their
        power and offset in the budgets.
-     - Open: the table is not made yet.
+     - In part. The switch bench at six corners on a first cut of the trees (runs/plate_path)
+       gives the line delay and the worst tap's 80 % time (1.16 ns at slow, 1.21 ns at slow
+       and hot, node 30, from the ladder's own recovery), and the delay bench of the rebuilt
+       chain the other parts of a slot (runs/release_chain). Those trees are not in the
+       converter.
    * - W2
      - AIN at 0 V at slow: the pairs of comparators 4 and 3 step by about 0.5 V, five times the
        preamplifier's linear range, so a fixed equaliser time cannot serve both 0 V and a code
@@ -419,21 +432,27 @@ Revised plan
      - high
      - Keep the driven input device saturated through the whole step, so that eq can let go
        with the tree's last gate for every input.
-     - Open. The cascode gates are now one node of the bank (VDD while running, VSS in
-       power-down), which a bias can later drive.
+     - Open. The cascode gates are one node of the bank. Releasing eq with the last gate on
+       the plain bias made 0 V convert to 31, 16 or 21 (release table, runs/release_chain).
+       A bias pumped to about 1.5 V from rst gave the right sign, but the input device still
+       left saturation and the offset sigmas rose to 3.20 to 4.15 mV (runs/cascode_bias).
    * - W3
      - At slow transistors with fast passives the rsil and cmim replica falls to 0.62 of its
        slow value while the plate path, mostly MOS switch, falls to 0.91.
      - high
      - Build the replica from the path's own parts in their proportions; replica over plate
        within 10 % at the slow crossings and fast at low supply.
-     - Open.
+     - Open. The rebuilt chain's replica (rsil, a transmission gate, cmim with a MOS gate and
+       the preamplifier's load) was not run at the crossings for this figure.
    * - W4
      - A narrow code centre at typical, comparator 1: at the combined 80 % point a fifth of the
        root gate's 13 mV lift kick is left, 2.5 mV against a quarter LSB of 2.34 mV.
      - medium
      - Cancel the root's lift kick at the plate with a dummy, as for the leaves.
-     - Open.
+     - Open. Root dummies on the boosters' gap nodes left 1.4 mV at typical and 2.3 mV at slow
+       1.1 ns after the edge in the switch bench (runs/plate_path), but in the converter on the
+       rebuilt chain 66 of 129 conversions came out one code high at typical, so they are not
+       in the trees.
    * - W5
      - Halving the string to make the plate path fit W1 would take the converter from 391.8 to
        about 430 uW.

@@ -153,6 +153,39 @@ The cascode gates were tied to VDD. They are now the node cascode of comparator_
 VDD by a 2 um PMOS with 54 fF of cmim while the converter runs and to VSS in power-down, where
 the tails alone let each preamplifier draw about 0.26 uA at fast, 125 C.
 
+## A rebuilt release chain, not in the converter yet
+
+A second form of the chain was built and run, and left out of the converter because it breaks
+inputs below the range. Its records are in runs/release_chain, and the last form is commit
+be98f1d.
+
+- Each stage let eq go with the last gate (con4, or the lift replica of the line above) and
+  released the latch from one replica of plate and preamplifier together: rsil for the ladder
+  node, a transmission gate, cmim with an NMOS gate, and the preamplifier's rppd load into a
+  small cmim as a second pole, sensed at half swing.
+- Each comparator's deadline came from its own release through a copy of the latch's first
+  stage on a cmim, about twice the decision at 5 mV. The logic (44 kit cells) read done at that
+  edge, or at the capture when the deadline had not come. The clock chain lost its RC taps, and
+  rst fell with con4.
+- At slow and -40 C comparator 4 was released 2.85 to 2.95 ns after the CLK fall, the slots were
+  2.8 to 2.9 ns (3.5 ns for the two stages with the longer second pole) and the last decision
+  came 2.4 to 3.2 ns before the capture. At 125 C the slots were 3.2 to 3.8 ns and the margin
+  0.6 to 1.8 ns. On commit eb8f6c9 power was 356.1 uW at typical and the offset sigmas 2.49 to
+  3.15 mV (30 seeds).
+- With eq released at the plate's step, AIN at 0 V drives the input device of comparator 4 out of
+  saturation (the W2 case of the design review), and its preamplifier still has the wrong sign
+  at release. 0 V converted to 31 (wide) and 16 or 21 (narrow) at typical and slow, and to 16 in
+  the narrow range at slow_hot and fast_low_hot. An earlier form, released later, got the sign
+  right with 0.015 of the settled output.
+- A cascode bias pumped above VDD (see "Failures met on the way") gave the right sign at 0 V but
+  raised the offset sigmas to 3.20 to 4.15 mV.
+- Releasing at about 0.7 of the settled output at typical exposed the slow recovery of the taps
+  of comparators 3 and 0: narrow code 23 read 24 until those two stages got a longer second
+  pole.
+
+The chain needs a way through the 0 V step that does not cost the offset, for example a pumped
+cascode level that follows the preamplifier's quiescent output, before it can go in.
+
 ## Open
 
 - The slots at slow are about 4 ns against the 2.6 ns of the timing plan, because the lift replica and the longer preamplifier replica add gate and RC delay that grows by about 1.6 from typical to slow. The converter is therefore forced at slow. A chain with fewer kit gates per stage, and a faster booster, are the next steps.

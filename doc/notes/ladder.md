@@ -108,3 +108,4 @@ the 400 uW power row was tried, so this stays open.
 - A charge PMOS of 8 um in the boosted drivers, to reach VDD sooner, bled the lines down faster. On the wider trial below it lowered the peak of the root line from 1.67 to 1.42 V at slow, tau rose from 0.73 to 1.24 ns, and the change was dropped.
 - Leaves and upper gates about 1.5 times wider (3 um and 9 um leaves, 4, 6 and 8 um gates) cut the largest path at slow from 7.0 to 5.9 kohm but tau only from 0.80 to 0.73 ns. The larger tree nodes, which keep the previous conversion's voltage, then dumped more charge on the upper half of the ladder when q4 rose (up to 4 mV left at the tap 10 ns later at slow). With its driver enlarged to an 11 um capacitor the qb4 line reached 1.80 V at fast, and q4n grew to 142 fF. The change was dropped.
 - In the benches, `.param` values are not visible inside `.control`, `max(a, b)` of two scalars is not valid, a `.save` list hides every vector not named in it, a vector is written with `compose`, not `( ... )`, and a closing gate can kick the plate through a measuring level, so plate crossings are taken as the last one in their window.
+- A first cut of faster trees (runs/plate_path) put the boosters' lift stage at 3 um and 1.5 um, so that each line is charged before its lift, and an NMOS dummy on every plate gated by the gap node of each booster that lifts one of its roots. In the switch bench the worst tap's 80 % time at slow fell from 1.67 to 1.16 ns (node 30, the ladder's own recovery) and the root kick left 1.1 ns after the edge to 1.4 mV at typical. In the whole converter on a rebuilt release chain (bank notes), 66 of 129 conversions at typical came out one code high, against two levels with the present trees on the same chain, and the leaves' cancellation in the ladder_transient bench at typical went from 0.065 to 0.092 narrow LSB. The cause was not found, and the trees stay as they were.
