@@ -11,3 +11,8 @@ rst, once a period, with a PMOS clamp at VDD plus its VSG.
 - offset_typical_pumped.txt and offset_typical_plain.txt: `signoff sim signoff/adc.toml offset
   --corner typical -j 3`, 30 seeds, on the rebuilt release chain with the pumped bias (commit
   6e69057, the pump's nodes started at VDD + 0.3 V) and with the plain bias (commit eb8f6c9).
+- offset_typical_pumped_wide_clamp.txt: the same bench on commit be98f1d with the pumped bias
+  put back and its clamp PMOS at 40 um in four fingers (the level 1.48 V at typical and 1.50 V
+  at slow in the overload bench, from 1.52 and 1.53 V), the pump's nodes started at VDD + 0.2 V.
+  Comparator 4 is the worst at 4.88 mV. Its release comes about one replica after rst falls,
+  an edge on which the pump switches; whether that is the cause was not checked.
