@@ -44,8 +44,10 @@ Every block is transistor level and the whole converter converts in ngspice. It 
 function rows, its ramp rows at typical and fast, and its steps, offset, delay, power and
 power-down current rows and the own junction row. It misses the own staircase row by one narrow
 code, the stress row (VGS in the preamplifiers' equaliser devices), and the ramps and pd_release
-at slow, where comparator 0 is released after the capture. The model, the logic flow and the
-drawn bank are not built. Every figure below is from the schematic with estimated wire loads,
+at slow, where comparator 0 is released after the capture. A rebuilt release chain that
+releases comparator 0 in time at slow is recorded in the bank notes but is not in the converter
+yet, because AIN at 0 V then converts wrongly. The model, the logic flow and the drawn bank are
+not built. Every figure below is from the schematic with estimated wire loads,
 and names the run that made it. "CI run" is .ci/run on a clean clone of commit 4f6ab05 held to
 two cores of the design machine (SIGNOFF OPEN after 97.7 minutes and 191.8 CPU minutes of
 ngspice, every failing row in signoff/pending).
@@ -116,7 +118,10 @@ other simulations shared the machine), more than CI on two cores can give, so th
 runs them at the other corners; their rows stay pending with those figures.
 
 The CI run took 97.7 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), within the 120
-minutes asked for. A second clean clone, run at the same time on the other six cores, took 41.9
+minutes asked for. The same circuits and benches were run again as commit ba50f79 on six cores,
+while other simulations used the remaining two: SIGNOFF OPEN with the same figures, the sign-off
+in 45.6 minutes and 211.3 CPU minutes, the ramps alone 4 to 5 CPU minutes each above the table
+(runs/ci). A second clean clone, run at the same time on the other six cores, took 41.9
 minutes with the same figures (runs/ci). No eight-core run of 4f6ab05 was made, since those two
 runs held the machine; the last eight-core run, of commit 468542b before the convert and power
 changes, took 41.0 minutes (178.9 CPU minutes). No number of cores brings CI under the 30

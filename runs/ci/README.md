@@ -1,5 +1,19 @@
 # CI runs
 
+## Commit ba50f79
+
+One run of .ci/run on a clean clone with an empty HOME, held to cores 2 to 7 while other
+simulations of this project (an offset run on two cores and single-comparator runs) used cores 0
+and 1. Its circuits and the benches of the sign-off are those of 4f6ab05. It ended SIGNOFF OPEN
+with the figures of 4f6ab05 (14 of 27 items met).
+
+| Record | What it is |
+|---|---|
+| ci_ba50f79_six_cores.txt | the signoff output and its time: the sign-off took 2736 s |
+| cpu_ba50f79_six_cores.md | CPU minutes per bench and corner (211.3 in all), written by cpu_table.py; the ramps at typical took 45.5 and 44.8 CPU minutes against 40.9 and 40.6 in the two-core run of 4f6ab05, on the same decks, so the machine's load is the likely cause of the difference |
+
+No two-core run was made of ba50f79, since no bench of the sign-off changed since 4f6ab05.
+
 ## Commit 4f6ab05
 
 Two runs of .ci/run on clean clones with an empty HOME, started 30 s apart on the 8-core design
