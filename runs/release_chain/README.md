@@ -22,3 +22,7 @@ and the circuit it was run on. The release column is in ns from the CLK fall.
   the slot of comparator 3.
 
 None of these forms is in the converter: the landed bank keeps the chain of commit 39e8439.
+release_table_typical_landed.txt and release_table_slow_landed.txt are that chain (commit
+ba50f79): at typical comparator 4 is released 3.06 ns after the CLK fall, the slots are at most
+2.74 ns and comparator 0 decides 4.18 ns before the capture; at slow comparator 0 is released
+after the capture on every conversion.
