@@ -141,7 +141,7 @@ We met the following on the way.
 - The first cascoded preamplifier (6 um x 0.3 um latch pair on its outputs) had an output time constant of 0.39 ns at slow. The latch pair went to 3 um x 0.5 um, which brought it to 0.30 ns with slightly less area.
 - With gate-built detection the chain delays were 1.75 times longer at slow than at typical, while the preamplifier's time constant hardly changes. Slots came out at 2.0 ns (typical) and 2.8 ns (slow). Driving the next gate from each replica node, taking done from the sense nodes and dropping the transmission gate from the plate replica brought them to 1.73 and 2.58 ns.
 - With the cross pair, clear devices and second-stage tail at twice the length and width, the offset sigma fell from about 3.0 to 2.4 mV on 6 seeds, but the decision at slow slowed by 0.2 ns and every slot at slow passed 3 ns. The sizes went back. Doubling the input pair area, raising the preamplifier gain from 3.6 to 4.8, widening the loads and reading the plates at release instead of at the end each moved the 6-seed offsets by less than 0.4 mV, so the remaining offset is not from the input pair, the loads or the latch's first stage.
-- A cascode bias pumped above VDD (W2 of the design review) was built and taken out again. A doubler clocked by rst charged the cascode gates to about 1.5 V once a period, with a PMOS clamp at VDD plus its VSG. On one comparator with eq falling at a 0.75 V plate step and the latch released 1.3 ns later, it turned a wrong bit into a right one at typical and slow, and on the rebuilt chain it gave 0.46 instead of 0.015 of the settled output at release for comparator 4 at 0 V (release table at typical). The driven input device still left saturation, because its drain cannot rise above the preamplifier output. Above about 1.4 V the cascodes also leave saturation at the quiescent output, and on the rebuilt chain the offset sigmas at typical rose from 2.49 to 3.15 mV to 3.20 to 4.15 mV. A clamp four times wider, which brought the level to 1.48 V at typical, gave 3.16 to 4.88 mV, comparator 4 the worst. The pump also needs about 110 ns to come up at slow, so the single-conversion offset and delay benches had to start its nodes at a pumped level. Records are in runs/cascode_bias.
+- A cascode bias pumped above VDD (W2 of the design review) was built and taken out again. A doubler clocked by rst charged the cascode gates to about 1.5 V once a period, with a PMOS clamp at VDD plus its VSG. On one comparator with eq falling at a 0.75 V plate step and the latch released 1.3 ns later, it turned a wrong bit into a right one at typical and slow, and on the rebuilt chain it gave 0.46 instead of 0.015 of the settled output at release for comparator 4 at 0 V (release table at typical). The driven input device still left saturation, because its drain cannot rise above the preamplifier output. Above about 1.4 V the cascodes also leave saturation at the quiescent output, and on the rebuilt chain the offset sigmas at typical rose from 2.49 to 3.15 mV to 3.20 to 4.15 mV (commits eb8f6c9 and 6e69057). A clamp four times wider, which brought the level to 1.48 V at typical, gave 3.16 to 4.88 mV, comparator 4 the worst. With the pump's clock tied off and its nodes held at VDD + 0.3 V the sigmas were 3.17 to 5.05 mV, against 2.37 to 2.79 mV for the plain bias on the same chain, so the level itself raises the offset, not the pump's edges. The pump also needs about 110 ns to come up at slow, so the single-conversion offset and delay benches had to start its nodes at a pumped level. Records are in runs/cascode_bias.
 
 ## Tails and cascode gates for power
 
@@ -189,7 +189,7 @@ cascode level that follows the preamplifier's quiescent output, before it can go
 
 ## Open
 
-- The slots at slow are about 4 ns, so comparator 0 is released after the capture there. The rebuilt chain above fits the period at slow and -40 C. Before it can go in it needs a way through the 0 V plate step that costs no offset. Candidates are a pumped cascode level that stays below about 1.4 V at typical and does not switch just before comparator 4's release, a clamp that limits each top plate's excursion from VB while leaving small inputs alone, or an equaliser held longer only while the preamplifier is overdriven. At 125 C its margin to the capture was 0.6 to 1.8 ns against 2 ns, and the faster trees' root dummies must first work in the converter.
+- The slots at slow are about 4 ns, so comparator 0 is released after the capture there. The rebuilt chain above fits the period at slow and -40 C. Before it can go in it needs a way through the 0 V plate step that costs no offset. Candidates are a pumped cascode level that stays below about 1.4 V at typical (at 1.5 V the offset sigmas reach 5 mV even with the pump still), a clamp that limits each top plate's excursion from VB while leaving small inputs alone, or an equaliser held longer only while the preamplifier is overdriven. At 125 C its margin to the capture was 0.6 to 1.8 ns against 2 ns, and the faster trees' root dummies must first work in the converter.
 - In the converter, comparator 0 decides as if it had about 2 to 3 mV of offset towards 1 (input-referred) with no mismatch. In one run it gave 1 with -6 mV at its preamplifier output, which stayed negative through the decision. The offset bench, with the same bank alone, gives a mean below 1 mV. The third round found the causes (converter notes, "Third round at typical"): the latch regenerated across integration steps of 0.1 ns and more, which decided the bit against a right-sign input; the reference kick exceeded the signal kick by 1.4 mV at the bottom plates; and the ladder sags 1.4 to 1.8 mV while the trees are closed. The first two are mended (50 ps step, 1.9 um reference switches), the sag stays open.
 - The offset sigma is 2.0 to 3.0 mV at typical (30 seeds, on the clock chain), which meets the 3.5 mV row but not the 2.5 mV design target.
 - Power leaves 0.7 uW to the 400 uW row.

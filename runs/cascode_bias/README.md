@@ -14,5 +14,11 @@ rst, once a period, with a PMOS clamp at VDD plus its VSG.
 - offset_typical_pumped_wide_clamp.txt: the same bench on commit be98f1d with the pumped bias
   put back and its clamp PMOS at 40 um in four fingers (the level 1.48 V at typical and 1.50 V
   at slow in the overload bench, from 1.52 and 1.53 V), the pump's nodes started at VDD + 0.2 V.
-  Comparator 4 is the worst at 4.88 mV. Its release comes about one replica after rst falls,
-  an edge on which the pump switches; whether that is the cause was not checked.
+  Comparator 4 is the worst at 4.88 mV.
+- offset_typical_plain_be98f1d.txt: the same bench on commit be98f1d with the plain bias, 30
+  seeds at typical: 2.37 to 2.79 mV. The 6-step search puts every seed in the same bin as on the
+  landed chain, so the sigmas equal those of the CI run to the last digit.
+- offset_typical_pumped_static.txt: be98f1d with the pumped bias (10 um clamp) and its clock gate
+  tied off in a scratch copy, so that the pump holds the level that the bench starts it at
+  (VDD + 0.3 V) and switches at no edge: 3.17 to 5.05 mV. The level itself, not the pump's
+  edges, raises the offset.
