@@ -189,7 +189,7 @@ cascode level that follows the preamplifier's quiescent output, before it can go
 
 ## Open
 
-- The slots at slow are about 4 ns, so comparator 0 is released after the capture there. The rebuilt chain above fits the period at slow and -40 C. Before it can go in it needs a way through the 0 V plate step that costs no offset. Candidates are a pumped cascode level that stays below about 1.4 V at typical (at 1.5 V the offset sigmas reach 5 mV even with the pump still), a clamp that limits each top plate's excursion from VB while leaving small inputs alone, or an equaliser held longer only while the preamplifier is overdriven. At 125 C its margin to the capture was 0.6 to 1.8 ns against 2 ns, and the faster trees' root dummies must first work in the converter.
+- The slots at slow are about 4 ns, so comparator 0 is released after the capture there. The rebuilt chain above fits the period at slow and -40 C. Before it can go in it needs a way through the 0 V plate step that costs no offset. Candidates are a pumped cascode level that stays below about 1.4 V at typical (at 1.5 V the offset sigmas reach 5 mV even with the pump still), although the fixed-level sweep of runs/cascode_bias asks for at least about 1.45 V at slow_hot and 1.6 V at fast for the 0.75 V step, a clamp that limits each top plate's excursion from VB while leaving small inputs alone, or an equaliser held longer only while the preamplifier is overdriven. At 125 C its margin to the capture was 0.6 to 1.8 ns against 2 ns, and the faster trees' root dummies must first work in the converter.
 - In the converter, comparator 0 decides as if it had about 2 to 3 mV of offset towards 1 (input-referred) with no mismatch. In one run it gave 1 with -6 mV at its preamplifier output, which stayed negative through the decision. The offset bench, with the same bank alone, gives a mean below 1 mV. The third round found the causes (converter notes, "Third round at typical"): the latch regenerated across integration steps of 0.1 ns and more, which decided the bit against a right-sign input; the reference kick exceeded the signal kick by 1.4 mV at the bottom plates; and the ladder sags 1.4 to 1.8 mV while the trees are closed. The first two are mended (50 ps step, 1.9 um reference switches), the sag stays open.
 - The offset sigma is 2.0 to 3.0 mV at typical (30 seeds, on the clock chain), which meets the 3.5 mV row but not the 2.5 mV design target.
 - Power leaves 0.7 uW to the 400 uW row.
