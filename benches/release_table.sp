@@ -9,6 +9,10 @@ xadc VDD 0 AIN REFP REFN CLK PD RANGE D4 D3 D2 D1 D0 VALID adc
 * preamplifier is read 80 ps before its latch clock crosses mid-supply, ahead of the latch's own
 * kick, and again 1 ns before the capture, when every plate has long stopped moving. The sample
 * is the bottom plate 0.2 ns before S_B opens.
+* Releases are in ns from the CLK fall. The figures after the table are the latest release of
+* comparator 4, the longest slot, the least time from comparator 0's decision to the capture and
+* the range of release time over the time to 80 % of the settled preamplifier output, both from
+* the start of that comparator's plate step (con4, or the lift of the line above).
 .control
 save v(input_source) v(range_source) v(xadc.xcore.con4) v(D4) v(D3) v(D2) v(D1) v(D0)
 save v(xadc.done0) v(xadc.done4)

@@ -118,13 +118,13 @@ other simulations shared the machine), more than CI on two cores can give, so th
 runs them at the other corners; their rows stay pending with those figures.
 
 The CI run took 97.7 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), within the 120
-minutes asked for. The same circuits and benches were run again as commit ba50f79 on six cores,
-while other simulations used the remaining two: SIGNOFF OPEN with the same figures, the sign-off
-in 45.6 minutes and 211.3 CPU minutes, the ramps alone 4 to 5 CPU minutes each above the table
-(runs/ci). A second clean clone, run at the same time on the other six cores, took 41.9
+minutes asked for. A second clean clone, run at the same time on the other six cores, took 41.9
 minutes with the same figures (runs/ci). No eight-core run of 4f6ab05 was made, since those two
 runs held the machine; the last eight-core run, of commit 468542b before the convert and power
-changes, took 41.0 minutes (178.9 CPU minutes). No number of cores brings CI under the 30
+changes, took 41.0 minutes (178.9 CPU minutes). Commit ba50f79, with the same circuits and sign-off
+benches, was run once more on six cores while other simulations used the remaining two: SIGNOFF
+OPEN with the same figures, the sign-off in 45.6 minutes and 211.3 CPU minutes, the ramps alone
+4 to 5 CPU minutes each above the table (runs/ci). No number of cores brings CI under the 30
 minutes aimed at, because one ramp at typical takes about 41 CPU minutes on its own.
 
 ## Commands
