@@ -31,7 +31,7 @@ build/logic/replay.vvp: benches/logic_replay.sv rtl/adc_ctrl.sv
 
 # GENERATED NETLISTS
 # Committed beside their scripts; the test target checks that they are current.
-generated: cells/trees.sp benches/logic_pins.sp benches/convert_input.sp benches/convert_staircase_input.sp benches/pdrelease_input.sp benches/small_input.sp benches/quick_input.sp benches/release_input.sp
+generated: cells/trees.sp benches/logic_pins.sp benches/convert_input.sp benches/convert_staircase_input.sp benches/pdrelease_input.sp benches/small_input.sp benches/quick_input.sp benches/convert_low_hot_input.sp benches/release_input.sp
 
 cells/trees.sp: tools/trees.tcl
 	tclsh tools/trees.tcl > $@
@@ -53,6 +53,9 @@ benches/small_input.sp: tools/levels.tcl
 
 benches/quick_input.sp: tools/levels.tcl
 	tclsh tools/levels.tcl short > $@
+
+benches/convert_low_hot_input.sp: tools/levels.tcl
+	tclsh tools/levels.tcl low_hot > $@
 
 benches/release_input.sp: tools/levels.tcl
 	tclsh tools/levels.tcl release > $@
@@ -88,6 +91,7 @@ unit: logic replay
 	tclsh tools/levels.tcl pdrelease | diff -q - benches/pdrelease_input.sp
 	tclsh tools/levels.tcl small | diff -q - benches/small_input.sp
 	tclsh tools/levels.tcl short | diff -q - benches/quick_input.sp
+	tclsh tools/levels.tcl low_hot | diff -q - benches/convert_low_hot_input.sp
 	tclsh tools/levels.tcl release | diff -q - benches/release_input.sp
 	tclsh tests/post_test.tcl
 	tclsh tests/stress_test.tcl

@@ -22,7 +22,7 @@ foreach release 24e-9 26e-9
   reset
   * delete all clears the saves and any stop that the first run left unused.
   delete all
-  save v(D4) v(D3) v(D2) v(D1) v(D0) v(VALID) v(input_source) v(range_source) v(xadc.done0)
+  save v(D4) v(D3) v(D2) v(D1) v(D0) v(VALID) v(input_source) v(range_source) v(xadc.done4) v(xadc.done3) v(xadc.done2) v(xadc.done1) v(xadc.done0) v(xadc.dl4) v(xadc.dl3) v(xadc.dl2) v(xadc.dl1) v(xadc.dl0)
 
   * CAPTURES
   * The run stops 2 ns after each capture edge, and the capture is read there. The first run

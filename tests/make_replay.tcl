@@ -85,8 +85,8 @@ proc write_conversions {path} {
     set channel [open [file join $path conversions.txt] w]
     puts $channel "# conversions 2"
     # Both conversions at the centre of wide code 23; conversion 1 decides too late.
-    puts $channel "0 0.890625 0 replay@152 replay 5.0"
-    puts $channel "1 0.890625 0 replay@177 replay -2.0"
+    puts $channel "0 0.890625 0 replay@152 replay 13.0 11.0 9.0 7.0 5.0"
+    puts $channel "1 0.890625 0 replay@177 replay 13.0 11.0 9.0 7.0 -2.0"
     puts $channel "# end"
     close $channel
 }

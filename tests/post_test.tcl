@@ -78,10 +78,15 @@ check "a missing file fails" [expr {$status != 0}] $output
 lassign [run_convert conversions_worst_last.txt] status figures output
 check "conversions judged on the second of each pair" [expr {$status == 0 && [same $figures max_error_lsb 2]}] $output
 check "first conversions recorded apart" [same $figures first_error_lsb 3]
-check "a late decision counts as forced" [expr {[same $figures forced_conversions 1] && [near $figures margin_min_ns -2.5]}]
+check "a late comparator 0 counts as forced" [expr {[same $figures forced_conversions 1] && [near $figures margin_min_ns -2.5]
+    && [near $figures margin_comp0_ns -2.5]}] $output
+check "comparator 2's least margin found when it comes last" [expr {[near $figures margin_comp2_ns 1.5]
+    && [near $figures margin_comp4_ns 9.5] && [near $figures margin_comp1_ns 0.5]}] $output
 lassign [run_convert conversions_worst_first.txt] status figures output
 check "worst error found when it comes first" [expr {$status == 0 && [same $figures max_error_lsb 2]}] $output
-check "smallest margin found when it comes last" [near $figures margin_min_ns 2.5]
+check "comparator 2's least margin found when it comes first" [near $figures margin_comp2_ns 1.5] $output
+check "a late comparator 3 counts as forced, with comparator 0 in time" [expr {[same $figures forced_conversions 1]
+    && [near $figures margin_comp3_ns -0.4] && [near $figures margin_comp0_ns 2.5] && [near $figures margin_min_ns -0.4]}] $output
 lassign [run_convert conversions_invalid.txt] status figures output
 check "a judged conversion without VALID is a full-scale error" [expr {[same $figures max_error_lsb 31] && [same $figures invalid_judged 1]}]
 lassign [run_convert conversions_staircase.txt] status figures output
@@ -97,7 +102,7 @@ foreach line [split $output \n] {
 }
 check "held: only the second conversion of each level is judged" [expr {$status == 0 && [same $figures max_error_lsb 2]}] $output
 check "held: the first conversions after a one-code step are the step error" [expr {[same $figures step_error_lsb 3] && [same $figures first_error_lsb 3]}] $output
-foreach case {conversions_truncated.txt conversions_garbled.txt conversions_not_held.txt conversions_unjudged_range.txt conversions_single_before_range.txt} {
+foreach case {conversions_truncated.txt conversions_garbled.txt conversions_bad_margin.txt conversions_not_held.txt conversions_unjudged_range.txt conversions_single_before_range.txt} {
     lassign [run_convert $case] status figures output
     check "$case fails" [expr {$status != 0 && [dict size $figures] == 0}] $output
 }

@@ -10,6 +10,8 @@
 # second conversion. The conversion captured after a RANGE change is recorded apart as well.
 # step_error_lsb is the largest error of a conversion one LSB from the one before it, in the same
 # range: the case of a staircase that climbs one code a conversion.
+# A conversion is forced when any comparator decided after its deadline, and margin_comp<k>_ns
+# is comparator k's least time left over every conversion.
 
 proc fail {message} {
     puts stderr "convert: $message"
@@ -48,13 +50,14 @@ set first_error 0
 set step_error 0
 set invalid 0
 set forced 0
-set margin_min 1e9
+set margin_least {1e9 1e9 1e9 1e9 1e9}
 set count [llength $records]
 set index 0
 set previous_step 0
 set previous_judged 0
 foreach record $records {
-    lassign $record input range code valid margin
+    lassign $record input range code valid margins
+    set margin [tcl::mathfunc::min {*}$margins]
     set target [ideal $input $range]
     set error [expr {abs($code - $target)}]
     set step 1
@@ -97,10 +100,11 @@ foreach record $records {
         set first_error [expr {max($first_error, $error)}]
     }
     if {$margin < 0} { incr forced }
-    set margin_min [expr {min($margin_min, $margin)}]
+    set margin_least [lmap least $margin_least each $margins {expr {min($least, $each)}}]
     set note [expr {$step ? " (first)" : ($before_change ? " (range change)" : "")}]
-    puts [format "conversion %3d %s %.6f V ideal %2d code %2d valid %d margin %6.2f ns%s" $index \
-              [expr {$range ? "narrow" : "wide  "}] $input $target $code $valid $margin $note]
+    puts [format "conversion %3d %s %.6f V ideal %2d code %2d valid %d margins%s ns%s" $index \
+              [expr {$range ? "narrow" : "wide  "}] $input $target $code $valid \
+              [join [lmap each $margins {format " %6.2f" $each}] ""] $note]
     incr index
 }
 if {$previous_step} {
@@ -112,4 +116,7 @@ puts "first_error_lsb = $first_error"
 puts "step_error_lsb = $step_error"
 puts "invalid_judged = $invalid"
 puts "forced_conversions = $forced"
-puts [format "margin_min_ns = %.3f" $margin_min]
+foreach least $margin_least bit {4 3 2 1 0} {
+    puts [format "margin_comp%d_ns = %.3f" $bit $least]
+}
+puts [format "margin_min_ns = %.3f" [tcl::mathfunc::min {*}$margin_least]]

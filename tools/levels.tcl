@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tools/levels.tcl [held|staircase|pdrelease|small|short|release] > benches/convert_input.sp
-# (convert_staircase_input.sp, pdrelease_input.sp, small_input.sp, quick_input.sp, release_input.sp)
+# Usage: tclsh tools/levels.tcl [held|staircase|pdrelease|small|short|low_hot|release] > benches/convert_input.sp
+# (convert_staircase_input.sp, pdrelease_input.sp, small_input.sp, quick_input.sp,
+# convert_low_hot_input.sp, release_input.sp)
 
 set period 25e-9
 set settle 10e-9          ;# change level 3.6 ns after the sampling instant, in hold
@@ -62,6 +63,17 @@ switch -- $form {
         set levels [list [list 0 [centre 0 21] 2] {0 vdd 3}]
         lappend levels [list 1 [centre 1 10] 2] {1 0.0 2}
     }
+    low_hot {
+        # Code centres far apart, 0 V and VDD, where each comparator's decision time counts
+        set levels {}
+        foreach code {0 31} {
+            lappend levels [list 0 [centre 0 $code] 2]
+        }
+        lappend levels {0 0.0 2} [list 0 [centre 0 16] 2] {0 vdd 2}
+        foreach code {15 7 24 3} {
+            lappend levels [list 0 [centre 0 $code] 2]
+        }
+    }
     release {
         # The release table releases power-down at 50 ns.
         set first_period 8
@@ -72,7 +84,7 @@ switch -- $form {
         }
     }
     default {
-        puts stderr "levels: unknown form '$form' (held, staircase, pdrelease, small, short or release)"
+        puts stderr "levels: unknown form '$form' (held, staircase, pdrelease, small, short, low_hot or release)"
         exit 1
     }
 }

@@ -1,5 +1,7 @@
 # Reader of the conversions record that benches/record.sp writes:
-# "# conversions N", N lines "index input_volts range code valid margin_ns", then "# end".
+# "# conversions N", N lines "index input_volts range code valid margin4 ... margin0", then
+# "# end". margin_k is comparator k's deadline minus its done, in ns: the time that it had left
+# when it decided, below zero when it decided late or not at all.
 # A deck that runs the core alone (benches/record_replay.sp) writes "replay@TIME_NS" for code
 # and "replay" for valid; both then come from the logic's RTL run on the recorded inputs
 # (tools/replay.tcl), read at that time.
@@ -38,10 +40,10 @@ proc read_conversions {path} {
         if {$expected < 0} {
             fail "line $number: record before the '# conversions N' header"
         }
-        if {[llength $line] != 6} {
-            fail "line $number: expected six fields, got '$line'"
+        if {[llength $line] != 10} {
+            fail "line $number: expected ten fields, got '$line'"
         }
-        lassign $line index input range code valid margin
+        lassign $line index input range code valid
         if {[regexp {^replay@([0-9.eE+-]+)$} $code -> time_ns] && $valid eq "replay"
                 && [string is double -strict $time_ns] && [string is integer -strict $index]} {
             lappend reads [list $index $time_ns]
@@ -54,7 +56,8 @@ proc read_conversions {path} {
     }
     foreach entry $lines_read {
         lassign $entry number line
-        lassign $line index input range code valid margin
+        lassign $line index input range code valid
+        set margins [lrange $line 5 end]
         if {[string match replay@* $code]} {
             if {![dict exists $outputs $index]} {
                 fail "line $number: the replay read nothing for conversion $index"
@@ -62,12 +65,13 @@ proc read_conversions {path} {
             lassign [dict get $outputs $index] code valid
         }
         if {![string is integer -strict $index] || $index != [llength $records]
-            || ![string is double -strict $input] || ![string is double -strict $margin]
+            || ![string is double -strict $input]
+            || 0 in [lmap margin $margins {string is double -strict $margin}]
             || $range ni {0 1} || $valid ni {0 1}
             || ![string is integer -strict $code] || $code < 0 || $code > 31} {
             fail "line $number: cannot read '$line'"
         }
-        lappend records [list $input $range $code $valid $margin]
+        lappend records [list $input $range $code $valid $margins]
     }
     if {$expected < 0} {
         fail "no '# conversions N' header"

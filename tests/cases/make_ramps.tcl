@@ -37,7 +37,7 @@ proc write {name records {closing "# end"}} {
     puts $channel "# conversions [llength $records]"
     set index 0
     foreach record $records {
-        puts $channel "$index [lindex $record 0] 0 [lindex $record 1] 1 4.0"
+        puts $channel "$index [lindex $record 0] 0 [lindex $record 1] 1 4.0 4.0 4.0 4.0 4.0"
         incr index
     }
     if {$closing ne ""} {
@@ -62,7 +62,7 @@ set channel [open [file join $folder ramp_truncated.txt] w]
 puts $channel "# conversions [llength $low]"
 set index 0
 foreach record [lrange $low 0 399] {
-    puts $channel "$index [lindex $record 0] 0 [lindex $record 1] 1 4.0"
+    puts $channel "$index [lindex $record 0] 0 [lindex $record 1] 1 4.0 4.0 4.0 4.0 4.0"
     incr index
 }
 puts -nonewline $channel "400 0.7002"
