@@ -16,7 +16,7 @@ vpd pdsource 0 pwl(0 {vdd} 412.5n {vdd} 412.6n 0)
 rpd pdsource pd 200
 
 * DEVICE UNDER TEST
-xclockgen vddclock 0 clk pd st stb sb sbb con4 con4b rst vbst pdi pdib dl4 dl3 dl2 dl1 dl0 clockgen
+xclockgen vddclock 0 clk pd st stb sb sbb con4 con4b rst vbst pdi pdib clockgen
 
 * LOADS
 * the track-and-hold is the real load of st, stb, sb, sbb, con4, con4b and vbst
@@ -28,16 +28,9 @@ xhold vddhold 0 ain n32 st stb sb sbb con4 con4b vbst pdi pdib
 xrstload rst 0 cparasitic c=60f
 xpdiload pdi 0 cparasitic c=50f
 xpdibload pdib 0 cparasitic c=50f
-* a flop clock pin and a short wire on every deadline tap
-xdl4load dl4 0 cparasitic c=10f
-xdl3load dl3 0 cparasitic c=10f
-xdl2load dl2 0 cparasitic c=10f
-xdl1load dl1 0 cparasitic c=10f
-xdl0load dl0 0 cparasitic c=10f
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(vdd) v(clk) v(pd) v(st) v(stb) v(sb) v(con4) v(rst) v(vbst) v(vb) i(vclock) i(vhold)
-+ v(dl4) v(dl3) v(dl2) v(dl1) v(dl0)
 
 .control
 tran 50p 580n
@@ -55,43 +48,8 @@ meas tran tcon4on trig v(st) val=$&vh fall=1 td=549n targ v(con4) val=$&vh rise=
 meas tran trstcon4 trig v(con4) val=$&vh rise=1 td=549n targ v(rst) val=$&vh fall=1 td=549n
 meas tran trstfall trig v(clk) val=$&vh fall=1 td=549n targ v(rst) val=$&vh fall=1 td=549n
 
-* deadline taps
-* Each tap must stay low from capture to its own edge, rise once and stay low in power-down.
 meas tran tcon4rise trig v(clk) val=$&vh rise=1 td=549n targ v(con4) val=$&vh rise=1 td=549n
-foreach tap 4 3 2 1 0
-  meas tran tdl$tap trig v(con4) val=$&vh rise=1 td=549n targ v(dl$tap) val=$&vh rise=1 td=549n
-  meas tran tdlclear$tap trig v(clk) val=$&vh rise=1 td=574n targ v(dl$tap) val=$&vh fall=1 td=574n
-  meas tran dlhigh$tap max v(dl$tap) from=150n to=400n
-  meas tran dlearly$tap max v(dl$tap) from=550.5n to=557n
-end
-let deadline_gap_ns = 25 - (tcon4rise + tdl0)*1e9
-let dl_pd_max = 0
-let dl_early_max = 0
-let clear_max = 0
-let spacing43 = (tdl3 - tdl4)*1e9
-let spacing32 = (tdl2 - tdl3)*1e9
-let spacing21 = (tdl1 - tdl2)*1e9
-let spacing10 = (tdl0 - tdl1)*1e9
-foreach tap 4 3 2 1 0
-  if dlhigh$tap > dl_pd_max
-    let dl_pd_max = dlhigh$tap
-  end
-  if dlearly$tap > dl_early_max
-    let dl_early_max = dlearly$tap
-  end
-  if tdlclear$tap > clear_max
-    let clear_max = tdlclear$tap
-  end
-end
 let con4_rise_ns = tcon4rise*1e9
-let dl4_after_con4_ns = tdl4*1e9
-let dl3_after_con4_ns = tdl3*1e9
-let dl2_after_con4_ns = tdl2*1e9
-let dl1_after_con4_ns = tdl1*1e9
-let dl0_after_con4_ns = tdl0*1e9
-let dl_clear_after_clk_ns = clear_max*1e9
-let dl_pd_high_v = dl_pd_max
-let dl_before_con4_v = dl_early_max
 
 * start-up pulse
 meas tran tvbst trig v(vbst) val=$&vh rise=1 td=400n targ v(vbst) val=$&vh fall=1 td=400n
@@ -132,18 +90,5 @@ echo "clockgen_pd_current_ua = $&clockgen_pd_current_ua"
 echo "trackhold_pd_current_ua = $&trackhold_pd_current_ua"
 echo "vb_running_v = $&vbrun"
 echo "con4_rise_ns = $&con4_rise_ns"
-echo "dl4_after_con4_ns = $&dl4_after_con4_ns"
-echo "dl3_after_con4_ns = $&dl3_after_con4_ns"
-echo "dl2_after_con4_ns = $&dl2_after_con4_ns"
-echo "dl1_after_con4_ns = $&dl1_after_con4_ns"
-echo "dl0_after_con4_ns = $&dl0_after_con4_ns"
-echo "dl_slot43_ns = $&spacing43"
-echo "dl_slot32_ns = $&spacing32"
-echo "dl_slot21_ns = $&spacing21"
-echo "dl_slot10_ns = $&spacing10"
-echo "dl0_before_next_edge_ns = $&deadline_gap_ns"
-echo "dl_clear_after_clk_ns = $&dl_clear_after_clk_ns"
-echo "dl_power_down_high_v = $&dl_pd_high_v"
-echo "dl_before_con4_v = $&dl_before_con4_v"
 .endc
 .end

@@ -108,10 +108,10 @@ XSref0 pref0 stb vb VDD sg13_lv_pmos w=2u l=0.13u
 * BANK
 Xbank VDD 0 psig4 psig3 psig2 psig1 psig0 pref4 pref3 pref2 pref1 pref0 rst con4 pdi
 + q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0
-+ done4 done3 done2 done1 done0 bank
++ done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0 bank
 
 * TREE AND LOGIC LOADS
-* 5 fF per transmission gate side, 2 fF per logic input
+* 5 fF per transmission gate side, 2 fF per logic input, 8 fF on each deadline (a flop clock and a mux select)
 XLq4 q4 0 cparasitic c=77f
 XLq4n q4n 0 cparasitic c=75f
 XLqb4 qb4 0 cparasitic c=75f
@@ -134,11 +134,16 @@ XLdone3 done3 0 cparasitic c=2f
 XLdone2 done2 0 cparasitic c=2f
 XLdone1 done1 0 cparasitic c=2f
 XLdone0 done0 0 cparasitic c=2f
+XLdl4 dl4 0 cparasitic c=8f
+XLdl3 dl3 0 cparasitic c=8f
+XLdl2 dl2 0 cparasitic c=8f
+XLdl1 dl1 0 cparasitic c=8f
+XLdl0 dl0 0 cparasitic c=8f
 
 * CLOCK CHAIN
 * Placed after the bank and the plates, so that each seed gives their devices the same
 * mismatch as before the chain was added.
-Xclock VDD 0 clk pd st stb sb sbb con4 con4b rst vbst pdi pdib dl4 dl3 dl2 dl1 dl0 clockgen
+Xclock VDD 0 clk pd st stb sb sbb con4 con4b rst vbst pdi pdib clockgen
 
 * loads
 * the converter's gates and wires beyond those in this bench, from their gate charge at typical
@@ -152,16 +157,11 @@ XLrst rst 0 cparasitic c=40f
 XLvbst vbst 0 cparasitic c=8f
 XLpdi pdi 0 cparasitic c=50f
 XLpdib pdib 0 cparasitic c=50f
-XLdl4 dl4 0 cparasitic c=3f
-XLdl3 dl3 0 cparasitic c=3f
-XLdl2 dl2 0 cparasitic c=3f
-XLdl1 dl1 0 cparasitic c=3f
-XLdl0 dl0 0 cparasitic c=3f
 
 .options method=gear reltol=1e-4
 
 .control
-save clk done4 done3 done2 done1 done0 xbank.rst4 xbank.rst3 xbank.rst2 xbank.rst1 xbank.rst0
+save clk done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0 xbank.rst4 xbank.rst3 xbank.rst2 xbank.rst1 xbank.rst0
 + psig4 psig3 psig2 psig1 psig0 pref4 pref3 pref2 pref1 pref0
 setplot const
 let step = vector(5)*0
@@ -170,6 +170,7 @@ let delay = vector(10)*0
 let slot = vector(8)*0
 let plate_used = vector(2)*0
 let last_release = vector(2)*0
+let window = vector(10)*0
 
 * CALIBRATION
 * Two runs at known thresholds give the plate difference at each comparator's own release as
@@ -197,7 +198,8 @@ let plate_zero = (plate[0,4] + plate[5,9])/2
 
 * DECISIONS AT PLUS AND MINUS 5 MV
 * Each comparator is released by the bank's own chain after the clock chain, from con4 or from
-* the decision above. A run ends once comparator 0 has decided.
+* the decision above. A run ends once comparator 0's deadline has come. A deadline that never
+* comes leaves its window at 0.
 foreach polarity 0 1
   let target = 0.005 - 0.01*$polarity
   let step = (target - plate_zero)/slope
@@ -205,7 +207,7 @@ foreach polarity 0 1
     let value = 0.75 + step[$k]
     alter vlevel$k dc = $&value
   end
-  stop when v(done0) gt $&vdecided
+  stop when v(dl0) gt $&vdecided
   tran 20p 30n
   delete all
   meas tran release4 when v(xbank.rst4)=vhalf fall=1
@@ -221,6 +223,11 @@ foreach polarity 0 1
   foreach k 0 1 2 3 4
     meas tran decided$k when v(done$k)=vhalf rise=1
     let delay[$k + 5*$polarity] = 1e9*(decided$k - release$k)
+    let deadline$k = 0
+    meas tran deadline$k when v(dl$k)=vhalf rise=1
+    if deadline$k gt release$k
+      let window[$k + 5*$polarity] = 1e9*(deadline$k - release$k)
+    end
   end
   let slot[4*$polarity] = 1e9*(release3 - release4)
   let slot[1 + 4*$polarity] = 1e9*(release2 - release3)
@@ -256,6 +263,10 @@ let d = delay[9]
 echo delay_comp4_minus_ns = $&d
 let worst = maximum(delay)
 echo delay_ns = $&worst
+let worst = minimum(window)
+echo window_least_ns = $&worst
+let worst = minimum(window/delay)
+echo window_over_delay_least = $&worst
 let worst = maximum(slot)
 echo slot_ns = $&worst
 let worst = maximum(last_release)

@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 vclk clksource 0 pulse({vdd} 0 6.2n 100p 100p 18.65n 25n)
 rclk clksource clk 200
 vpd pd 0 0
-xclockgen vdd 0 clk pd st stb sb sbb con4 con4b rst vbst pdi pdib dl4 dl3 dl2 dl1 dl0 clockgen
+xclockgen vdd 0 clk pd st stb sb sbb con4 con4b rst vbst pdi pdib clockgen
 xchainload rst 0 cparasitic c=30f
 
 * INPUT

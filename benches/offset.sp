@@ -105,10 +105,10 @@ XSref0 pref0 stb vb VDD sg13_lv_pmos w=2u l=0.13u
 * BANK
 Xbank VDD 0 psig4 psig3 psig2 psig1 psig0 pref4 pref3 pref2 pref1 pref0 rst con4 pdi
 + q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0
-+ done4 done3 done2 done1 done0 bank
++ done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0 bank
 
 * TREE AND LOGIC LOADS
-* 5 fF per transmission gate side, 2 fF per logic input
+* 5 fF per transmission gate side, 2 fF per logic input, 8 fF on each deadline (a flop clock and a mux select)
 XLq4 q4 0 cparasitic c=77f
 XLq4n q4n 0 cparasitic c=75f
 XLqb4 qb4 0 cparasitic c=75f
@@ -131,11 +131,16 @@ XLdone3 done3 0 cparasitic c=2f
 XLdone2 done2 0 cparasitic c=2f
 XLdone1 done1 0 cparasitic c=2f
 XLdone0 done0 0 cparasitic c=2f
+XLdl4 dl4 0 cparasitic c=8f
+XLdl3 dl3 0 cparasitic c=8f
+XLdl2 dl2 0 cparasitic c=8f
+XLdl1 dl1 0 cparasitic c=8f
+XLdl0 dl0 0 cparasitic c=8f
 
 * CLOCK CHAIN
 * Placed after the bank and the plates, so that each seed gives their devices the same
 * mismatch as before the chain was added.
-Xclock VDD 0 clk pd st stb sb sbb con4 con4b rst vbst pdi pdib dl4 dl3 dl2 dl1 dl0 clockgen
+Xclock VDD 0 clk pd st stb sb sbb con4 con4b rst vbst pdi pdib clockgen
 
 * loads
 * the converter's gates and wires beyond those in this bench, from their gate charge at typical
@@ -149,11 +154,6 @@ XLrst rst 0 cparasitic c=40f
 XLvbst vbst 0 cparasitic c=8f
 XLpdi pdi 0 cparasitic c=50f
 XLpdib pdib 0 cparasitic c=50f
-XLdl4 dl4 0 cparasitic c=3f
-XLdl3 dl3 0 cparasitic c=3f
-XLdl2 dl2 0 cparasitic c=3f
-XLdl1 dl1 0 cparasitic c=3f
-XLdl0 dl0 0 cparasitic c=3f
 
 .options method=gear reltol=1e-4
 

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vclk clksource 0 pulse(0 {vdd} 0 100p 100p 6.15n 25n)
 rclk clksource clk 200
 vpd pd 0 0
-xclockgen vdd 0 clk pd st stb sb sbb con4 con4b rst vbst pdi pdib dl4 dl3 dl2 dl1 dl0 clockgen
+xclockgen vdd 0 clk pd st stb sb sbb con4 con4b rst vbst pdi pdib clockgen
 xrstload rst 0 cparasitic c=60f
 
 * TRACK-AND-HOLD
@@ -51,8 +51,7 @@ rsample samplesource input 1k
 enode nodebase 0 samplesource 0 1
 vnodestep node nodebase pulse(0 20m 20n 100p 100p 4.7n 25n)
 xclocksample vdd 0 clk pd sample_st sample_stb sample_sb sample_sbb sample_con4 sample_con4b
-+ sample_rst sample_vbst sample_pdi sample_pdib sample_dl4 sample_dl3 sample_dl2 sample_dl1
-+ sample_dl0 clockgen
++ sample_rst sample_vbst sample_pdi sample_pdib clockgen
 xsample vdd 0 input node32 sample_st sample_stb sample_sb sample_sbb sample_con4 sample_con4b
 + sample_vbst sample_pdi sample_pdib top4 top3 top2 top1 top0 reference4 reference3 reference2
 + reference1 reference0 bottom3 bottom2 bottom1 bottom0 sample_vb close3 close2 close1 close0

@@ -1,6 +1,6 @@
 .subckt bank VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst con4 pd
 + q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0
-+ done4 done3 done2 done1 done0
++ done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0
 
 * PREAMPLIFIER BIAS
 Xbias VDD VSS pd bias cascode comparator_bias
@@ -37,15 +37,15 @@ Xdecided0 done0 sense_q0 sense_qb0 VDD VSS sg13g2_nand2_1
 * RELEASE CHAIN
 * Comparator 4 starts from con4, every other comparator from the decision above.
 Xrst_invert rstn rst VDD VSS sg13g2_inv_1
-Xchain4 VDD VSS con4 rst rstn eq4 rst4 bank_chain
+Xchain4 VDD VSS con4 rst rstn eq4 rst4 dl4 bank_chain
 Xlift4 VDD VSS done4 lifted4 bank_lift
 Xlift3 VDD VSS done3 lifted3 bank_lift
 Xlift2 VDD VSS done2 lifted2 bank_lift
 Xlift1 VDD VSS done1 lifted1 bank_lift
-Xchain3 VDD VSS lifted4 rst rstn eq3 rst3 bank_chain
-Xchain2 VDD VSS lifted3 rst rstn eq2 rst2 bank_chain
-Xchain1 VDD VSS lifted2 rst rstn eq1 rst1 bank_chain
-Xchain0 VDD VSS lifted1 rst rstn eq0 rst0 bank_chain
+Xchain3 VDD VSS lifted4 rst rstn eq3 rst3 dl3 bank_chain
+Xchain2 VDD VSS lifted3 rst rstn eq2 rst2 dl2 bank_chain
+Xchain1 VDD VSS lifted2 rst rstn eq1 rst1 dl1 bank_chain
+Xchain0 VDD VSS lifted1 rst rstn eq0 rst0 dl0 bank_chain
 .ends bank
 
 * The sense device has its source on the opposite latch output, so it conducts only once
@@ -90,7 +90,7 @@ XMlift_n lifted gap VSS VSS sg13_lv_nmos w=1u l=0.13u
 XClift lifted VSS cap_cmim w=5u l=5u $ part of the booster plate
 .ends bank_lift
 
-.subckt bank_chain VDD VSS start rst rstn eq release
+.subckt bank_chain VDD VSS start rst rstn eq release deadline
 
 * PLATE REPLICA
 Xstart_gate startb start rstn VDD VSS sg13g2_nand2_2
@@ -103,6 +103,17 @@ Xeq eq settled VDD VSS sg13g2_inv_1
 XRpreamp settled preamp_replica VSS rppd w=0.5u l=84u $ the load, 88 % at release
 XCpreamp preamp_replica VSS cap_cmim w=3.5u l=3.5u $ 18 fF
 Xrelease release rstn preamp_replica VDD VSS sg13g2_nand2_1 $ drives one latch clock
+
+* DECISION WINDOW
+* The latch's first stage with its whole tail on one side and a large fall node, started by the
+* release, so the deadline follows the latch over process, supply and temperature and comes well
+* after a decision at 5 mV. It falls again as the latch resets.
+Xrelease_invert released release VDD VSS sg13g2_inv_1
+XMwindow_charge window released VDD VDD sg13_lv_pmos w=2u l=0.26u $ as the latch's charge device
+XMwindow_pair window VDD window_tail VSS sg13_lv_nmos w=3u l=0.5u $ as a first-stage device
+XMwindow_tail window_tail released VSS VSS sg13_lv_nmos w=0.5u l=5.6u $ a fourteenth of the latch tail's current
+XCwindow window VSS cap_cmim w=2u l=2u $ sets the window
+Xwindow_sense deadline window VDD VSS sg13g2_inv_1
 .ends bank_chain
 
 * The reference is shared by the bank. Each comparator mirrors it 5 to 1 into its own tail.

@@ -1,4 +1,4 @@
-.subckt clockgen VDD VSS CLK PD st stb sb sbb con4 con4b rst vbst pdi pdib dl4 dl3 dl2 dl1 dl0
+.subckt clockgen VDD VSS CLK PD st stb sb sbb con4 con4b rst vbst pdi pdib
 
 * POWER-DOWN BUFFERS
 xpdib pdib PD VDD VSS sg13g2_inv_2 $ analog blocks and the receiver
@@ -57,51 +57,6 @@ xcon4b con4b con4 VDD VSS sg13g2_inv_1
 xrstn rstn clock tap6 pdi VDD VSS sg13g2_nor3_1
 xrst rst rstn VDD VSS sg13g2_inv_4 $ 60 fF of latch resets and chain gates
 
-* DEADLINE TAPS
-* Each stage charges a 25 fF cap_cmim through rppd from a PMOS of moderate length, so its delay
-* follows the passives of the preamplifier replica as well as the transistors. The stages start
-* from con4 and are emptied in parallel while con4 is low, and clock clears every tap at capture
-* before the emptying has run through. At slow the chain of the bank is slower than these taps
-* allow for, and dl1 and dl0 come after the capture.
-xrise4p drive4 con4b VDD VDD sg13_lv_pmos w=1u l=0.2u $ first interval 4.2 ns, release and one slot
-xrise4n drive4 con4b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xramp4r drive4 ramp4 VSS rppd w=0.5u l=216u $ 113 kohm
-xramp4c ramp4 VSS cap_cmim w=4.1u l=4.1u $ 25 fF, 7 uW for five taps
-xempty4 ramp4 con4b VSS VSS sg13_lv_nmos w=1u l=0.13u
-xlate4 late4b ramp4 VDD VSS sg13g2_inv_1
-xdl4 dl4 late4b clock VDD VSS sg13g2_nor2_1
-
-xrise3p drive3 late4b VDD VDD sg13_lv_pmos w=1u l=0.2u $ one slot and 0.2 ns, 2.75 ns at typical
-xrise3n drive3 late4b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xramp3r drive3 ramp3 VSS rppd w=0.5u l=159u
-xramp3c ramp3 VSS cap_cmim w=4.1u l=4.1u
-xempty3 ramp3 con4b VSS VSS sg13_lv_nmos w=1u l=0.13u
-xlate3 late3b ramp3 VDD VSS sg13g2_inv_1
-xdl3 dl3 late3b clock VDD VSS sg13g2_nor2_1
-
-xrise2p drive2 late3b VDD VDD sg13_lv_pmos w=1u l=0.2u
-xrise2n drive2 late3b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xramp2r drive2 ramp2 VSS rppd w=0.5u l=159u
-xramp2c ramp2 VSS cap_cmim w=4.1u l=4.1u
-xempty2 ramp2 con4b VSS VSS sg13_lv_nmos w=1u l=0.13u
-xlate2 late2b ramp2 VDD VSS sg13g2_inv_1
-xdl2 dl2 late2b clock VDD VSS sg13g2_nor2_1
-
-xrise1p drive1 late2b VDD VDD sg13_lv_pmos w=1u l=0.2u
-xrise1n drive1 late2b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xramp1r drive1 ramp1 VSS rppd w=0.5u l=159u
-xramp1c ramp1 VSS cap_cmim w=4.1u l=4.1u
-xempty1 ramp1 con4b VSS VSS sg13_lv_nmos w=1u l=0.13u
-xlate1 late1b ramp1 VDD VSS sg13g2_inv_1
-xdl1 dl1 late1b clock VDD VSS sg13g2_nor2_1
-
-xrise0p drive0 late1b VDD VDD sg13_lv_pmos w=1u l=0.2u
-xrise0n drive0 late1b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xramp0r drive0 ramp0 VSS rppd w=0.5u l=164u $ no next stage on late0b
-xramp0c ramp0 VSS cap_cmim w=4.1u l=4.1u
-xempty0 ramp0 con4b VSS VSS sg13_lv_nmos w=1u l=0.13u
-xlate0 late0b ramp0 VDD VSS sg13g2_inv_1
-xdl0 dl0 late0b clock VDD VSS sg13g2_nor2_1
 * START-UP TIMER
 * rppd into a MOS capacitor, emptied by PD so that every release gets its full pulse
 xtimeron timercharge pdi VDD VDD sg13_lv_pmos w=0.5u l=0.5u $ long for leakage in power-down

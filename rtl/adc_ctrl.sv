@@ -7,7 +7,7 @@ module adc_ctrl (
     input  logic       RANGE,
     input  logic [4:0] q,         // comparator decisions, 1 = above threshold
     input  logic [4:0] done,      // 1 once a comparator has decided
-    input  logic [4:0] deadline,  // clock chain taps, one rising edge per conversion each
+    input  logic [4:0] deadline,  // window replicas, high from each deadline to the latch reset
     output logic [4:0] D,
     output logic       VALID
 );
@@ -50,17 +50,22 @@ module adc_ctrl (
   );
 
   // DEADLINES
-  // Each done is sampled once, at its own tap, so a comparator that was only released late
-  // still has its whole slot. The taps stay quiet in power-down. A tap that never rises before
-  // the capture (at slow, dl1 and dl0) leaves its flop as it was, and the release clears it to
-  // "in time".
-  logic [4:0] late;
+  // Each comparator's deadline rises at the end of a replica of its decision window, timed from
+  // its own release, and stays high until the latches reset. A comparator is in time when its
+  // done was high at that edge, or, while its deadline has not come (a late release), when its
+  // done is high at the capture, so the capture edge is the last deadline. kept is only read while
+  // its deadline is high, that is after the edge that loaded it.
+  logic [4:0] kept, in_time, late;
 
   for (genvar k = 0; k < 5; k++) begin : sample
     always_ff @(posedge deadline[k] or posedge PD)
-      if (PD) late[k] <= 1'b0;
-      else late[k] <= ~done[k];
+      if (PD) kept[k] <= 1'b0;
+      else kept[k] <= done[k];
+
+    assign in_time[k] = deadline[k] ? kept[k] : done[k];
   end
+
+  assign late = ~in_time;
 
   // FORCING RULE
   // The highest comparator that missed its deadline is forced to 1 and every bit below it to 0.

@@ -6,9 +6,8 @@ module logic_test;
   localparam real PERIOD = 25.0;
   localparam real TRACK = 6.25;
   localparam real RESET_DELAY = 0.3;  // rst follows the capture edge
-  localparam real DEADLINE_FALL = 0.5;
 
-  // Deadline taps from the rising edge, as the clock chain places them at typical
+  // Deadlines from the rising edge, about where the bank's window replicas place them at typical
   real deadline_at[5];
   real decided[5];
 
@@ -48,7 +47,7 @@ module logic_test;
     integer highest_late;
     highest_late = -1;
     for (int k = 0; k < 5; k++)
-      if (decided[k] > deadline_at[k]) highest_late = k;
+      if (decided[k] > (deadline_at[k] < PERIOD ? deadline_at[k] : PERIOD)) highest_late = k;
     if (highest_late < 0) return bits;
     return (bits & ~((5'd1 << (highest_late + 1)) - 5'd1)) | (5'd1 << highest_late);
   endfunction
@@ -56,7 +55,7 @@ module logic_test;
   // COMPARATORS
   // At each rising edge every comparator starts a conversion from decided[k] and bits[k]: reset with
   // rst, decide at decided[k] after the edge (never, for a time past the period), and see its
-  // deadline tap rise at deadline_at[k].
+  // deadline rise at deadline_at[k] (never, for a time past the period) and fall with rst.
   logic [4:0] bits = '0;
 
   for (genvar k = 0; k < 5; k++) begin : comparator
@@ -75,11 +74,15 @@ module logic_test;
       end
     end
 
-    always @(posedge CLK) begin : tap
-      #(DEADLINE_FALL);
+    always @(posedge CLK) begin : window
+      real at;
+      at = deadline_at[k];
+      #(RESET_DELAY);
       deadline[k] = 1'b0;
-      #(deadline_at[k] - DEADLINE_FALL);
-      deadline[k] = 1'b1;
+      if (at < PERIOD - 0.1) begin
+        #(at - RESET_DELAY);
+        deadline[k] = 1'b1;
+      end
     end
   end
 
@@ -166,6 +169,21 @@ module logic_test;
       in_time;
       decided[k] = deadline_at[k] - 0.2;
       case_run($sformatf("comparator %0d just in time", k), 5'b01010, 1'b1);
+    end
+
+    // a deadline that comes only after the capture, from a late release: the capture judges done
+    for (int k = 4; k >= 0; k--) begin
+      real saved;
+      saved = deadline_at[k];
+      in_time;
+      deadline_at[k] = never;
+      decided[k] = 24.0;
+      case_run($sformatf("comparator %0d decided before a capture that came before its deadline", k),
+               5'b01101, 1'b1);
+      decided[k] = never;
+      case_run($sformatf("comparator %0d undecided at a capture that came before its deadline", k),
+               5'b01101, 1'b1);
+      deadline_at[k] = saved;
     end
 
     // comparator 4 metastable, resolving to 1 at 24 ns: 16, not 24
