@@ -82,6 +82,9 @@ check "a late comparator 0 counts as forced" [expr {[same $figures forced_conver
     && [near $figures margin_comp0_ns -2.5]}] $output
 check "comparator 2's least margin found when it comes last" [expr {[near $figures margin_comp2_ns 1.5]
     && [near $figures margin_comp4_ns 9.5] && [near $figures margin_comp1_ns 0.5]}] $output
+lassign [run_convert conversions_undecided.txt] status figures output
+check "a comparator that never decides counts one period late" [expr {$status == 0
+    && [same $figures forced_conversions 2] && [near $figures margin_comp0_ns -25.0]}] $output
 lassign [run_convert conversions_worst_first.txt] status figures output
 check "worst error found when it comes first" [expr {$status == 0 && [same $figures max_error_lsb 2]}] $output
 check "comparator 2's least margin found when it comes first" [near $figures margin_comp2_ns 1.5] $output

@@ -11,7 +11,8 @@
 # step_error_lsb is the largest error of a conversion one LSB from the one before it, in the same
 # range: the case of a staircase that climbs one code a conversion.
 # A conversion is forced when any comparator decided after its deadline, and margin_comp<k>_ns
-# is comparator k's least time left over every conversion.
+# is comparator k's least time left over every conversion. A comparator that did not decide
+# within the period counts as one period late.
 
 proc fail {message} {
     puts stderr "convert: $message"
@@ -57,6 +58,7 @@ set previous_step 0
 set previous_judged 0
 foreach record $records {
     lassign $record input range code valid margins
+    set margins [lmap each $margins {expr {max($each, -25.0)}}]
     set margin [tcl::mathfunc::min {*}$margins]
     set target [ideal $input $range]
     set error [expr {abs($code - $target)}]
