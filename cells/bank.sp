@@ -111,7 +111,7 @@ Xrelease release rstn preamp_replica VDD VSS sg13g2_nand2_1 $ drives one latch c
 Xrelease_invert released release VDD VSS sg13g2_inv_1
 XMwindow_charge window released VDD VDD sg13_lv_pmos w=2u l=0.26u $ as the latch's charge device
 XMwindow_pair window VDD window_tail VSS sg13_lv_nmos w=3u l=0.5u $ as a first-stage device
-XMwindow_tail window_tail released VSS VSS sg13_lv_nmos w=0.5u l=5.6u $ a fourteenth of the latch tail's current
+XMwindow_tail window_tail released VSS VSS sg13_lv_nmos w=0.15u l=1.7u $ W/L a fourteenth of the latch tail's, on a small gate
 XCwindow window VSS cap_cmim w=2u l=2u $ sets the window
 Xwindow_sense deadline window VDD VSS sg13g2_inv_1
 .ends bank_chain

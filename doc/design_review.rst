@@ -7,7 +7,7 @@ Every finding below was accepted and the plan carries its fix. No requirement wa
 A second reading of the plan later added S1 to S3, a reading of the first whole converter's
 netlists and waveforms added L1 to L8, and a reading of the plan as revised after them added
 V1 to V5. A review of the converter at its corners added C1 to C7, and a reading of the timing
-plan revised after them added W1 to W5. The timing findings among them (C1, C2, W1 to W4) are
+plan revised after them added W1 to W5. The timing findings among them (C1, W1 to W4) are
 open: their fixes are the plan's, and their covers are the runs that show them failing today.
 A rebuilt release chain that met the slot budget at slow and -40 C is recorded in the bank notes
 ("A rebuilt release chain, not in the converter yet") and in runs/release_chain; it is not in the
@@ -107,8 +107,9 @@ shown so far. Figures are from the schematic with estimated wire loads.
      - medium
      - The 5 mV decision target is 1.2 ns at both temperature ends, the slot budget is 2.9 ns
        hot, and at least 2 ns must remain before capture at slow.
-     - convert prints the margin from the last decision to capture (margin_min_ns); the
-       slow-hot crossing run of the wide ramp is not run yet.
+     - convert prints each comparator's least time from its done to its deadline, or to the
+       capture where that comes first (margin_comp4_ns to margin_comp0_ns); the slow-hot
+       crossing run of the wide ramp is not run yet.
 
 Second reading
 --------------
@@ -128,11 +129,13 @@ Second reading
        pending one is forced although its input is far from its threshold. With comparator 4
        resolving at 24 ns the code is 24 where 15 or 16 is right.
      - medium
-     - Each done bit is sampled at its own deadline, a tap of the clock chain, and the highest
-       comparator that missed its deadline is forced to 1 and every bit below it to 0.
+     - Each done bit is sampled at its own deadline, timed from its comparator's release, and
+       the highest comparator that missed its deadline is forced to 1 and every bit below it
+       to 0.
      - tests/logic_test.sv in Icarus, on the RTL and on the kit cells: comparator 4 resolving at
        24 ns gives 16, comparators 1 and 0 out of time give 18, and each comparator late,
-       just in time and never deciding gives the code of the rule (113 checks, all passed).
+       just in time, never deciding and with its deadline after the capture gives the code of
+       the rule (153 checks, all passed).
    * - S2
      - The crossings ran only slow-hot and fast-cold. Fast transistors with slow passives have
        gate-based delays as short as at fast and RC products 1.6 times larger, where the tree
@@ -341,8 +344,9 @@ Revised plan
      - medium
      - The release criterion holds at every corner, and the delays are built from replicas of
        the plate path and the preamplifier.
-     - The release and the deadlines are timed from rsil, rppd and cap_cmim replicas. The release
-       table exists at typical only for the present circuit, so slow and fast stay open.
+     - The release is timed from rsil, rppd and cap_cmim replicas, and each deadline from a copy
+       of the latch's first stage. The release table exists at typical only for the present
+       circuit, so slow and fast stay open.
    * - C1
      - ss, 1.08 V, -40 C: each slot of the release chain takes 3.99 ns (decision 1.02, lift
        replica 0.63, plate replica 0.86, preamplifier replica 1.48), comparator 4 is released

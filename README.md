@@ -12,9 +12,10 @@ Each decision then closes one branch of a transmission-gate tree, which pulls th
 comparator's signal bottom plate from the sampled input to its reference tap. Evaluation is
 self-timed: the XNOR of a latch's outputs falls when it has decided, and an OR with the reset
 clock, followed by a delay that copies the tree, the plate and the preamplifier, releases the
-next latch. Each done is sampled at its own deadline, a tap of the clock chain, and at the
-rising CLK edge the logic captures the bits: the highest comparator that missed its deadline is
-forced to 1 and every bit below it to 0.
+next latch. Each done is sampled at its own deadline, which a copy of the latch's first stage
+times from that comparator's release, and at the rising CLK edge the logic captures the bits:
+the highest comparator that missed its deadline, or had none before the capture and has not
+decided, is forced to 1 and every bit below it to 0.
 
 ```
  AIN ─S_B (bootstrapped)─ C4..C0 bottom plates          top plates ─ preamp ─ latch ─┐  bank

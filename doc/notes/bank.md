@@ -21,13 +21,30 @@ The replica nodes drive the next kit gate directly, so the path holds three kit 
 
 The eq timing is the same for every stage. eq rises within about 0.3 ns of the start falling (rst, or the decision above resetting) and stays high through track. It falls once the plate replica settles after the start rises, which is 0.50 ns after con4 or after done_(k+1) at typical and 0.84 to 0.89 ns at slow. The latch is released 0.49 ns (typical) and 0.70 ns (slow) after eq falls, about 1.6 and 2.2 output time constants. These figures come from a single run of the release bench's fixture at 4.69 mV, without mismatch, in which the decision of comparator 4 took 0.73 ns (typical) and 1.04 ns (slow) from release to done.
 
+### Decision windows
+
+Each stage also times its comparator's deadline. A copy of the latch's first stage (the same 2 um x 0.26 um charge PMOS and 3 um x 0.5 um pair device, with a 0.15 um x 1.7 um tail whose W/L is a fourteenth of the latch tail's) discharges a 2 um x 2 um cmim from the release on, and a kit inverter senses it as dl_k. The window thus follows the latch's own devices over process, supply and temperature, and it is started by the release itself, so a comparator that is released late keeps its whole window. dl_k falls when the latch resets. The logic samples done_k on the rising dl_k, and where dl_k has not come by the capture it reads done_k at the capture, so the capture is the last deadline. A comparator is forced only when it has not decided within its own window, and the comparators below a forced one take the complement of its forced bit.
+
+| Corner (delay bench, schematic) | 5 mV decision, worst (ns) | window, release to dl_k, least (ns) | window over decision, least |
+|---|---|---|---|
+| typical, -40 C | 0.68 | 1.45 | 2.14 |
+| typical, 125 C | 0.83 | 2.31 | 2.80 |
+| slow, -40 C | 1.07 | 2.29 | 2.14 |
+| slow, 125 C | 1.20 | 3.19 | 2.65 |
+| fast, -40 C | 0.47 | 1.09 | 2.32 |
+| fast, 125 C | 0.64 | 1.85 | 2.91 |
+
+The window grows with temperature more than the decision does, because its tail loses more current when hot. A metastable comparator can therefore hold the chain about 2 ns beyond a normal decision at slow and 125 C before it is forced, and at low supply and heat that is more than the margin left to the capture.
+
+In the converter at typical every comparator decides 0.98 ns or more before its dl_k (quick run), and 1.49 ns or more in the convert bench with the first, longer windows (runs/low_hot). At typical transistors, 1.08 V and 125 C the least margins are 1.54 ns for comparators 4 to 1, and comparator 0, whose window runs past the capture there, decides 0.29 ns before the capture (convert_low_hot).
+
 ## Ports
 
 | Subcircuit | Ports |
 |---|---|
 | comparator_bias | VDD VSS pd bias |
 | comparator | VDD VSS inp inn rst eq bias q qb |
-| bank | VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst con4 pd q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0 done4 done3 done2 done1 done0 |
+| bank | VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst con4 pd q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0 done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0 |
 
 con4 is new. It must be low through reset and track and rise when node 32 is connected to the plate of comparator 4. The chain stage of comparator 4 starts once con4 is high and rst is low, so a rst that falls after con4 delays every release by the difference. The clock chain lets rst fall 0.38 ns after con4 at typical and 0.54 to 0.59 ns after it at slow.
 
@@ -38,7 +55,7 @@ Every bench drives the bank through 150 fF cap_cmim pairs whose top plates are r
 | Bench | What it prints |
 |---|---|
 | offset | offset_comp0_mv to offset_comp4_mv, the plate difference at the threshold read at each comparator's release, from a 6-step binary search per comparator over plus and minus 20 mV of threshold |
-| delay | delay_comp*_plus_ns and delay_comp*_minus_ns from a comparator's release to its done at +5 and -5 mV of plate difference at that release, delay_ns as the worst, slot_ns as the worst release-to-release time, last_release_ns from the fall of CLK to the release of comparator 0, plate_plus_mv and plate_minus_mv (comparator 4 at its release) |
+| delay | delay_comp*_plus_ns and delay_comp*_minus_ns from a comparator's release to its done at +5 and -5 mV of plate difference at that release, delay_ns as the worst, slot_ns as the worst release-to-release time, last_release_ns from the fall of CLK to the release of comparator 0, window_least_ns as the shortest time from a release to its dl_k and window_over_delay_least as the smallest ratio of a window to its comparator's decision, plate_plus_mv and plate_minus_mv (comparator 4 at its release) |
 | kickback | threshold at 0.2 kohm and its shift at 0.5, 1, 2, 4 and 8 kohm of signal-plate resistance, one comparator with its drivers, eq falling 0.6 ns before the release |
 | release | release4_ns (release of comparator 4 after con4) and slot3_ns to slot0_ns; ratio_comp*, the preamplifier output at release over its value 10 ns later, at half a narrow LSB (4.69 mV) above every threshold; ratio_zero_comp*, ratio_supply_comp*, bit_zero_comp* and bit_supply_comp* with samples of 0 V and VDD and the wide thresholds that the converter reaches from them; both_high_comp*, early_done_comp* and undecided_comp* from an 8-step search that brings every input within 0.2 mV of its threshold; supply_static_ua and supply_mean_ua |
 
@@ -145,6 +162,21 @@ We met the following on the way.
 - With the cross pair, clear devices and second-stage tail at twice the length and width, the offset sigma fell from about 3.0 to 2.4 mV on 6 seeds, but the decision at slow slowed by 0.2 ns and every slot at slow passed 3 ns. The sizes went back. Doubling the input pair area, raising the preamplifier gain from 3.6 to 4.8, widening the loads and reading the plates at release instead of at the end each moved the 6-seed offsets by less than 0.4 mV, so the remaining offset is not from the input pair, the loads or the latch's first stage.
 - A cascode bias pumped above VDD (W2 of the design review) was built and taken out again. A doubler clocked by rst charged the cascode gates to about 1.5 V once a period, with a PMOS clamp at VDD plus its VSG. On one comparator with eq falling at a 0.75 V plate step and the latch released 1.3 ns later, it turned a wrong bit into a right one at typical and slow, and on the rebuilt chain it gave 0.46 instead of 0.015 of the settled output at release for comparator 4 at 0 V (release table at typical). The driven input device still left saturation, because its drain cannot rise above the preamplifier output. Above about 1.4 V the cascodes also leave saturation at the quiescent output, and on the rebuilt chain the offset sigmas at typical rose from 2.49 to 3.15 mV to 3.20 to 4.15 mV (commits eb8f6c9 and 6e69057). A clamp four times wider, which brought the level to 1.48 V at typical, gave 3.16 to 4.88 mV, comparator 4 the worst. With the pump's clock tied off and its nodes held at VDD + 0.3 V the sigmas were 3.17 to 5.05 mV, against 2.37 to 2.79 mV for the plain bias on the same chain, so the level itself raises the offset, not the pump's edges. The pump also needs about 110 ns to come up at slow, so the single-conversion offset and delay benches had to start its nodes at a pumped level. Records are in runs/cascode_bias.
 
+- **Deadline taps that did not follow the bank.** The deadlines used to be five RC taps in the
+  clock chain (rppd into 25 fF cmim behind a PMOS and a kit inverter), started from con4 and
+  spaced by a slot each. At low supply and heat the bank's slots (kit gates, lift replica, rsil
+  plate replica, rppd preamplifier replica) grow more than the taps' slots. At typical
+  transistors, 1.08 V and 125 C dl2 to dl0 came up to 1.17 ns before comparators that were
+  deciding normally, the logic forced them on every conversion, and codes read up to 4 LSB off
+  (convert_low_hot, runs/low_hot). The same drift forced comparators at the slow crossings and
+  at fast_low_hot. Each chain stage now times its own comparator's window from its release (see
+  "Decision windows"), and the same case converts exactly.
+- **Window tail gate on the release line.** The first windows copied the latch tail's width
+  and lengthened it to 5.6 um, which hung about 30 fF of gate on each release line. The
+  windows took 27.4 uW at typical (power split) and the converter 372.2 uW. A 0.15 um x 1.7 um
+  tail keeps the W/L and brings the converter to 361.7 uW, with windows of 2.1 to 2.9 times
+  the 5 mV decision instead of 2.4 to 4.4.
+
 ## Tails and cascode gates for power
 
 The reference rppd of comparator_bias is 1750 um long (1200 before), so each tail carries about
@@ -167,9 +199,8 @@ be98f1d.
   node, a transmission gate, cmim with an NMOS gate, and the preamplifier's rppd load into a
   small cmim as a second pole, sensed at half swing.
 - Each comparator's deadline came from its own release through a copy of the latch's first
-  stage on a cmim, about twice the decision at 5 mV. The logic (44 kit cells) read done at that
-  edge, or at the capture when the deadline had not come. The clock chain lost its RC taps, and
-  rst fell with con4.
+  stage on a cmim. These decision windows and their logic are now in the converter with the
+  present chain (see "Decision windows"). rst fell with con4.
 - At slow and -40 C comparator 4 was released 2.85 to 2.95 ns after the CLK fall, the slots were
   2.8 to 2.9 ns (3.5 ns for the two stages with the longer second pole) and the last decision
   came 2.4 to 3.2 ns before the capture. At 125 C the slots were 3.2 to 3.8 ns and the margin

@@ -4,27 +4,29 @@
 
 cells/adc.sp holds two subcircuits. adc_core wires the clock chain, the ladder, the trees, the
 track-and-hold, the bank and the estimated wire loads of cells/wires.sp. adc adds the logic,
-synthesised from rtl/adc_ctrl.sv to 40 kit cells by tools/synth.tcl and written out as SPICE
+synthesised from rtl/adc_ctrl.sv to 44 kit cells by tools/synth.tcl and written out as SPICE
 by tools/logic_spice.tcl. The benches that judge the logic's own timing or current
 (pdrelease with its steps, power and pdcurrent) run these kit cells. Convert and the ramps run
 adc_core alone and replay the logic's RTL afterwards, and stress runs adc_core alone (see
 "Bench forms and their cost"). The clock chain
-passes con4 to the bank, which times every release from it, and five deadline taps (dl4 to
-dl0) to the logic.
+passes con4 to the bank, which times every release from it, and the bank passes each
+comparator's deadline (dl4 to dl0) to the logic.
 
 ## Forcing rule
 
-The logic samples the inverse of each done bit at the rising edge of that comparator's own
-deadline tap. At the capture the highest comparator that missed its deadline is forced to 1
-and every bit below it to 0, and the bits above come from the comparators. A comparator that
-was only released late, because the one above it resolved late, still has its whole slot, so a
-metastable comparator 4 that resolves at 24 ns gives 16 instead of 24. tests/logic_test.sv
-checks the rule in Icarus on the RTL and on the synthesised kit cells (make unit): each
-comparator that never decides, each that decides after its deadline but before the capture
-with either bit, each that decides just before its deadline, the case above, two late
-comparators, VALID after a release and after a RANGE change, and power-down during a
-conversion, with D and VALID checked for unknowns at every capture. It gives 113 checks, all
-passed on both. The same test of the kit cells is the logic bench of signoff/adc.toml, which
+The logic samples each done bit at the rising edge of that comparator's own deadline, which
+the bank times from the comparator's release (bank notes, "Decision windows"). Where the
+deadline has not come by the capture, the done bit at the capture counts. At the capture the
+highest comparator that missed its deadline is forced to 1 and every bit below it to 0, and
+the bits above come from the comparators. A comparator that was only released late, because
+the one above it resolved late, still has its whole window, so a metastable comparator 4 that
+resolves at 24 ns gives 16 instead of 24. tests/logic_test.sv checks the rule in Icarus on the
+RTL and on the synthesised kit cells (make unit): each comparator that never decides, each
+that decides after its deadline but before the capture with either bit, each that decides just
+before its deadline, each whose deadline comes after the capture with done high and low at the
+capture, the case above, two late comparators, VALID after a release and after a RANGE change,
+and power-down during a conversion, with D and VALID checked for unknowns at every capture. It
+gives 153 checks, all passed on both. The same test of the kit cells is the logic bench of signoff/adc.toml, which
 prints unknown_outputs.
 
 The whole-converter benches share benches/fixture.sp (sources and impedances) and write one

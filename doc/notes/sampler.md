@@ -16,22 +16,9 @@ Each reference bottom plate carries a copy of the load on its signal bottom plat
 
 We keep sb first and st a tap later. The sampling testbench was run with both orders at typical, with the loads above, and the order with S_T first left each pair 1.4 to 3.3 mV apart before its tree closed (-0.5 to -1.6 mV with sb first) at the same sampled error (0.6 mV). With S_T first, S_B opens onto a plate whose top floats, and every femtocoulomb of S_B charge that the reference switch does not match stays on the plate until the tree closes.
 
-### Deadline taps
+### Deadlines
 
-clockgen gives five deadline taps, dl4 to dl0, on which the logic samples each done bit. A chain of five RC stages starts from con4. Each stage charges a 25 fF cap_cmim through rppd from a PMOS of L = 0.2 um and is sensed by a kit inverter, so its delay follows the passives of the preamplifier replica and the transistors. The first stage (113 kohm) gives the release of comparator 4 and one slot, the others (83 kohm) one slot and 0.2 ns each. All stages are emptied at once while con4 is low, and a NOR with the clock clears every tap at the capture edge.
-
-| Port | Direction | Function |
-|---|---|---|
-| dl4 to dl0 | output | deadline of comparator k, rising once per conversion, low from capture to its edge and in power-down |
-
-| Figure (clocks testbench, schematic) | typical | slow |
-|---|---|---|
-| con4 rise after CLK rise (ns) | 7.17 | 7.49 |
-| dl4 after con4 (ns) | 4.15 | 5.68 |
-| slots dl4 to dl0 (ns) | 2.74 to 2.76 | 3.75 to 3.75 (dl3 to dl2) |
-| dl0 after con4 (ns) | 15.14 | after the capture |
-
-At typical the taps leave each comparator about 1.5 ns after its release in the converter. At slow dl1 and dl0 come after the capture, so those comparators are never forced there, while the bank's slots at slow (about 4 ns) already miss the period (see the bank notes). The first taps charged 100 fF cap_cmim through rsil (18.6 and 12.2 kohm), 29 uW at typical. They went to 25 fF on rppd for the power row, and were lengthened because the release chain of the converter had grown to slots of about 2.6 ns at typical.
+The clock chain gives no deadlines. Each comparator's deadline comes from its own chain stage in the bank, a decision window started by its release (bank notes, "Decision windows"). The clock chain's con4 rises 7.15 ns after the CLK rise at typical and 7.46 ns at slow (clocks testbench, schematic, commit f3e1c8e; runs/low_hot/clocks.txt).
 
 ## Results
 
@@ -85,7 +72,7 @@ The stress testbench at fast first gave max_vgs_v 1.63, max_vgd_v 1.63, max_vds_
 
 - **Boost released before the S_B gates were off.** With sbb rising about 0.1 ns after sb, boost started to fall 0.05 to 0.06 ns before the S_B gates were off at typical, and AIN was dragged 133 mV below its source (sampling testbench, 1 kohm source). The release of switchgate waited for the slow sbn inverter under the five reference gates. sbb is now NOR(sb, st), which puts the release 0.32 ns after S_B is off at typical.
 - **Separate gate for the capacitor's input switch.** We tried to turn xinput off before the S_B gates, on its own gate fed from boost through 100 kohm and released by sb directly, with the S_B release four gates later. At slow with 1.05 V the weak feed left the bootstrap unsettled after 19 ns of track, and the sample came out 18 mV low. At typical the later S_B release came within 0.1 ns of st and the sampled error rose to 5 mV. It was taken out, so xinput still shares switchgate with S_B.
-- **Deadline stages too slow at slow.** The first chain used driver PMOS of L = 0.3 and 0.5 um. Slow over typical was 1.31, and dl0 came after the next rising CLK edge at slow. L = 0.2 um with more rsil gives 1.29 and leaves 1.15 ns at slow.
+- **Deadline stages too slow at slow.** The first chain of deadline taps used driver PMOS of L = 0.3 and 0.5 um. Slow over typical was 1.31, and dl0 came after the next rising CLK edge at slow. L = 0.2 um with more rsil gave 1.29. The taps were later replaced by the bank's decision windows, because they did not follow the bank's chain at low supply and heat (bank notes).
 - **Reference kick larger than the signal kick in the converter.** With 2.5 um reference
   switches, the whole converter at typical left every pair's tops 0.9 mV apart towards 1 once
   both bottoms were driven again (1.4 mV referred to the bottom plates), because the signal
@@ -123,5 +110,4 @@ xtimerreset, the stronger device, empties it in power-down.
 - The design review (V4) judges junctions against the kit's rating, while the stress row holds them to 1.65 V. The lv model cards carry a junction breakdown parameter of 10 V, which is not a rating.
 - xinput shares switchgate with S_B, so the capacitor's bottom starts to move while xinput is still turning off. AIN falls up to 76 mV below its source at typical before S_B is off (45 mV at slow), and the sampled error stays within 0.86 mV at typical and 2.5 mV at slow. A separate gate (see the failures above) did not work out.
 - Pair 4 is 0.7 to 3.6 mV apart at typical (2.0 to 7.1 mV at slow) just before con4. con4 drives its signal plate with the whole step from the input to node 32, so this matters only near node 32.
-- The deadline taps were run at typical, slow and fast, not at the slow and hot crossing, where the slot budget is 2.9 ns and dl0 must still come 0.5 ns before the next rising edge.
 - The top-plate switch is a PMOS with its well at VDD. From a plate at 0.44 V it carries 5.9 kohm at slow (chord to VB), and 2.3 kohm in small signal at VB.
