@@ -297,9 +297,9 @@ Revised plan
      - Release table at typical with the 50 ps step: every comparator at 0.82 or more of its
        settled output at release, except comparator 0 on narrow code 31 at 0.75, whose remainder
        is 1.3 mV referred to the input, within a quarter LSB. At the slow-hot crossing the small
-       bench (1 mV above the thresholds of comparators 4 and 3 and the end thresholds) reads up
-       to 4 LSB off, 0 at typical: every conversion there is forced, because the deadline taps
-       run ahead of the bank's chain (runs/crossings). Open, in the pending list.
+       bench (1 mV above the thresholds of comparators 4 and 3 and the end thresholds) reads
+       1 LSB off, 0 at typical: comparator 0 is released after the capture and forced on every
+       conversion there (runs/crossings). Open, in the pending list.
    * - V2
      - AIN at 0 V lifts the signal top of comparator 4 by 0.57 V. A cascode would need its gate
        near 1.4 V at slow to keep the driven device saturated, so 12 to 25 fC reach the
@@ -370,11 +370,9 @@ Revised plan
      - high
      - Each comparator's deadline comes from its own release through a replica of its decision
        window, and the capture edge is the last deadline.
-     - Open. The short convert and small-overdrive runs at the crossings (runs/crossings) show
-       it failing; the crossings row of the pending list. In the rebuilt chain each deadline
-       came from a copy of the latch's first stage after its own release, and the logic's
-       Icarus test covered the changed rule; its short runs at slow_hot, slow_fast_passives
-       and fast_low_hot forced no conversion (runs/release_chain).
+     - Mended with decision windows in the bank (bank notes). convert_low_hot, the own row
+       function_low_hot at typical, 1.08 V and 125 C, converts exactly (runs/low_hot); at the
+       crossings only comparators undecided at the capture are forced (runs/crossings).
    * - C3
      - 391.8 uW at typical against the 400 uW row; the clock chain, track-and-hold, latches,
        drivers and replicas take about 195 uW against the plan's 85, and no split by block

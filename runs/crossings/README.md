@@ -176,3 +176,26 @@ fast_cold. All four run the core alone with the logic's RTL replayed.
 At slow_hot comparator 0 is never released before the capture and the deadline taps force the
 comparators above it, as in the short run, so both the small bench and the ramp fail there.
 At fast_cold the wide ramp meets its rows.
+
+## With the decision windows
+
+The clock chain's deadline taps were replaced by decision windows in the bank, each started by
+its own comparator's release (bank notes, "Decision windows"). The short run, the delay bench
+and the clocks bench were run again at every crossing, and the small bench at slow_hot, on
+commit 920539d (records *_windows.txt, the delay runs at the crossing's own temperature). The
+ladder, switch and sampling benches were not run again; their blocks did not change.
+
+| Corner | Short run: judged codes, largest error | Conversions with a comparator past its deadline | Least window over the 5 mV decision (delay) | Bank slot (delay) |
+|---|---|---|---|---|
+| slow_hot | 21, 31, 11, 1; 1 LSB | every one: comparator 0 is released after the capture | 2.65 | 4.32 ns |
+| fast_cold | 21, 31, 10, 0; 0 | none | 2.32 | 1.96 ns |
+| fast_slow_passives | 21, 31, 10, 0; 0 | none | 3.03 | 2.78 ns |
+| slow_fast_passives | 21, 31, 11, 0; 1 LSB | narrow code 10: comparator 0 decides 0.4 to 0.75 ns after the capture | 2.03 | 3.58 ns |
+| fast_low_hot | 21, 31, 10, 0; 0 | none | 2.64 | 2.84 ns |
+
+Every comparator that decided before the capture decided before its own deadline, so the logic
+forced only comparators that had not decided at the capture. At slow_hot comparator 1 decides
+0.09 ns before the capture at its latest. The small bench at slow_hot reads 1 LSB off
+(16 reads 17, 8 reads 7 or 9, 24 reads 25), every conversion with comparator 0 forced, where it
+read up to 4 LSB off with the taps. The clocks bench runs through at every crossing, since the
+clock chain has no taps left. The wide ramp was not run again at slow_hot.

@@ -1,0 +1,19 @@
+# Deadlines at low supply and heat
+
+Runs of the deadline fault at typical transistors, 1.08 V and 125 C, and of the decision
+windows that replaced the clock chain's deadline taps. Each was run once with `signoff sim`,
+one ngspice thread, on the schematic with estimated wire loads; the first line of each file
+gives its command and circuit.
+
+| Record | What it is |
+|---|---|
+| convert_low_hot_taps.txt | convert_low_hot on the deadline taps (commit 0d94e7e with the bench added, first form of its levels): every conversion forced, up to 4 LSB off |
+| convert_low_hot_typical.txt | convert_low_hot at typical, 1.08 V, 125 C on the present circuit: exact, no conversion forced |
+| convert_low_hot_fast_low_hot.txt | the same at fast_low_hot (ff, 1.08 V, 125 C): exact, no conversion forced |
+| convert_low_hot_slow_hot.txt | the same at ss, 1.08 V, 125 C: 1 LSB, comparator 0 released after the capture and forced on every conversion, every other comparator in time |
+| quick_typical.txt | the short convert run at typical (make convert) on the present circuit |
+| delay.txt | the delay bench at typical, slow and fast, each at -40 and 125 C: decisions at 5 mV and the decision windows |
+| clocks.txt | the clocks bench at typical and slow without the deadline taps |
+| convert_typical_first_tail.txt | the convert bench at typical with the first window tail (0.5 um x 5.6 um) |
+| first_tail_corners.txt | convert at slow and fast, pdrelease at three corners, power at typical and pdcurrent at fast with the first window tail |
+| power_typical.txt | the power bench at typical with the present 0.15 um x 1.7 um tail |
