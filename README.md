@@ -42,32 +42,35 @@ decided, is forced to 1 and every bit below it to 0.
 ## Results
 
 Every block is transistor level and the whole converter converts in ngspice. It meets its
-function rows, its ramp rows at typical and fast, and its steps, offset, delay, power and
-power-down current rows and the own junction row. It misses the own staircase row by one narrow
-code, the stress row (VGS in the preamplifiers' equaliser devices), and the ramps and pd_release
-at slow, where comparator 0 is released after the capture. A rebuilt release chain that
-releases comparator 0 in time at slow is recorded in the bank notes but is not in the converter
-yet, because AIN at 0 V then converts wrongly. The model, the logic flow and the drawn bank are
-not built. Every figure below is from the schematic with estimated wire loads,
-and names the run that made it. "CI run" is .ci/run on a clean clone of commit 4f6ab05 held to
-two cores of the design machine (SIGNOFF OPEN after 97.7 minutes and 191.8 CPU minutes of
-ngspice, every failing row in signoff/pending).
+function rows, the own row at typical transistors, 1.08 V and 125 C, its ramp rows at typical
+and fast, and its steps, offset, delay, power-down release, power and power-down current rows
+and the own junction row. It misses the own staircase row by one narrow code, the stress row
+(VGS in the preamplifiers' equaliser devices), and the ramps at slow, where comparator 0 is
+released after the capture and forced to 1, so bit 0 is always 1 there. pd_release is met at
+slow only because its bench holds an odd code (converter notes, "Forcing rule"). A rebuilt
+release chain that releases comparator 0 in time at slow is recorded in the bank notes but is
+not in the converter yet, because AIN at 0 V then converts wrongly. The model, the logic flow
+and the drawn bank are not built. Every figure below is from the schematic with estimated wire
+loads, and names the run that made it. "CI run" is .ci/run on a clean clone of commit 920539d
+held to two cores of the design machine (SIGNOFF OPEN, 16 of 28 items met, after 156.1 minutes and
+302.2 CPU minutes of ngspice; every failing row in signoff/pending; see "CPU" below).
 
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
 | function_typical | 0 LSB at code centres, typical | 0 LSB (met): the second conversion of every code centre of both ranges, each held for two conversions | schematic | convert bench at typical (held form), CI run |
 | staircase (own row) | 0 LSB at typical | 1 LSB (not met): narrow code 16 reads 17 on its first conversion, which follows a conversion of code 15; every other first conversion exact | schematic | convert bench at typical (held form, first conversions), CI run |
-| function_corners | 1 LSB, every corner | 1 LSB at slow and fast (met). At slow comparator 0 is released after the capture, so bit 0 is always 0 and every odd code reads one low; at fast narrow code 16 reads 17 after code 15, as in the staircase row | schematic | convert bench at slow and fast (one code a conversion, every conversion judged), CI run |
+| function_corners | 1 LSB, every corner | 1 LSB at slow and fast (met). At slow comparator 0 is released after the capture and forced to 1, so bit 0 is always 1 and every even code reads one high; at fast, climbing one code a conversion, narrow code 16 reads 15 and code 17 reads 18 | schematic | convert bench at slow and fast (one code a conversion, every conversion judged), CI run |
+| function_low_hot (own row) | 1 LSB at typical transistors, 1.08 V, 125 C | 0 LSB (met): wide code centres far apart, 0 V and VDD, each held for two conversions; no comparator forced, comparator 0 decides 0.29 ns before the capture | schematic | convert_low_hot bench, CI run (margins from runs/low_hot) |
 | steps_typical, steps_corners (own rows) | 0 LSB at typical, 1 LSB | 0 LSB at typical and fast, 1 LSB at slow (met) | schematic, kit-cell logic | pdrelease bench (its later run), CI run |
-| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | 0.25 LSB, 0, 0 at typical (met); on commit 3f02ec4, 0.25 LSB, 0, 0 at fast (met) and 1.12 LSB, 16 missing codes (every odd code), 0 at slow (not met) | schematic | wide bench at typical in the CI run; `make ramps` at slow and fast on commit 3f02ec4 (runs/ramps) |
-| narrow_inl | 0.75 LSB | 0.34 LSB at typical (met); 0.32 LSB at fast (met) and 1.31 LSB at slow (not met) on commit 3f02ec4 | schematic | narrow bench at typical in the CI run; `make ramps` at slow and fast on commit 3f02ec4 (runs/ramps) |
+| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | 0.25 LSB, 0, 0 at typical (met); 0.25 LSB, 0, 0 at fast (met); on commit 3f02ec4, with the deadline taps, 1.12 LSB, 16 missing codes (every odd code), 0 at slow (not met; not run again) | schematic | wide bench at typical in the CI run; the wide ramp at fast on commit 920539d and at slow on commit 3f02ec4 (runs/ramps) |
+| narrow_inl | 0.75 LSB | 0.22 LSB at typical (met); 0.34 LSB at fast (met) on commit 920539d; 1.31 LSB at slow (not met) on commit 3f02ec4, with the deadline taps, not run again | schematic | narrow bench at typical in the CI run; the narrow ramp at fast and slow (runs/ramps) |
 | model_agreement | 0.25 LSB | no model yet | model | none |
-| offset_sigma_comp0 to comp4 | 3.5 mV | 2.44, 2.79, 2.71, 2.37, 2.74 mV (met) | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, CI run |
-| decision_delay | 1.8 ns | 1.05 ns (-40 C), 1.19 ns (125 C) (met) | schematic | delay bench at slow, CI run |
-| pd_release | 200 ns | 149 ns at typical and fast; 1000 ns at slow, which marks no correct code within the nine captures read (not met) | schematic | pdrelease bench, CI run |
-| power | 400 uW | 355.4 uW (met; 391.8 before the cuts), split by block in doc/notes/converter.md, "Power by block" | schematic | power bench at typical, CI run |
-| pd_current | 10 uA | 8.15 uA at fast (met; 10.88 before), split by block in the same notes | schematic | pdcurrent bench at fast, CI run |
-| max_stress_v (own row) | 1.65 V | 2.09 V at fast, VGS and VGD of the preamplifiers' equaliser PMOS as the latch reset kicks the preamplifier outputs above VDD (not met) | schematic, core alone | stress bench at fast, CI run |
+| offset_sigma_comp0 to comp4 | 3.5 mV | 2.43, 2.79, 2.68, 2.33, 2.73 mV (met) | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, CI run |
+| decision_delay | 1.8 ns | 1.07 ns (-40 C), 1.20 ns (125 C) (met) | schematic | delay bench at slow, CI run |
+| pd_release | 200 ns | 149 ns at typical, slow and fast (met); at slow only because comparator 0, released after the capture, is forced to 1 and the bench's level, the centre of code 21, is odd | schematic | pdrelease bench, CI run |
+| power | 400 uW | 361.7 uW (met; 355.4 with the clock chain's deadline taps, 391.8 before the cuts), split by block in doc/notes/converter.md, "Power by block" | schematic | power bench at typical, CI run |
+| pd_current | 10 uA | 8.38 uA at fast (met; 8.15 with the deadline taps, 10.88 before), split by block in the same notes | schematic | pdcurrent bench at fast, CI run |
+| max_stress_v (own row) | 1.65 V | 2.08 V at fast, VGS and VGD of the preamplifiers' equaliser PMOS as the latch reset kicks the preamplifier outputs above VDD (not met) | schematic, core alone | stress bench at fast, CI run |
 | max_junction_fraction (own row) | 0.5 of the kit's breakdown voltage | 0.253 at fast (met): the N-well of the bootstrap's boosted PMOS at 2.45 V against 9.7 V | schematic, core alone | stress bench at fast, CI run |
 | logic_reset | 0 | 0 (met) | RTL and kit cells in Icarus | logic bench, CI run |
 | logic_bench, logic_route, logic_setup, logic_hold, logic_derate | see the limits file | logic bench around the model and the OpenROAD flow not built yet | | |
@@ -96,31 +99,41 @@ count per run (runs/ci, written by runs/ci/cpu_table.py):
 
 | Bench | Corner | Runs | CPU minutes |
 |---|---|---|---|
-| convert | fast | 1 | 11.9 |
-| convert | slow | 1 | 10.7 |
-| convert | typical | 1 | 21.1 |
-| delay | slow | 2 | 1.4 |
-| narrow | typical | 1 | 40.6 |
-| offset | typical | 30 | 25.1 |
-| pdcurrent | fast | 1 | 1.5 |
-| pdrelease | fast | 1 | 10.6 |
-| pdrelease | slow | 1 | 10.2 |
-| pdrelease | typical | 1 | 10.4 |
-| power | typical | 1 | 5.3 |
-| stress | fast | 1 | 2.0 |
-| wide | typical | 1 | 40.9 |
-| all | | 43 | 191.8 |
+| convert | fast | 1 | 14.7 |
+| convert | slow | 1 | 15.1 |
+| convert | typical | 1 | 27.7 |
+| convert_low_hot | typical, 1.08 V, 125 C | 1 | 5.6 |
+| delay | slow | 2 | 2.0 |
+| narrow | typical | 1 | 69.0 |
+| offset | typical | 30 | 42.9 |
+| pdcurrent | fast | 1 | 2.3 |
+| pdrelease | fast | 1 | 16.1 |
+| pdrelease | slow | 1 | 14.2 |
+| pdrelease | typical | 1 | 15.4 |
+| power | typical | 1 | 7.6 |
+| stress | fast | 1 | 3.3 |
+| wide | typical | 1 | 66.5 |
+| all | | 44 | 302.2 |
 
 The table counts ngspice's analysis CPU, not the stress bench's post (about 2 minutes) or the
-build and tests before the sign-off. Its total is within the 200 CPU minutes aimed at.
+build and tests before the sign-off. Its total is over the 200 CPU minutes aimed at. The same
+benches counted 191.8 CPU minutes in the two-core run of commit 4f6ab05 (runs/ci), and the
+present circuit is no dearer: run side by side at the same time on two cores, the quick deck took
+199.0 CPU seconds on commit 920539d against 211.7 on commit 0d94e7e, with the deadline taps, and
+make speed's core-alone deck 238.2 against 245.2 (runs/speed/side_by_side_windows.txt). Every
+bench of this run took 1.2 to 1.7 times its CPU of the 4f6ab05 run, the offset bench 1.7 times
+with almost nothing else beside it. Up to eight simulations of this project ran on the other six
+cores during the first 95 minutes (convert and the two ramps of this run). The new bench,
+convert_low_hot, adds 5.6 CPU minutes.
 
 The two ramps would add about 100 CPU minutes at slow and 110 at fast (runs/ramps, run while
 other simulations shared the machine), more than CI on two cores can give, so the sign-off simulates them at typical only and `make ramps`
 runs them at the other corners; their rows stay pending with those figures.
 
-The CI run took 97.7 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), within the 120
-minutes asked for. A second clean clone, run at the same time on the other six cores, took 41.9
-minutes with the same figures (runs/ci). No eight-core run of 4f6ab05 was made, since those two
+The CI run took 156.1 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), over the 120
+minutes asked for, for the same reason as the CPU table; the two-core run of commit 4f6ab05, with
+the same benches less convert_low_hot, took 97.7 minutes, and a second clean clone of 4f6ab05
+run at the same time on the other six cores took 41.9 minutes with the same figures (runs/ci). No eight-core run of 4f6ab05 was made, since those two
 runs held the machine; the last eight-core run, of commit 468542b before the convert and power
 changes, took 41.0 minutes (178.9 CPU minutes). Commit ba50f79, with the same circuits and sign-off
 benches, was run once more on six cores while other simulations used the remaining two: SIGNOFF

@@ -25,7 +25,7 @@ The eq timing is the same for every stage. eq rises within about 0.3 ns of the s
 
 Each stage also times its comparator's deadline. A copy of the latch's first stage (the same 2 um x 0.26 um charge PMOS and 3 um x 0.5 um pair device, with a 0.15 um x 1.7 um tail whose W/L is a fourteenth of the latch tail's) discharges a 2 um x 2 um cmim from the release on, and a kit inverter senses it as dl_k. The window thus follows the latch's own devices over process, supply and temperature, and it is started by the release itself, so a comparator that is released late keeps its whole window. dl_k falls when the latch resets. The logic samples done_k on the rising dl_k, and where dl_k has not come by the capture it reads done_k at the capture, so the capture is the last deadline. A comparator is forced only when it has not decided within its own window, and the comparators below a forced one take the complement of its forced bit.
 
-| Corner (delay bench, schematic) | 5 mV decision, worst (ns) | window, release to dl_k, least (ns) | window over decision, least |
+| Corner (delay bench, schematic, runs/low_hot/delay.txt) | 5 mV decision, worst (ns) | window, release to dl_k, least (ns) | window over decision, least |
 |---|---|---|---|
 | typical, -40 C | 0.68 | 1.45 | 2.14 |
 | typical, 125 C | 0.83 | 2.31 | 2.80 |

@@ -1,5 +1,18 @@
 # CI runs
 
+## Commit 920539d
+
+One run of .ci/run on a clean clone beside a copy of shared/, held to cores 0 and 1, with an
+empty HOME and CI=true. During its first 95 minutes up to eight other simulations of this
+project (the fast ramps, the crossing runs and side-by-side speed runs) used cores 2 to 7;
+afterwards only two short runs did. It ended SIGNOFF OPEN, 16 of 28 items met, every failing row
+in signoff/pending.
+
+| Record | What it is |
+|---|---|
+| ci_920539d_two_cores.txt | the signoff output and its time: exit 0 after 156.1 minutes |
+| cpu_920539d_two_cores.md | CPU minutes per bench and corner (302.2 in all), written by cpu_table.py; every bench took 1.2 to 1.7 times its CPU of the two-core run of 4f6ab05, the offset bench 1.7 times with almost nothing else beside it, while side-by-side runs show the present circuit no dearer than that of 0d94e7e (runs/speed/side_by_side_windows.txt) |
+
 ## Commit ba50f79
 
 One run of .ci/run on a clean clone with an empty HOME, held to cores 2 to 7 while other

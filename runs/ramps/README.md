@@ -17,3 +17,12 @@ the 8-core machine with other simulations, so their CPU seconds are high by abou
 
 At slow comparator 0 is released after the capture on every conversion, so bit 0 is always 0
 (doc/notes/converter.md).
+
+## Fast, with the decision windows
+
+wide_fast_windows.txt and narrow_fast_windows.txt are the two ramps at fast on commit 920539d,
+with the decision windows in the bank (`signoff sim benches/ramps.toml wide_corner` and
+`narrow_corner --corner fast`, run side by side with a two-core CI run and other simulations, so
+their CPU seconds are high). The wide ramp gives a DNL of 0.25 LSB with no missing code and no
+decrease, and the narrow ramp an INL of 0.34 LSB (DNL 0.50 LSB at code 16, one decrease). Slow
+was not run again.

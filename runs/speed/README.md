@@ -12,6 +12,7 @@ on the schematic, with the cells of commit 58b7b13, which c124baf still has.
 | op_trials.txt | the operating point of the power deck (kit-cell logic) with AIN at 0.75 V and 0.459 V, and with itl1 at 400 |
 | tolerance_trials.txt | counts, CPU and comparator 0's decision times of the speed_core deck of commit c124baf cut to 3 conversions, with reltol, abstol, chgtol and trtol changed alone and abstol with chgtol (KLU) |
 | speed_core_c124baf.txt | make speed's core-alone deck on commit c124baf, run by itself at first: 9.15 CPU s a conversion |
+| side_by_side_windows.txt | quick and speed_core at typical on commit 0d94e7e (deadline taps) and on commit 920539d (decision windows), each pair run at the same time on two separate cores beside a two-core CI run: 211.7 against 199.0 s and 245.2 against 238.2 s of analysis, with nearly the same timepoints |
 
 The trials ran as plain ngspice runs of copies of the signoff run folder, several at once on
 the 8-core design machine, so their CPU seconds are good to about 10 %; the timepoints and
