@@ -25,31 +25,13 @@ while index < conversions
   meas tran bit0 find v(D0) at=$&read
   meas tran flag find v(VALID) at=$&read
   * Each comparator's deadline is its dl rising edge, or the capture where that comes later.
-  let decided4 = 1
-  let decided3 = 1
-  let decided2 = 1
-  let decided1 = 1
-  let decided0 = 1
-  meas tran decided4 when v(xadc.done4)=$&half rise=1 td=$&sampled
-  meas tran decided3 when v(xadc.done3)=$&half rise=1 td=$&sampled
-  meas tran decided2 when v(xadc.done2)=$&half rise=1 td=$&sampled
-  meas tran decided1 when v(xadc.done1)=$&half rise=1 td=$&sampled
-  meas tran decided0 when v(xadc.done0)=$&half rise=1 td=$&sampled
-  let deadline4 = 1
-  let deadline3 = 1
-  let deadline2 = 1
-  let deadline1 = 1
-  let deadline0 = 1
-  meas tran deadline4 when v(xadc.dl4)=$&half rise=1 td=$&sampled
-  meas tran deadline3 when v(xadc.dl3)=$&half rise=1 td=$&sampled
-  meas tran deadline2 when v(xadc.dl2)=$&half rise=1 td=$&sampled
-  meas tran deadline1 when v(xadc.dl1)=$&half rise=1 td=$&sampled
-  meas tran deadline0 when v(xadc.dl0)=$&half rise=1 td=$&sampled
-  let margin4 = (captured + (deadline4 - captured) * (deadline4 lt captured) - decided4) * 1e9
-  let margin3 = (captured + (deadline3 - captured) * (deadline3 lt captured) - decided3) * 1e9
-  let margin2 = (captured + (deadline2 - captured) * (deadline2 lt captured) - decided2) * 1e9
-  let margin1 = (captured + (deadline1 - captured) * (deadline1 lt captured) - decided1) * 1e9
-  let margin0 = (captured + (deadline0 - captured) * (deadline0 lt captured) - decided0) * 1e9
+  foreach k 4 3 2 1 0
+    let decided$k = 1
+    meas tran decided$k when v(xadc.done$k)=$&half rise=1 td=$&sampled
+    let deadline$k = 1
+    meas tran deadline$k when v(xadc.dl$k)=$&half rise=1 td=$&sampled
+    let margin$k = (captured + (deadline$k - captured) * (deadline$k lt captured) - decided$k) * 1e9
+  end
   let code = 16 * (bit4 gt half) + 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
   let narrow_bit = selected gt half
   let valid_bit = flag gt half
