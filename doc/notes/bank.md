@@ -108,6 +108,7 @@ Three changes followed the first runs of the whole converter at typical.
 | the same | release_table, 50 ps step | slow | comparators 4 to 1: 0.42 to 1.13, settled sign on every release; comparator 0 never released before the capture |
 | the same | release_table | fast | not run with the present cells |
 | release of comparator 4 after the CLK fall, longest slot, comparator 0's decision before the capture | release_table, commit ba50f79 (runs/release_chain, release_table_typical_landed.txt) | typical | 3.06 ns, 2.74 ns, 4.18 ns or more; lowest fraction at release 0.17, no release of the wrong sign |
+| the same, with the decision windows on the release lines | release_table, commit 920539d (runs/low_hot, release_table_typical.txt) | typical | 3.08 ns, 2.79 ns, 3.90 ns or more; lowest fraction at release 0.18, no release of the wrong sign |
 | the same | release_table, commit ba50f79 (release_table_slow_landed.txt) | slow, -40 C | comparator 0 released after the capture on every conversion, so the bench reports its measures as failed; not run at 125 C |
 | releases of comparators 4 to 1 after the edge | release_table, 50 ps step | slow | 10.7, 14.5, 18.3 to 18.4, 22.1 to 22.3 ns (slots about 3.8 ns) |
 | release of comparator 4 after con4, slot | release_table | typical | 2.18 ns, about 2.6 ns |

@@ -17,3 +17,4 @@ gives its command and circuit.
 | convert_typical_first_tail.txt | the convert bench at typical with the first window tail (0.5 um x 5.6 um) |
 | first_tail_corners.txt | convert at slow and fast, pdrelease at three corners, power at typical and pdcurrent at fast with the first window tail |
 | power_typical.txt | the power bench at typical with the present 0.15 um x 1.7 um tail |
+| release_table_typical.txt | the release table at typical on commit 920539d: comparator 4 released 3.08 ns after the CLK fall, slots up to 2.79 ns, comparator 0 decides 3.90 ns or more before the capture, no release of the wrong sign |
