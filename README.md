@@ -34,7 +34,7 @@ decided, is forced to 1 and every bit below it to 0.
 | AIN | analog in | 0.45 to 1.05 V (wide), 0.6 to 0.9 V (narrow), from a 1 kohm source |
 | REFP, REFN | analog in | 1.05 V and 0.45 V, each through 50 ohm |
 | CLK | in | 40 MHz, high for the first quarter of each period (track) |
-| PD | in | 1 powers the converter down, asynchronous |
+| PD | in | 1 powers the converter down, asynchronous. Hold it at 1 while VDD rises and settles: D and VALID have a meaning only after a release from power-down |
 | RANGE | in | 0 wide (18.75 mV LSB), 1 narrow (9.375 mV LSB), static during a burst |
 | D[4:0] | out | binary code, updated at the rising CLK edge |
 | VALID | out | 1 from the fourth capture after a synchronised release from power-down, 0 for the capture after a RANGE change |
@@ -58,7 +58,7 @@ held to two cores of the design machine (SIGNOFF OPEN, 16 of 28 items met, after
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
 | function_typical | 0 LSB at code centres, typical | 0 LSB (met): the second conversion of every code centre of both ranges, each held for two conversions | schematic | convert bench at typical (held form), CI run |
-| staircase (own row) | 0 LSB at typical | 1 LSB (not met): narrow code 16 reads 17 on its first conversion, which follows a conversion of code 15; every other first conversion exact | schematic | convert bench at typical (held form, first conversions), CI run |
+| staircase (own row) | 0 LSB at typical | 1 LSB (not met): narrow code 16 reads 17 on its first conversion, which follows a conversion of code 15; every other first conversion of this one-code form exact; after large steps see the block figures below | schematic | convert bench at typical (held form, first conversions), CI run |
 | function_corners | 1 LSB, every corner | 1 LSB at slow and fast (met). At slow comparator 0 is released after the capture and forced to 1, so bit 0 is always 1 and every even code reads one high; at fast, climbing one code a conversion, narrow code 16 reads 15 and code 17 reads 18 | schematic | convert bench at slow and fast (one code a conversion, every conversion judged), CI run |
 | function_low_hot (own row) | 1 LSB at typical transistors, 1.08 V, 125 C | 0 LSB (met): wide code centres far apart, 0 V and VDD, each held for two conversions; no comparator forced, comparator 0 decides 0.29 ns before the capture | schematic | convert_low_hot bench, CI run (margins from runs/low_hot) |
 | steps_typical, steps_corners (own rows) | 0 LSB at typical, 1 LSB | 0 LSB at typical and fast, 1 LSB at slow (met) | schematic, kit-cell logic | pdrelease bench (its later run), CI run |
@@ -75,16 +75,26 @@ held to two cores of the design machine (SIGNOFF OPEN, 16 of 28 items met, after
 | logic_reset | 0 | 0 (met) | RTL and kit cells in Icarus | logic bench, CI run |
 | logic_bench, logic_route, logic_setup, logic_hold, logic_derate | see the limits file | logic bench around the model and the OpenROAD flow not built yet | | |
 | sndr (stretch) | 29.5 dB | no model yet | model | none |
-| convert_60 (stretch) | 0 LSB | not built | extracted | none |
+| convert_60 (stretch) | 0 LSB | fails on the schematic (not met): at typical comparator 0 is released 13.75 to 14.07 ns after the CLK fall over the release table's levels, the earliest with AIN at VDD, and a 60 MS/s period puts the capture 12.5 ns after the fall, so comparator 0 is forced to 1 and even code centres read one high. No 60 MS/s bench is built, no conversion at 60 MS/s was run, and the extracted form is not built | schematic | release table at typical, 40 MS/s (runs/low_hot) |
 
-Block figures from the design benches (schematic, typical unless named): ladder node error
-0.0013 wide LSB (0.043 at fast); worst tree path 7.9 kohm at slow; S_B 2.0 kohm at typical and
-7.4 kohm at slow; sampled error 1.12 mV at typical. After a full-scale step the first conversion
-carries 0.53 narrow LSB of the previous level at typical, 2.03 at slow and 0.20 at fast, the
-second 0.03, 0.12 and 0.01 LSB (memory bench; three attempts at slow in runs/step_memory). The block notes in doc/notes give the runs
-and corners. The crossing corners of the specification (slow and hot, fast and cold, passives
-against transistors, fast at low supply and hot) were run once on each block's shortest bench
-and on the short convert run; their table is in runs/crossings and doc/notes/converter.md.
+Block figures from the design benches (schematic, typical unless named): ladder node error 0.0013
+wide LSB (0.043 at fast); worst tree path 7.9 kohm at slow; S_B 2.0 kohm at typical and 7.4 kohm
+at slow; sampled error 1.12 mV at typical. After a full-scale step the bottom plates of the first
+conversion carry 0.53 narrow LSB of the previous level at typical, 2.03 at slow and 0.20 at fast,
+those of the second 0.03, 0.12 and 0.01 LSB (memory bench; three attempts at slow in
+runs/step_memory). That is only the bottom plates' share. At fast as well as at slow, where the
+bottom plates alone carry 2.03 LSB, the first conversion of the whole converter after a large
+narrow-range step fails by more than one code: at fast, the centre of narrow code 3 after the
+centre of code 24, and the centre of code 15 after 1.05 V (a held-level run at ff, 1.32 V, 125 C
+with the kit-cell logic, 1 kohm source and 50 ohm references, schematic; its record is not kept
+in runs/). In the wide range the centre of code 16 after 0 V reads 17 and the centre of code 15
+after VDD reads 14 on their first conversions at fast_low_hot (convert_low_hot, ff, 1.08 V, 125
+C, runs/low_hot). These errors go against the direction of the step, so the memory bench does not
+bound them. The second conversion of each of these levels is exact in both runs. The block notes
+in doc/notes give the runs and corners. The crossing corners of the specification (slow and hot,
+fast and cold, passives against transistors, fast at low supply and hot) were run once on each
+block's shortest bench and on the short convert run; their table is in runs/crossings and
+doc/notes/converter.md.
 
 ### CPU
 

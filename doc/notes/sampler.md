@@ -56,6 +56,12 @@ The stress testbench at fast first gave max_vgs_v 1.63, max_vgd_v 1.63, max_vds_
 - **Bottom plates kicked at S_B turn-off.** The charge of five 6 um S_B switches moved every floating bottom plate by up to 0.3 V. Narrowing S_B to 4 um and adding xcontroltop brought the move to 0.17 V at typical. This is still open (see below).
 - **Bootstrap cascode stress.** With AIN at VDD at fast the cascode that releases boost briefly sees 1.79 V from drain to source while boost falls, because its source sits near VDD minus its gate-source voltage. A weaker release device did not change this, so it is left open.
 - **Slow boost rise.** Shrinking the top device of the bootstrap to 1 um did not reduce the bottom-plate move and slowed the boost rise, which raised the first-conversion error after a full-scale step at slow from 0.74 to 0.91 LSB. It is back at 2 um.
+- **Bottom-plate memory given as the first conversion's error.** The datasheet and these notes
+  gave the memory bench's bottom-plate figure as what the first conversion after a step carries,
+  and called it small at fast. The bench sees only the bottom plates, while the whole converter's
+  first conversion after a large step can be more than one code off, against the step's
+  direction. "Step memory" now names that figure as the bottom plates' share and gives the
+  whole-converter cases.
 
 - **Wrong-sign decisions in the whole converter.** S_T opened first and S_B opened onto a floating bottom plate, which then sat 0.17 V below the input until the tree or con4 drove it back, so early comparators decided with the wrong sign. We reversed the order (sb first, st a tap later) and cut S_B to 1 um. The first run of the new order showed that most of the 0.17 V had not come from S_B at all. The boost release drains the boost capacitor through xtop, its bottom follows, and xinput dragged AIN down by up to 0.17 V while S_B was still on. The S_B gates and xinput now sit on switchgate, which is released by its own cascode one gate after sb falls, ahead of the boost release, and xcontrolup waits for bmiddle so that it no longer pushes current into AIN as sb falls.
 - **S_T kick on floating bottom plates.** With both bottom plates floating as S_T opened, the S_T charge lifted each pair by about 45 mV, and con4 and the reference switch pulled the two plates back at different rates, so the difference at the comparator had the wrong sign for about 0.8 ns after con4. Half-width dummies on st cut the lift to a few mV. The shared 1 kohm reference return slowed the reference plate for a nanosecond, so the reference switches now go straight to VSS.
@@ -88,9 +94,20 @@ LSB at typical, 2.03 at slow and 0.20 at fast at the bottom plates, and 0.03, 0.
 on the second conversion (memory bench, schematic, runs/step_memory). The budget is 0.5 LSB
 and S_B 500 ohm. Three attempts at slow (S_B 2 um with a 3.8 um reference switch; a 3.3 kohm
 gate feed; both with a 900 fF boost capacitor) gave 1.58, 1.69 and 1.05 LSB, with S_B at
-1.44, 7.01 and 1.11 kohm, so none was adopted and the figures above are the ones for the
-datasheet. A buck controller that acts on the first sample after a load step sees up to 2 LSB
-of the previous level at slow.
+1.44, 7.01 and 1.11 kohm, so none was adopted and these bottom-plate figures stand in the
+datasheet.
+
+They are only the bottom plates' share. At fast as well as at slow, where the bottom plates alone
+carry 2.03 LSB, the first conversion of the whole converter after a large narrow-range step fails
+by more than one code: at fast, the centre of narrow code 3 after the centre of code 24, and the
+centre of code 15 after 1.05 V (a held-level run at ff, 1.32 V, 125 C with the kit-cell logic, 1
+kohm source and 50 ohm references, schematic; its record is not kept in runs/). In the wide range
+the centre of code 16 after 0 V reads 17 and the centre of code 15 after VDD reads 14 on their
+first conversions at fast_low_hot (convert_low_hot, ff, 1.08 V, 125 C, runs/low_hot). These
+errors go against the direction of the step, so the memory bench does not bound them; the second
+conversion of each of these levels is exact in both runs. A buck controller that acts on the
+first sample after a large load step can see that sample more than one code off, at fast as well
+as at slow.
 
 ## VB divider and start-up timer
 
