@@ -136,8 +136,8 @@ with almost nothing else beside it. Up to eight simulations of this project ran 
 cores during the first 95 minutes (convert and the two ramps of this run). The new bench,
 convert_low_hot, adds 5.6 CPU minutes.
 
-The two ramps would add about 100 CPU minutes at slow and 110 at fast (runs/ramps, run while
-other simulations shared the machine), more than CI on two cores can give, so the sign-off simulates them at typical only and `make ramps`
+The two ramps would add about 101 CPU minutes at slow (commit 3f02ec4) and 121 at fast (commit
+920539d) (runs/ramps, run while other simulations shared the machine), more than CI on two cores can give, so the sign-off simulates them at typical only and `make ramps`
 runs them at the other corners; their rows stay pending with those figures.
 
 The CI run took 156.1 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), over the 120
