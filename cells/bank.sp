@@ -35,17 +35,20 @@ Xdecided1 done1 sense_q1 sense_qb1 VDD VSS sg13g2_nand2_1
 Xdecided0 done0 sense_q0 sense_qb0 VDD VSS sg13g2_nand2_1
 
 * RELEASE CHAIN
-* Comparator 4 starts from con4, every other comparator from the decision above.
+* Comparator 4 starts from con4, every other comparator from the decision above. lr is the
+* preamplifier replica: comparator 4 waits longer, because its preamplifier needs about 0.7 ns at
+* slow after eq to recover the sign after a 0.6 V plate step (AIN at 0 V or VDD), where the
+* smaller tree steps of comparators 3 to 0 need less than 0.5 ns.
 Xrst_invert rstn rst VDD VSS sg13g2_inv_1
-Xchain4 VDD VSS con4 rst rstn eq4 rst4 dl4 bank_chain
+Xchain4 VDD VSS con4 rst rstn eq4 rst4 dl4 bank_chain lr=64u
 Xlift4 VDD VSS done4 lifted4 bank_lift
 Xlift3 VDD VSS done3 lifted3 bank_lift
 Xlift2 VDD VSS done2 lifted2 bank_lift
 Xlift1 VDD VSS done1 lifted1 bank_lift
-Xchain3 VDD VSS lifted4 rst rstn eq3 rst3 dl3 bank_chain
-Xchain2 VDD VSS lifted3 rst rstn eq2 rst2 dl2 bank_chain
-Xchain1 VDD VSS lifted2 rst rstn eq1 rst1 dl1 bank_chain
-Xchain0 VDD VSS lifted1 rst rstn eq0 rst0 dl0 bank_chain
+Xchain3 VDD VSS lifted4 rst rstn eq3 rst3 dl3 bank_chain lr=58u
+Xchain2 VDD VSS lifted3 rst rstn eq2 rst2 dl2 bank_chain lr=58u
+Xchain1 VDD VSS lifted2 rst rstn eq1 rst1 dl1 bank_chain lr=58u
+Xchain0 VDD VSS lifted1 rst rstn eq0 rst0 dl0 bank_chain lr=58u
 .ends bank
 
 * The sense device has its source on the opposite latch output, so it conducts only once
@@ -67,19 +70,20 @@ XMout_n out sense VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ one logic input
 XMout_p out sense VDD VDD sg13_lv_pmos w=1.12u l=0.13u $ one logic input
 .ends bank_buffer
 
-* Two replica delays follow each start (con4, or the decision above). The plate replica is the
-* tree and node resistance in rsil into the capacitance that a bottom plate drives, and eq stays
-* high until it has settled. The preamplifier replica is two thirds of the load rppd into a cmim
-* of 1.5 times the output capacitance, so it lasts about two output time constants, and the latch
-* stays in reset until it has settled. Each replica node drives the next gate directly, which
-* keeps three kit gates in the path instead of six. A rising rst resets the latch through the
-* last gate, whatever the replicas hold.
+* Two replica delays follow each start (con4, or the lift of the decision above). The plate
+* replica is rsil into the capacitance that a bottom plate drives, and it is eq itself: eq falls
+* with the replica, as the tree's last gate has nearly settled the plate, and the preamplifier
+* follows the rest of the plate's approach. The preamplifier replica is rppd into a cmim, started
+* by the replica's sense inverter, and the latch stays in reset until it has settled. Two
+* inverters square its slow ramp before the release gate: read by the NAND alone it switched
+* near 0.75 V at slow and gave a 0.6 ns edge, which cost about 0.4 ns a slot there. A rising rst
+* resets the latch through the last gate, whatever the replicas hold.
 * A tree's boosted NMOS gates conduct fully only once their line booster has lifted, about
 * 0.6 ns after the decision at typical. This copies the booster's delay and gap stages, so the
 * plate replica of comparators 3 to 0 starts with the lift and tracks it over the corners.
 .subckt bank_lift VDD VSS start lifted
 XMdelay_p late_n start VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as the line booster
-XMdelay_n late_n start VSS VSS sg13_lv_nmos w=0.5u l=1.2u $ as the line booster
+XMdelay_n late_n start VSS VSS sg13_lv_nmos w=0.5u l=1.0u $ as the line booster
 XMdelay_load VSS late_n VSS VSS sg13_lv_nmos w=1u l=1u $ as the line booster
 XMlate_p late late_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as the line booster
 XMlate_n late late_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -87,22 +91,23 @@ XMgap_p gap late VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as the line booster
 XMgap_n gap late VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMlift_p lifted gap VDD VDD sg13_lv_pmos w=2u l=0.13u $ as the lift driver
 XMlift_n lifted gap VSS VSS sg13_lv_nmos w=1u l=0.13u
-XClift lifted VSS cap_cmim w=5u l=5u $ part of the booster plate
+XClift lifted VSS cap_cmim w=3.5u l=3.5u $ 25 fF: the start gate reads the lift's first half
 .ends bank_lift
 
-.subckt bank_chain VDD VSS start rst rstn eq release deadline
+.subckt bank_chain VDD VSS start rst rstn eq release deadline lr=58u
 
 * PLATE REPLICA
 Xstart_gate startb start rstn VDD VSS sg13g2_nand2_2
-XRplate startb plate_replica VSS rsil w=0.5u l=200u $ tree and ladder node, about 2.8 kohm
-XCplate plate_replica VSS cap_cmim w=6.2u l=6.2u $ 58 fF, 150 fF plate in series with the top
-Xplate_sense settled plate_replica VDD VSS sg13g2_inv_1
-Xeq eq settled VDD VSS sg13g2_inv_1
+XRplate startb eq VSS rsil w=0.5u l=100u $ about 1.4 kohm: eq falls as the plate nears its tap
+XCplate eq VSS cap_cmim w=6.2u l=6.2u $ 58 fF, 150 fF plate in series with the top
+Xplate_sense settled eq VDD VSS sg13g2_inv_1
 
 * PREAMPLIFIER REPLICA
-XRpreamp settled preamp_replica VSS rppd w=0.5u l=84u $ the load, 88 % at release
+XRpreamp settled preamp_replica VSS rppd w=0.5u l={lr} $ about the load: 0.7 to 0.9 of the output at release
 XCpreamp preamp_replica VSS cap_cmim w=3.5u l=3.5u $ 18 fF
-Xrelease release rstn preamp_replica VDD VSS sg13g2_nand2_1 $ drives one latch clock
+Xready_n ready_n preamp_replica VDD VSS sg13g2_inv_1 $ switches near mid-supply at every corner
+Xready ready ready_n VDD VSS sg13g2_inv_1
+Xrelease release rstn ready VDD VSS sg13g2_nand2_2 $ drives one latch clock with a sharp edge
 
 * DECISION WINDOW
 * The latch's first stage with its whole tail on one side and a large fall node, started by the
@@ -111,7 +116,7 @@ Xrelease release rstn preamp_replica VDD VSS sg13g2_nand2_1 $ drives one latch c
 Xrelease_invert released release VDD VSS sg13g2_inv_1
 XMwindow_charge window released VDD VDD sg13_lv_pmos w=2u l=0.26u $ as the latch's charge device
 XMwindow_pair window VDD window_tail VSS sg13_lv_nmos w=3u l=0.5u $ as a first-stage device
-XMwindow_tail window_tail released VSS VSS sg13_lv_nmos w=0.15u l=1.7u $ W/L a fourteenth of the latch tail's, on a small gate
+XMwindow_tail window_tail released VSS VSS sg13_lv_nmos w=0.15u l=0.85u $ W/L a fourteenth of the latch tail's, on a small gate
 XCwindow window VSS cap_cmim w=2u l=2u $ sets the window
 Xwindow_sense deadline window VDD VSS sg13g2_inv_1
 .ends bank_chain
@@ -122,7 +127,7 @@ Xwindow_sense deadline window VDD VSS sg13g2_inv_1
 * a 2 um tail at VGS = 0 still leaks its pair's current.
 .subckt comparator_bias VDD VSS pd bias cascode
 XMswitch reference_top pd VDD VDD sg13_lv_pmos w=1u l=0.13u $ off in power-down
-XRreference reference_top bias VSS rppd w=0.5u l=1750u $ 7.3 uA tails at typical, for the power row
+XRreference reference_top bias VSS rppd w=0.5u l=1310u $ about 9.7 uA tails at typical: output time constant for the slot at slow
 XMdiode bias bias VSS VSS sg13_lv_nmos w=2u l=2u $ long L for mirror accuracy
 XMclamp bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds every tail off in power-down
 XMcascode_on cascode pd VDD VDD sg13_lv_pmos w=2u l=0.13u $ about 3 kohm to VDD for ten cascode gates

@@ -27,14 +27,6 @@ xdelay4n delay4 tap3 VSS VSS sg13_lv_nmos w=0.5u l=0.25u
 xdelay4p delay4 tap3 VDD VDD sg13_lv_pmos w=1u l=0.25u
 xtap4n tap4 delay4 VSS VSS sg13_lv_nmos w=0.5u l=0.25u
 xtap4p tap4 delay4 VDD VDD sg13_lv_pmos w=1u l=0.25u
-xdelay5n delay5 tap4 VSS VSS sg13_lv_nmos w=0.5u l=0.25u
-xdelay5p delay5 tap4 VDD VDD sg13_lv_pmos w=1u l=0.25u
-xtap5n tap5 delay5 VSS VSS sg13_lv_nmos w=0.5u l=0.25u
-xtap5p tap5 delay5 VDD VDD sg13_lv_pmos w=1u l=0.25u
-xdelay6n delay6 tap5 VSS VSS sg13_lv_nmos w=0.5u l=0.25u
-xdelay6p delay6 tap5 VDD VDD sg13_lv_pmos w=1u l=0.25u
-xtap6n tap6 delay6 VSS VSS sg13_lv_nmos w=0.5u l=0.25u
-xtap6p tap6 delay6 VDD VDD sg13_lv_pmos w=1u l=0.25u
 
 * TRACK
 * sb falls with the clock and st a tap later, so S_B opens while S_T still holds the top plates at
@@ -54,7 +46,9 @@ xsbb sbb sb st VDD VSS sg13g2_nor2_1 $ bootstrap release
 * con4 falls with the rst rise, a tap before sb rises, and rises a tap after st falls
 xcon4 con4 clock tap4 pdi VDD VSS sg13g2_nor3_2 $ rises through three PMOS
 xcon4b con4b con4 VDD VSS sg13g2_inv_1
-xrstn rstn clock tap6 pdi VDD VSS sg13g2_nor3_1
+* rst falls with con4, so that the stage of comparator 4 starts with its plate step. Every latch
+* stays in reset until its own release.
+xrstn rstn clock tap4 pdi VDD VSS sg13g2_nor3_1
 xrst rst rstn VDD VSS sg13g2_inv_4 $ 60 fF of latch resets and chain gates
 
 * START-UP TIMER

@@ -6,8 +6,8 @@ XMinput_p cascode_n inp source VSS sg13_lv_nmos w=8u l=1.5u ng=2 $ 12 um2 for of
 XMinput_n cascode_p inn source VSS sg13_lv_nmos w=8u l=1.5u ng=2 $ 12 um2 for offset
 XMcascode_p preamp_n cascode cascode_n VSS sg13_lv_nmos w=1u l=0.3u $ small drain on the output
 XMcascode_n preamp_p cascode cascode_p VSS sg13_lv_nmos w=1u l=0.3u $ small drain on the output
-XRload_p VDD preamp_p VSS rppd w=0.5u l=78u $ sets the output time constant; gain about 4 at 11 uA, less at 7.3 uA
-XRload_n VDD preamp_n VSS rppd w=0.5u l=78u $ sets the output time constant; gain about 4 at 11 uA, less at 7.3 uA
+XRload_p VDD preamp_p VSS rppd w=0.5u l=58u $ sets the output time constant; gain about 4 at 9.7 uA
+XRload_n VDD preamp_n VSS rppd w=0.5u l=58u $ sets the output time constant; gain about 4 at 9.7 uA
 
 * EQUALISER
 * A plate step of 0.6 V drives one input device into triode and lifts its cascode source by
@@ -23,7 +23,7 @@ XMrst_inv_n rstn rst VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMrst_inv_p rstn rst VDD VDD sg13_lv_pmos w=2u l=0.13u $ sharp release edge
 
 * LATCH FIRST STAGE
-XMfirst_tail latch_tail rstn VSS VSS sg13_lv_nmos w=0.5u l=0.4u $ weak: high gm/Id in the pair
+XMfirst_tail latch_tail rstn VSS VSS sg13_lv_nmos w=1u l=0.4u $ weak for gm/Id in the pair, strong enough for the slot at slow
 XMfirst_p fall_p preamp_p latch_tail VSS sg13_lv_nmos w=3u l=0.5u $ narrow: the preamplifier's main load
 XMfirst_n fall_n preamp_n latch_tail VSS sg13_lv_nmos w=3u l=0.5u $ narrow: the preamplifier's main load
 XMcharge_p fall_p rstn VDD VDD sg13_lv_pmos w=2u l=0.26u $ area: its turn-off starts the pair
