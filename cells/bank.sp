@@ -39,7 +39,7 @@ Xdecided0 done0 sense_q0 sense_qb0 VDD VSS sg13g2_nand2_1
 * preamplifier replica: comparator 4 waits longer, because its preamplifier needs about 0.7 ns at
 * slow after eq to recover the sign after a 0.6 V plate step (AIN at 0 V or VDD), where the
 * smaller tree steps of comparators 3 to 0 need less than 0.5 ns.
-Xrst_invert rstn rst VDD VSS sg13g2_inv_1
+Xrst_invert rstn rst VDD VSS sg13g2_inv_4 $ ten gate inputs: with inv_1 the start of comparator 4 came 0.6 ns after rst at slow
 Xchain4 VDD VSS con4 rst rstn eq4 rst4 dl4 bank_chain lr=64u
 Xlift4 VDD VSS done4 lifted4 bank_lift
 Xlift3 VDD VSS done3 lifted3 bank_lift
@@ -116,7 +116,7 @@ Xrelease release rstn ready VDD VSS sg13g2_nand2_2 $ drives one latch clock with
 Xrelease_invert released release VDD VSS sg13g2_inv_1
 XMwindow_charge window released VDD VDD sg13_lv_pmos w=2u l=0.26u $ as the latch's charge device
 XMwindow_pair window VDD window_tail VSS sg13_lv_nmos w=3u l=0.5u $ as a first-stage device
-XMwindow_tail window_tail released VSS VSS sg13_lv_nmos w=0.15u l=0.85u $ W/L a fourteenth of the latch tail's, on a small gate
+XMwindow_tail window_tail released VSS VSS sg13_lv_nmos w=0.15u l=1.7u $ W/L a fourteenth of the latch tail's, on a small gate
 XCwindow window VSS cap_cmim w=2u l=2u $ sets the window
 Xwindow_sense deadline window VDD VSS sg13g2_inv_1
 .ends bank_chain

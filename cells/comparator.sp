@@ -23,7 +23,7 @@ XMrst_inv_n rstn rst VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMrst_inv_p rstn rst VDD VDD sg13_lv_pmos w=2u l=0.13u $ sharp release edge
 
 * LATCH FIRST STAGE
-XMfirst_tail latch_tail rstn VSS VSS sg13_lv_nmos w=1u l=0.4u $ weak for gm/Id in the pair, strong enough for the slot at slow
+XMfirst_tail latch_tail rstn VSS VSS sg13_lv_nmos w=0.5u l=0.4u $ weak: high gm/Id in the pair
 XMfirst_p fall_p preamp_p latch_tail VSS sg13_lv_nmos w=3u l=0.5u $ narrow: the preamplifier's main load
 XMfirst_n fall_n preamp_n latch_tail VSS sg13_lv_nmos w=3u l=0.5u $ narrow: the preamplifier's main load
 XMcharge_p fall_p rstn VDD VDD sg13_lv_pmos w=2u l=0.26u $ area: its turn-off starts the pair
