@@ -36,9 +36,9 @@ Xdecided0 done0 sense_q0 sense_qb0 VDD VSS sg13g2_nand2_1
 
 * RELEASE CHAIN
 * Comparator 4 starts from con4, every other comparator from the decision above. lr is the
-* preamplifier replica: comparator 4 waits longer, because its preamplifier needs about 0.7 ns at
-* slow after eq to recover the sign after a 0.6 V plate step (AIN at 0 V or VDD), where the
-* smaller tree steps of comparators 3 to 0 need less than 0.5 ns.
+* preamplifier replica: comparator 4 waits longer, because after a 0.6 V plate step (AIN at 0 V
+* or VDD) its preamplifier keeps the wrong sign for up to about 0.95 ns after eq at slow, where
+* the smaller tree steps of comparators 3 to 0 leave at most about 0.35 ns.
 Xrst_invert rstn rst VDD VSS sg13g2_inv_4 $ ten gate inputs: with inv_1 the start of comparator 4 came 0.6 ns after rst at slow
 Xchain4 VDD VSS con4 rst rstn eq4 rst4 dl4 bank_chain lr=64u
 Xlift4 VDD VSS done4 lifted4 bank_lift
@@ -103,7 +103,7 @@ XCplate eq VSS cap_cmim w=6.2u l=6.2u $ 58 fF, 150 fF plate in series with the t
 Xplate_sense settled eq VDD VSS sg13g2_inv_1
 
 * PREAMPLIFIER REPLICA
-XRpreamp settled preamp_replica VSS rppd w=0.5u l={lr} $ about the load: 0.7 to 0.9 of the output at release
+XRpreamp settled preamp_replica VSS rppd w=0.5u l={lr} $ the load's 58 um, 64 um for comparator 4: short for the slot at slow
 XCpreamp preamp_replica VSS cap_cmim w=3.5u l=3.5u $ 18 fF
 Xready_n ready_n preamp_replica VDD VSS sg13g2_inv_1 $ switches near mid-supply at every corner
 Xready ready ready_n VDD VSS sg13g2_inv_1

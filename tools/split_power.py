@@ -39,7 +39,7 @@ RULES = [
     ('cells/bank.sp', 'bank', r'^Xlift', 'vdd_lift_replicas'),
     ('cells/bank.sp', 'bank', r'^Xrst_invert', 'vdd_chain_other'),
     ('cells/bank.sp', 'bank_chain', r'^Xstart_gate', 'vdd_plate_replicas'),
-    ('cells/bank.sp', 'bank_chain', r'^Xplate_sense', 'vdd_preamp_replicas'),
+    ('cells/bank.sp', 'bank_chain', r'^X(plate_sense|ready)', 'vdd_preamp_replicas'),
     ('cells/bank.sp', 'bank_chain', r'^X(release_invert|Mwindow|window_sense)', 'vdd_windows'),
     ('cells/bank.sp', 'bank_chain', r'^X(eq|release)\b', 'vdd_chain_other'),
     ('cells/comparator.sp', None, r'^XM(rst)', 'vdd_latch_clock'),

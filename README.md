@@ -42,55 +42,56 @@ decided, is forced to 1 and every bit below it to 0.
 ## Results
 
 Every block is transistor level and the whole converter converts in ngspice. It meets its
-function rows, the own row at typical transistors, 1.08 V and 125 C, its ramp rows at typical
-and fast, and its steps, offset, delay, power-down release, power and power-down current rows
-and the own junction row. It misses the own staircase row by one narrow code, the stress row
-(VGS in the preamplifiers' equaliser devices), and the ramps at slow, where comparator 0 is
-released after the capture and forced to 1, so bit 0 is always 1 there. pd_release is met at
-slow only because its bench holds an odd code (converter notes, "Forcing rule"). A rebuilt
-release chain that releases comparator 0 in time at slow is recorded in the bank notes but is
-not in the converter yet, because AIN at 0 V then converts wrongly. The model, the logic flow
-and the drawn bank are not built. Every figure below is from the schematic with estimated wire
-loads, and names the run that made it. "CI run" is .ci/run on a clean clone of commit 920539d
-held to two cores of the design machine (SIGNOFF OPEN, 16 of 28 items met, after 156.1 minutes and
-302.2 CPU minutes of ngspice; every failing row in signoff/pending; see "CPU" below).
+function rows, the own rows at typical transistors, 1.08 V and 125 C and for the power-down
+release at an even code centre, its ramp rows at every corner (slow and fast outside the
+sign-off), and its steps, offset, delay, power-down release, power and power-down current rows
+and the own junction row. It misses the own staircase row by one narrow code and the stress row
+(VGS in the preamplifiers' equaliser devices). At slow comparator 0 decides before the capture
+at -40 and 125 C (bank notes, "Release chain"), with 0.55 ns to spare at 125 C on the chain's
+own bench. The model, the logic flow and the drawn bank are not built. Every figure below is from
+the schematic with estimated wire loads, and names the run that made it. "CI run" is .ci/run on
+a clean clone of commit b156fa4 held to two cores of the design machine (SIGNOFF OPEN, 17 of 29
+items met, after 131.3 minutes and 257.9 CPU minutes of ngspice; every failing row in
+signoff/pending; see "CPU" below).
 
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
 | function_typical | 0 LSB at code centres, typical | 0 LSB (met): the second conversion of every code centre of both ranges, each held for two conversions | schematic | convert bench at typical (held form), CI run |
 | staircase (own row) | 0 LSB at typical | 1 LSB (not met): narrow code 16 reads 17 on its first conversion, which follows a conversion of code 15; every other first conversion of this one-code form exact; after large steps see the block figures below | schematic | convert bench at typical (held form, first conversions), CI run |
-| function_corners | 1 LSB, every corner | 1 LSB at slow and fast (met). At slow comparator 0 is released after the capture and forced to 1, so bit 0 is always 1 and every even code reads one high; at fast, climbing one code a conversion, narrow code 16 reads 15 and code 17 reads 18 | schematic | convert bench at slow and fast (one code a conversion, every conversion judged), CI run |
-| function_low_hot (own row) | 1 LSB at typical transistors, 1.08 V, 125 C | 0 LSB (met): wide code centres far apart, 0 V and VDD, each held for two conversions; no comparator forced, comparator 0 decides 0.29 ns before the capture | schematic | convert_low_hot bench, CI run (margins from runs/low_hot) |
-| steps_typical, steps_corners (own rows) | 0 LSB at typical, 1 LSB | 0 LSB at typical and fast, 1 LSB at slow (met) | schematic, kit-cell logic | pdrelease bench (its later run), CI run |
-| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | 0.25 LSB, 0, 0 at typical (met); 0.25 LSB, 0, 0 at fast (met); on commit 3f02ec4, with the deadline taps, 1.12 LSB, 16 missing codes (every odd code), 0 at slow (not met; not run again) | schematic | wide bench at typical in the CI run; the wide ramp at fast on commit 920539d and at slow on commit 3f02ec4 (runs/ramps) |
-| narrow_inl | 0.75 LSB | 0.22 LSB at typical (met); 0.34 LSB at fast (met) on commit 920539d; 1.31 LSB at slow (not met) on commit 3f02ec4, with the deadline taps, not run again | schematic | narrow bench at typical in the CI run; the narrow ramp at fast and slow (runs/ramps) |
+| function_corners | 1 LSB, every corner | 0 LSB at slow and 1 LSB at fast (met). At fast, climbing one code a conversion, narrow codes 8, 12, 14, 16, 28 and 30 read one low and 17 one high | schematic | convert bench at slow and fast (one code a conversion, every conversion judged), CI run |
+| function_low_hot (own row) | 1 LSB at typical transistors, 1.08 V, 125 C | 0 LSB (met): wide code centres far apart, 0 V and VDD, each held for two conversions; no comparator forced, each decides 1.47 ns or more before its deadline | schematic | convert_low_hot bench, CI run |
+| steps_typical, steps_corners (own rows) | 0 LSB at typical, 1 LSB | 0 LSB at typical, slow and fast (met) | schematic, kit-cell logic | pdrelease bench (its later run), CI run |
+| wide_dnl, wide_missing, wide_monotonic | 0.5 LSB, 0, 0 | 0.38 LSB, 0, 0 at typical (met); 0.38 LSB, 0, 0 at fast and 0.25 LSB, 0, 0 at slow (met; not simulated in the sign-off, so the rows stay pending) | schematic | wide bench at typical in the CI run; the wide ramp at fast and slow on commit b156fa4 (runs/ramps) |
+| narrow_inl | 0.75 LSB | 0.44 LSB at typical (met); 0.47 LSB at fast and at slow (met; not simulated in the sign-off, so the row stays pending) | schematic | narrow bench at typical in the CI run; the narrow ramp at fast and slow on commit b156fa4 (runs/ramps) |
 | model_agreement | 0.25 LSB | no model yet | model | none |
-| offset_sigma_comp0 to comp4 | 3.5 mV | 2.43, 2.79, 2.68, 2.33, 2.73 mV (met) | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, CI run |
-| decision_delay | 1.8 ns | 1.07 ns (-40 C), 1.20 ns (125 C) (met) | schematic | delay bench at slow, CI run |
-| pd_release | 200 ns | 149 ns at typical, slow and fast (met); at slow only because comparator 0, released after the capture, is forced to 1 and the bench's level, the centre of code 21, is odd | schematic | pdrelease bench, CI run |
-| power | 400 uW | 361.7 uW (met; 355.4 with the clock chain's deadline taps, 391.8 before the cuts), split by block in doc/notes/converter.md, "Power by block" | schematic | power bench at typical, CI run |
-| pd_current | 10 uA | 8.38 uA at fast (met; 8.15 with the deadline taps, 10.88 before), split by block in the same notes | schematic | pdcurrent bench at fast, CI run |
+| offset_sigma_comp0 to comp4 | 3.5 mV | 2.74, 3.11, 3.07, 2.57, 3.08 mV (met) | schematic (the bank is not drawn yet) | offset bench, 30 seeds at typical, CI run |
+| decision_delay | 1.8 ns | 0.92 ns (-40 C), 1.09 ns (125 C) (met) | schematic | delay bench at slow, CI run |
+| pd_release | 200 ns | 149 ns at typical, slow and fast (met), with AIN at the centre of wide code 21 | schematic | pdrelease bench, CI run |
+| pd_release_even (own row) | 200 ns at slow | 149 ns (met): with AIN at the centre of wide code 10, the first valid and correct code at the sixth capture after a release 1 ns before or 1 ns after a rising CLK edge | schematic | pdrelease_even bench at slow, CI run |
+| power | 400 uW | 371.7 uW (met), split by block in doc/notes/converter.md, "Power by block" | schematic | power bench at typical, CI run |
+| pd_current | 10 uA | 8.51 uA at fast (met), split by block in the same notes | schematic | pdcurrent bench at fast, CI run |
 | max_stress_v (own row) | 1.65 V | 2.08 V at fast, VGS and VGD of the preamplifiers' equaliser PMOS as the latch reset kicks the preamplifier outputs above VDD (not met) | schematic, core alone | stress bench at fast, CI run |
 | max_junction_fraction (own row) | 0.5 of the kit's breakdown voltage | 0.253 at fast (met): the N-well of the bootstrap's boosted PMOS at 2.45 V against 9.7 V | schematic, core alone | stress bench at fast, CI run |
 | logic_reset | 0 | 0 (met) | RTL and kit cells in Icarus | logic bench, CI run |
 | logic_bench, logic_route, logic_setup, logic_hold, logic_derate | see the limits file | logic bench around the model and the OpenROAD flow not built yet | | |
 | sndr (stretch) | 29.5 dB | no model yet | model | none |
-| convert_60 (stretch) | 0 LSB | fails on the schematic (not met): at typical comparator 0 is released 13.75 to 14.07 ns after the CLK fall over the release table's levels, the earliest with AIN at VDD, and a 60 MS/s period puts the capture 12.5 ns after the fall, so comparator 0 is forced to 1 and even code centres read one high. No 60 MS/s bench is built, no conversion at 60 MS/s was run, and the extracted form is not built | schematic | release table at typical, 40 MS/s (runs/low_hot) |
+| convert_60 (stretch) | 0 LSB | not run: no 60 MS/s bench is built and no conversion at 60 MS/s was run. At 40 MS/s and typical comparator 0 decides 11.10 to 11.64 ns after the CLK fall (chain_timing), 0.9 ns before the capture that a 60 MS/s period would put 12.5 ns after the fall; the 4.2 ns track of 60 MS/s was not simulated, and the extracted form is not built | schematic | chain_timing at typical, 40 MS/s (runs/chain_fit) |
 
 Block figures from the design benches (schematic, typical unless named): ladder node error 0.0013
-wide LSB (0.043 at fast); worst tree path 7.9 kohm at slow; S_B 2.0 kohm at typical and 7.4 kohm
+wide LSB (0.043 at fast); worst tree path 9.5 kohm at slow (switch bench on commit b156fa4, over the plan's 8 kohm: ladder notes, "Booster delay"); S_B 2.0 kohm at typical and 7.4 kohm
 at slow; sampled error 1.12 mV at typical. After a full-scale step the bottom plates of the first
 conversion carry 0.53 narrow LSB of the previous level at typical, 2.03 at slow and 0.20 at fast,
 those of the second 0.03, 0.12 and 0.01 LSB (memory bench; three attempts at slow in
 runs/step_memory). That is only the bottom plates' share. At fast as well as at slow, where the
 bottom plates alone carry 2.03 LSB, the first conversion of the whole converter after a large
-narrow-range step fails by more than one code: at fast, the centre of narrow code 3 after the
-centre of code 24, and the centre of code 15 after 1.05 V (a held-level run at ff, 1.32 V, 125 C
-with the kit-cell logic, 1 kohm source and 50 ohm references, schematic; its record is not kept
-in runs/). In the wide range the centre of code 16 after 0 V reads 17 and the centre of code 15
+narrow-range step fails by more than one code: at fast_cold and fast_slow_passives the centre
+of narrow code 10 after VDD and a RANGE change reads 7 (the short convert run on commit b156fa4,
+runs/crossings), and on commit 920539d at fast the centre of narrow code 3 after the centre of
+code 24 and the centre of code 15 after 1.05 V read wrong (a held-level run at ff, 1.32 V, 125 C
+with the kit-cell logic, schematic; its record is not kept in runs/, and it was not run again). In the wide range the centre of code 16 after 0 V reads 17 and the centre of code 15
 after VDD reads 14 on their first conversions at fast_low_hot (convert_low_hot, ff, 1.08 V, 125
-C, runs/low_hot). These errors go against the direction of the step, so the memory bench does not
-bound them. The second conversion of each of these levels is exact in both runs. The block notes
+C, runs/low_hot). These errors lie beyond the new level, away from the previous one, so the memory
+bench, which measures the pull towards the previous level, does not bound them. The second conversion of each of these levels is exact in both runs. The block notes
 in doc/notes give the runs and corners. The crossing corners of the specification (slow and hot,
 fast and cold, passives against transistors, fast at low supply and hot) were run once on each
 block's shortest bench and on the short convert run; their table is in runs/crossings and
@@ -101,7 +102,7 @@ doc/notes/converter.md.
 convert, wide and narrow run the core alone and replay the logic's RTL afterwards, and stress
 runs the core alone. convert holds each code centre for two conversions at typical and climbs
 one code a conversion at slow and fast (tools/convert_bench.tcl), since the held form at all
-three corners took the table over 200 CPU minutes (runs/ci, commit 02e9d29). pdrelease, power and pdcurrent keep the kit-cell logic, and pdrelease's
+three corners took the table over 200 CPU minutes (runs/ci, commit 02e9d29). pdrelease, pdrelease_even, power and pdcurrent keep the kit-cell logic, and pdrelease's
 later run goes on through the steps (doc/notes/converter.md, "Bench forms and their cost"). A
 period costs about 9 CPU seconds in the core-alone form and 19 with the kit cells at typical,
 against the 5 aimed at. CPU minutes per bench and corner of the CI run, from ngspice's own CPU
@@ -109,47 +110,42 @@ count per run (runs/ci, written by runs/ci/cpu_table.py):
 
 | Bench | Corner | Runs | CPU minutes |
 |---|---|---|---|
-| convert | fast | 1 | 14.7 |
-| convert | slow | 1 | 15.1 |
-| convert | typical | 1 | 27.7 |
-| convert_low_hot | typical, 1.08 V, 125 C | 1 | 5.6 |
-| delay | slow | 2 | 2.0 |
-| narrow | typical | 1 | 69.0 |
-| offset | typical | 30 | 42.9 |
-| pdcurrent | fast | 1 | 2.3 |
-| pdrelease | fast | 1 | 16.1 |
-| pdrelease | slow | 1 | 14.2 |
-| pdrelease | typical | 1 | 15.4 |
-| power | typical | 1 | 7.6 |
-| stress | fast | 1 | 3.3 |
-| wide | typical | 1 | 66.5 |
-| all | | 44 | 302.2 |
+| convert | fast | 1 | 17.0 |
+| convert | slow | 1 | 16.4 |
+| convert | typical | 1 | 31.4 |
+| convert_low_hot | typical | 1 | 3.7 |
+| delay | slow | 2 | 1.2 |
+| narrow | typical | 1 | 54.1 |
+| offset | typical | 30 | 28.9 |
+| pdcurrent | fast | 1 | 1.6 |
+| pdrelease | fast | 1 | 12.2 |
+| pdrelease | slow | 1 | 11.6 |
+| pdrelease | typical | 1 | 12.2 |
+| pdrelease_even | slow | 1 | 4.5 |
+| power | typical | 1 | 6.3 |
+| stress | fast | 1 | 2.0 |
+| wide | typical | 1 | 54.6 |
+| all | | 45 | 257.9 |
 
 The table counts ngspice's analysis CPU, not the stress bench's post (about 2 minutes) or the
-build and tests before the sign-off. Its total is over the 200 CPU minutes aimed at. The same
-benches counted 191.8 CPU minutes in the two-core run of commit 4f6ab05 (runs/ci), and the
-present circuit is no dearer: run side by side at the same time on two cores, the quick deck took
-199.0 CPU seconds on commit 920539d against 211.7 on commit 0d94e7e, with the deadline taps, and
-make speed's core-alone deck 238.2 against 245.2 (runs/speed/side_by_side_windows.txt). Every
-bench of this run took 1.2 to 1.7 times its CPU of the 4f6ab05 run, the offset bench 1.7 times
-with almost nothing else beside it. Up to eight simulations of this project ran on the other six
-cores during the first 95 minutes (convert and the two ramps of this run). The new bench,
-convert_low_hot, adds 5.6 CPU minutes.
+build and tests before the sign-off. Its total is over the 200 CPU minutes aimed at; the two
+ramps at typical take 108.7 of it. The two-core CI run of commit 920539d counted 302.2 CPU
+minutes for the same benches less pdrelease_even, while up to eight other simulations shared
+the machine during its first 95 minutes (runs/ci); this run had other simulations on the other
+six cores throughout, so neither figure is a measure of the circuits alone. The new bench,
+pdrelease_even, adds 4.5 CPU minutes.
 
-The two ramps would add about 101 CPU minutes at slow (commit 3f02ec4) and 121 at fast (commit
-920539d) (runs/ramps, run while other simulations shared the machine), more than CI on two cores can give, so the sign-off simulates them at typical only and `make ramps`
-runs them at the other corners; their rows stay pending with those figures.
+The two ramps take about 124 CPU minutes at fast and 112 at slow on commit b156fa4 (runs/ramps,
+run while other simulations shared the machine), more than CI on two cores can give, so the
+sign-off simulates them at typical only and `make ramps` runs them at the other corners; their
+rows stay pending with those figures.
 
-The CI run took 156.1 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), over the 120
-minutes asked for, for the same reason as the CPU table; the two-core run of commit 4f6ab05, with
-the same benches less convert_low_hot, took 97.7 minutes, and a second clean clone of 4f6ab05
-run at the same time on the other six cores took 41.9 minutes with the same figures (runs/ci). No eight-core run of 4f6ab05 was made, since those two
-runs held the machine; the last eight-core run, of commit 468542b before the convert and power
-changes, took 41.0 minutes (178.9 CPU minutes). Commit ba50f79, with the same circuits and sign-off
-benches, was run once more on six cores while other simulations used the remaining two: SIGNOFF
-OPEN with the same figures, the sign-off in 45.6 minutes and 211.3 CPU minutes, the ramps alone
-4 to 5 CPU minutes each above the table (runs/ci). No number of cores brings CI under the 30
-minutes aimed at, because one ramp at typical takes about 41 CPU minutes on its own.
+The CI run took 131.3 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), over the 120
+minutes asked for, for the same reason as the CPU table; the two-core run of commit 920539d took
+156.1 minutes, and that of commit 4f6ab05, with the same benches less convert_low_hot and
+pdrelease_even, 97.7 minutes (runs/ci). No eight-core run of the present commit was made. No
+number of cores brings CI under the 30 minutes aimed at, because one ramp at typical takes about
+54 CPU minutes on its own.
 
 ## Commands
 
@@ -197,9 +193,11 @@ included.
 
 The design benches that cover the design review (ladder, switch, kickback, memory, sampling,
 clocks, release_table) run with `make design CORNER=typical` or `CORNER=slow`; the others in
-benches/design.toml (release, ladder_transient, quick, small) run one at a time with
-`signoff sim benches/design.toml BENCH --corner typical`, and benches/crossings.toml runs them
-at the crossing corners.
+benches/design.toml (release, ladder_transient, quick, small, chain_timing) run one at a time
+with `signoff sim benches/design.toml BENCH --corner typical`, and benches/crossings.toml runs
+them at the crossing corners. chain_timing writes the chain's nodes for five conversions, and
+`python3 tools/chain_timing.py RAW VDD` prints each comparator's release, eq to release,
+preamplifier fraction at release and comparator 0's decision against the capture.
 
 ## Tools
 
@@ -210,7 +208,7 @@ at the crossing corners.
 | Yosys with read_slang, and ABC | synthesis of rtl/adc_ctrl.sv to kit cells |
 | Icarus Verilog 13 | the test of the logic (tests/logic_test.sv) on the RTL and the kit cells; the replay of the RTL on recorded inputs (benches/logic_replay.sv) |
 | tclsh 8.6 with tcllib | the netlist scripts, the ramp and conversion post-processing, the tests |
-| Python 3 | make split (tools/split_power.py) and the CPU table of a CI run (runs/ci/cpu_table.py), outside CI |
+| Python 3 with NumPy | make split (tools/split_power.py), the chain timing of one run (tools/chain_timing.py) and the CPU table of a CI run (runs/ci/cpu_table.py), outside CI |
 
 ## Repository
 

@@ -12,31 +12,42 @@ Each latch output goes through a driver whose first device (sense) has its sourc
 
 ## Release chain
 
-Every comparator has its own chain stage. The stage of comparator 4 starts on con4, the others on the decision of the comparator above, because that decision closes their tree. A stage holds two replica delays in series:
+Every comparator has its own chain stage. The stage of comparator 4 starts on con4, the others on the lift replica of the comparator above, because that decision closes their tree. A stage holds two replica delays in series:
 
-- The plate replica is 2.8 kohm of rsil (tree and ladder node) into a 58 fF cmim, the capacitance that a bottom plate drives through the 150 fF plate in series with the top. eq stays high until this node has settled.
-- The preamplifier replica is an rppd as long as the load into an 18 fF cmim, so it lasts about two output time constants. The latch stays in reset until this node has settled.
+- The plate replica is 100 um of rsil (about 1.4 kohm) into a 58 fF cmim, the capacitance that a bottom plate drives through the 150 fF plate in series with the top. Its node is eq itself: eq falls with it, once the tree's last gate has carried the plate most of the way to its tap, and the preamplifier follows the rest of the plate's approach.
+- The preamplifier replica is an rppd of length lr into an 18 fF cmim, started by the plate replica's sense inverter. Two kit inverters square its slow ramp before a nand2_2 releases the latch. lr is 64 um for comparator 4 and 58 um for comparators 3 to 0 (see below).
+- Each stage of comparators 3 to 0 starts from bank_lift, a copy of the line booster's delay and gap stages (delay device 0.5 um x 1.0 um, as in the trees), because a tree's boosted NMOS gates conduct only once their booster has lifted them.
 
-The replica nodes drive the next kit gate directly, so the path holds three kit gates (NAND of start and not-rst, inverter, NAND with not-rst) instead of six. Gate delays do not track the passives, and removing three of them brought the ratio between the slow and typical chain delays from about 1.75 down to about 1.6. A rising rst resets every latch through the last NAND at once, and a falling start clears both replicas through the first.
+A rising rst resets every latch through the release gate at once, and a falling start clears both replicas through the first gate. rst falls with con4, so the stage of comparator 4 starts with its own plate step.
 
-The eq timing is the same for every stage. eq rises within about 0.3 ns of the start falling (rst, or the decision above resetting) and stays high through track. It falls once the plate replica settles after the start rises, which is 0.50 ns after con4 or after done_(k+1) at typical and 0.84 to 0.89 ns at slow. The latch is released 0.49 ns (typical) and 0.70 ns (slow) after eq falls, about 1.6 and 2.2 output time constants. These figures come from a single run of the release bench's fixture at 4.69 mV, without mismatch, in which the decision of comparator 4 took 0.73 ns (typical) and 1.04 ns (slow) from release to done.
+Comparator 4 waits longer after eq than the others. With AIN at 0 V its plates step by 0.6 V, and after eq falls its preamplifier keeps the wrong sign for about 0.6 ns at typical and 0.95 ns at slow, at -40 and 125 C (the common-mode charge on the pair's source, W2 of the design review). The tree steps of comparators 3 to 0 are smaller: only comparator 3 shows the wrong sign after eq, for at most 0.33 ns, and the others none (chain_timing, 0 V, at typical, slow and slow at 125 C).
+
+Timing of the present chain, from the chain_timing bench (schematic, core alone, commit b156fa4, runs/chain_fit/chain_timing_b156fa4.txt), in ns:
+
+| Corner | comparator 4 released after the CLK fall | slots, comparator 4 to 0 | eq to release, comparator 4 / 3 to 0 | comparator 0 decided after the CLK fall (capture at 18.70) |
+|---|---|---|---|---|
+| typical | 2.36 | 2.06 to 2.20 | 0.99 / 0.92 | 11.10 to 11.64 |
+| slow, -40 C | 3.50 | 3.04 to 3.25 | 1.52 / 1.42 | 16.49 to 17.19 |
+| slow, 125 C | 3.54 | 3.22 to 3.45 | 1.37 / 1.28 | 17.48 to 18.15 |
+
+On the wide code 10 and narrow code 31 conversions the preamplifier holds at least 0.69 of its output 1 ns before the capture at its release at typical, 0.78 at slow and 0.80 at slow and 125 C. The lowest are comparator 1 on wide code 10 (plates about 8 mV) and comparator 0 on narrow code 31, whose plates are still settling when eq falls. With AIN at 0 V every preamplifier has the sign of its plates at least 0.40 ns before its release at typical, 0.58 ns at slow and 0.41 ns at slow and 125 C (comparator 4 each time).
 
 ### Decision windows
 
 Each stage also times its comparator's deadline. A copy of the latch's first stage (the same 2 um x 0.26 um charge PMOS and 3 um x 0.5 um pair device, with a 0.15 um x 1.7 um tail whose W/L is a fourteenth of the latch tail's) discharges a 2 um x 2 um cmim from the release on, and a kit inverter senses it as dl_k. The window thus follows the latch's own devices over process, supply and temperature, and it is started by the release itself, so a comparator that is released late keeps its whole window. dl_k falls when the latch resets. The logic samples done_k on the rising dl_k, and where dl_k has not come by the capture it reads done_k at the capture, so the capture is the last deadline. A comparator is forced only when it has not decided within its own window, and the comparators below a forced one take the complement of its forced bit.
 
-| Corner (delay bench, schematic, runs/low_hot/delay.txt) | 5 mV decision, worst (ns) | window, release to dl_k, least (ns) | window over decision, least |
+| Corner (delay bench, schematic, commit b156fa4: runs/chain_fit/delay_typical_fast_b156fa4.txt and the CI run at slow) | 5 mV decision, worst (ns) | window, release to dl_k, least (ns) | window over decision, least |
 |---|---|---|---|
-| typical, -40 C | 0.68 | 1.45 | 2.14 |
-| typical, 125 C | 0.83 | 2.31 | 2.80 |
-| slow, -40 C | 1.07 | 2.29 | 2.14 |
-| slow, 125 C | 1.20 | 3.19 | 2.65 |
-| fast, -40 C | 0.47 | 1.09 | 2.32 |
-| fast, 125 C | 0.64 | 1.85 | 2.91 |
+| typical, -40 C | 0.59 | 1.39 | 2.34 |
+| typical, 125 C | 0.77 | 2.29 | 2.97 |
+| slow, -40 C | 0.92 | 2.15 | 2.35 |
+| slow, 125 C | 1.09 | 3.12 | 2.86 |
+| fast, -40 C | 0.43 | 1.06 | 2.48 |
+| fast, 125 C | 0.61 | 1.84 | 3.04 |
 
 The window grows with temperature more than the decision does, because its tail loses more current when hot. A metastable comparator can therefore hold the chain about 2 ns beyond a normal decision at slow and 125 C before it is forced, and at low supply and heat that is more than the margin left to the capture.
 
-In the converter at typical every comparator decides 0.98 ns or more before its dl_k (quick run), and 1.49 ns or more in the convert bench with the first, longer windows (runs/low_hot). At typical transistors, 1.08 V and 125 C the least margins are 1.54 ns for comparators 4 to 1, and comparator 0, whose window runs past the capture there, decides 0.29 ns before the capture (convert_low_hot).
+In the convert bench of the CI run of commit b156fa4 every comparator decides 0.87 ns or more before its deadline at typical, 0.47 ns at slow and 1.17 ns at fast, and no conversion is forced. At typical transistors, 1.08 V and 125 C every comparator decides 1.47 ns or more before its deadline (convert_low_hot, the same run), and at ss, 1.08 V and 125 C comparator 0 decides 0.61 ns or more before the capture on judged conversions and 0.08 ns on the first conversion of code 15 after VDD (runs/low_hot).
 
 ## Ports
 
@@ -46,7 +57,7 @@ In the converter at typical every comparator decides 0.98 ns or more before its 
 | comparator | VDD VSS inp inn rst eq bias q qb |
 | bank | VDD VSS tsig4 tsig3 tsig2 tsig1 tsig0 tref4 tref3 tref2 tref1 tref0 rst con4 pd q4 q4n qb4 qb4n q3 q3n qb3 qb3n q2 q2n qb2 qb2n q1 q1n qb1 qb1n q0 done4 done3 done2 done1 done0 dl4 dl3 dl2 dl1 dl0 |
 
-con4 is new. It must be low through reset and track and rise when node 32 is connected to the plate of comparator 4. The chain stage of comparator 4 starts once con4 is high and rst is low, so a rst that falls after con4 delays every release by the difference. The clock chain lets rst fall 0.38 ns after con4 at typical and 0.54 to 0.59 ns after it at slow.
+con4 is new. It must be low through reset and track and rise when node 32 is connected to the plate of comparator 4. The chain stage of comparator 4 starts once con4 is high and rst is low, so a rst that falls after con4 delays every release by the difference. The clock chain lets rst fall with con4, 0.16 ns after it at typical and 0.26 to 0.27 ns after it at slow, -40 and 125 C (chain_timing bench).
 
 ## Testbenches
 
@@ -172,6 +183,30 @@ We met the following on the way.
   (convert_low_hot, runs/low_hot). The same drift forced comparators at the slow crossings and
   at fast_low_hot. Each chain stage now times its own comparator's window from its release (see
   "Decision windows"), and the same case converts exactly.
+- **Comparator 0 after the capture at slow.** At slow the slots were about 4 ns and comparator
+  0 was released after the capture on every conversion, at -40 and 125 C. The logic forced it
+  to 1, so every even code centre read one high and pd_release was met only for the bench's odd
+  level. The waveforms of one conversion (chain_timing) showed where the slot went: 0.66 ns
+  from done to the lift, 0.28 to the stage's start, 0.58 to eq, 1.55 to the release and about
+  1 ns to the decision, while the plate had settled about 0.45 ns after the lift. The release
+  NAND read the preamplifier replica's ramp near 0.75 V at slow and gave a 0.6 ns edge, and rst
+  fell 0.57 ns after con4. The fix: rst with con4, eq taken from the plate replica itself, two
+  inverters before a nand2_2 release gate, tails of about 9.7 uA (estimated) with 58 um loads (the output
+  time constant falls by about a quarter at the same gain), a longer preamplifier replica for
+  comparator 4 only, an inv_4 for the bank's rst inverter, which drives ten gate inputs and had
+  started comparator 4's stage 0.6 ns after rst at slow, and a 1.0 um booster delay device
+  (runs/chain_fit).
+- **Booster delay device at 0.7 um.** With the booster's delay device (and its lift replica)
+  shortened from 1.2 um to 0.7 um the trees barely conducted at slow: comparator 3 had 5 of its
+  35 mV at its release (runs/chain_fit, attempt_e2.txt). The cause was not traced further. 1.0
+  um keeps the trees conducting at every corner run, with a largest path of 9.5 kohm at slow
+  (ladder notes, "Booster delay").
+- **Latch tail at 1 um.** A 1 um x 0.4 um first-stage tail (0.5 um before) took about 0.4 ns
+  off the slot at slow and 125 C, but it raised the offsets: on the offset bench's first seed at
+  typical comparators 1 and 0 gave 9.6 and 7.1 mV against 6.9 and 5.2 mV before, and nine seeds
+  gave a sigma of about 5 mV for comparator 1. Its windows, scaled with it, came within 0.4 to
+  0.7 ns of the decisions at slow, and the convert bench there forced three conversions. The
+  tail went back to 0.5 um and the window tail to 1.7 um; the rst inverter gave the time back.
 - **Window tail gate on the release line.** The first windows copied the latch tail's width
   and lengthened it to 5.6 um, which hung about 30 fF of gate on each release line. The
   windows took 27.4 uW at typical (power split) and the converter 372.2 uW. A 0.15 um x 1.7 um
@@ -180,11 +215,10 @@ We met the following on the way.
 
 ## Tails and cascode gates for power
 
-The reference rppd of comparator_bias is 1750 um long (1200 before), so each tail carries about
-7.3 uA at typical instead of 10.5, for the power row (converter notes, "Power by block"). With
-these tails the offset bench gave 2.44, 2.79, 2.71, 2.37 and 2.74 mV (comparators 0 to 4, 30
-seeds at typical) and the delay bench 1.05 and 1.19 ns at slow (-40 and 125 C), in a scratch
-copy of the working tree before the sign-off run; the README gives the sign-off run's figures.
+The reference rppd of comparator_bias is 1310 um long, so each tail carries about 9.7 uA at
+typical (estimated from the length, not measured apart), and the 58 um loads keep the gain near
+4 with an output time constant short enough for the slot at slow (see "Release chain"). The
+README gives the offset and delay figures of the sign-off run.
 The cascode gates were tied to VDD. They are now the node cascode of comparator_bias, pulled to
 VDD by a 2 um PMOS with 54 fF of cmim while the converter runs and to VSS in power-down, where
 the tails alone let each preamplifier draw about 0.26 uA at fast, 125 C.
@@ -223,7 +257,8 @@ cascode level that follows the preamplifier's quiescent output, before it can go
 
 ## Open
 
-- The slots at slow are about 4 ns, so comparator 0 is released after the capture there. The rebuilt chain above fits the period at slow and -40 C. Before it can go in it needs a way through the 0 V plate step that costs no offset. Candidates are a pumped cascode level that stays below about 1.4 V at typical (at 1.5 V the offset sigmas reach 5 mV even with the pump still), although the fixed-level sweep of runs/cascode_bias asks for at least about 1.45 V at slow_hot and 1.6 V at fast for the 0.75 V step, a clamp that limits each top plate's excursion from VB while leaving small inputs alone, or an equaliser held longer only while the preamplifier is overdriven. At 125 C its margin to the capture was 0.6 to 1.8 ns against 2 ns, and the faster trees' root dummies must first work in the converter.
+- Comparator 0 decides 1.51 ns before the capture at slow and -40 C and 0.55 ns before it at slow and 125 C (chain_timing, five conversions), short of the 2 ns that the plan asks for. A metastable comparator above it takes that margin first, and is then forced. The rebuilt chain above needs a way through the 0 V plate step that costs no offset before it can go in: a pumped cascode level that stays below about 1.4 V at typical (at 1.5 V the offset sigmas reach 5 mV even with the pump still), although the fixed-level sweep of runs/cascode_bias asks for at least about 1.45 V at slow_hot and 1.6 V at fast for the 0.75 V step, a clamp that limits each top plate's excursion from VB while leaving small inputs alone, or an equaliser held longer only while the preamplifier is overdriven.
+- The preamplifier replica of comparators 3 to 0 (58 um) releases them before their plates have recovered from the previous conversion's trees and ladder at typical and fast. In the release table at typical (runs/chain_fit/release_table_typical_b156fa4.txt) comparator 0 holds 0.35 of its settled output at release on narrow code 31 and comparator 1 0.64, against the 0.8 that the design review asks for, and the worst code-centre figure before the fit was 0.75. At fast the convert bench, climbing one code a conversion, reads 7 narrow code centres one off (within the 1 LSB of function_corners), and at fast_cold the first conversion of narrow code 10 after VDD reads 7. With an 84 um replica for every comparator that conversion reads 9 (runs/chain_fit/quick_fast_cold_first.txt), but at slow and 125 C comparator 0 is then released after the capture on wide code 10 and decides after it on every other conversion of chain_timing (runs/chain_fit/attempt_q5_slowhot.txt). A release that waits for the ladder's own recovery, which the rppd replica does not follow over the corners, is not built.
 - In the converter, comparator 0 decides as if it had about 2 to 3 mV of offset towards 1 (input-referred) with no mismatch. In one run it gave 1 with -6 mV at its preamplifier output, which stayed negative through the decision. The offset bench, with the same bank alone, gives a mean below 1 mV. The third round found the causes (converter notes, "Third round at typical"): the latch regenerated across integration steps of 0.1 ns and more, which decided the bit against a right-sign input; the reference kick exceeded the signal kick by 1.4 mV at the bottom plates; and the ladder sags 1.4 to 1.8 mV while the trees are closed. The first two are mended (50 ps step, 1.9 um reference switches), the sag stays open.
-- The offset sigma is 2.0 to 3.0 mV at typical (30 seeds, on the clock chain), which meets the 3.5 mV row but not the 2.5 mV design target.
-- Power leaves 0.7 uW to the 400 uW row.
+- The offset sigma is 2.57 to 3.11 mV at typical (30 seeds, on the clock chain, CI run of commit b156fa4), which meets the 3.5 mV row but not the 2.5 mV design target.
+- Power leaves 28 uW to the 400 uW row (371.7 uW in the CI run of commit b156fa4), short of the plan's 10 % margin.

@@ -28,11 +28,7 @@ capture, the case above, two late comparators, VALID after a release and after a
 and power-down during a conversion, with D and VALID checked for unknowns at every capture. It
 gives 153 checks, all passed on both.
 
-At slow comparator 0 is released after the capture on every conversion, so the rule forces it to
-1 there and every even code reads one high (convert at slow, within the 1 LSB of
-function_corners). The pdrelease bench holds the centre of code 21, an odd code, so its first
-valid code at slow is also the right one, 149 ns after the release, and pd_release is met at slow
-only for that reason. The converter works as four bits at slow until the chain fits the period. The same test of the kit cells is the logic bench of signoff/adc.toml, which
+At slow comparator 0 is released before the capture and decides 1.51 ns (-40 C) and 0.55 ns (125 C) before it on the chain_timing conversions (bank notes, "Release chain"), so no comparator is forced there on a settled input. The pdrelease bench holds the centre of wide code 21, whose bit 0 is 1, so a comparator 0 forced to 1 would still give its code; pdrelease_even (own row pd_release_even) holds the centre of wide code 10 at slow, where comparator 0 is released last against the capture. The same test of the kit cells is the logic bench of signoff/adc.toml, which
 prints unknown_outputs.
 
 The whole-converter benches share benches/fixture.sp (sources and impedances) and write one
@@ -213,56 +209,50 @@ the message comes from the first Newton iteration from an all-zero start, before
 and it is gone with the present logic.
 
 Power at typical, wide range, full-scale sine, 8 conversions after the release (uW, schematic;
-runs/power_split: power_typical.txt is the present circuit, with the decision windows;
-before_power_typical.txt is the circuit of commit 221ae69, split by a hand-edited copy in coarser
-groups, whose release chain was split into its parts by a later copy with the same chain):
+runs/power_split: power_typical.txt is the present circuit, commit b156fa4, with the chain
+fitted to the period at slow; windows_power_typical.txt is commit 920539d, with the decision
+windows and the chain before the fit):
 
-| Block | Before | Now | What changed |
+| Block | 920539d | b156fa4 | What changed |
 |---|---|---|---|
-| preamplifiers (tails, loads, equalisers) | 74.5 | 55.5 | tails 7.3 uA instead of 10.5 |
-| tree boosters | 35.6 | 35.7 | |
-| release chain: plate replicas (start gates, rsil, 58 fF) | 25.6 | 25.7 | |
-| release chain: preamplifier replicas, eq and release gates | 19.7 | 20.8 | the release gates also drive the windows |
-| latches | 26.9 | 27.0 | |
-| logic (kit cells) | 28.5 | 38.2 | 44 cells; synchroniser clocked only until running; 26.0 uW with the 40 cells before the windows, the rise not split further |
-| bank drivers of q and qb | 23.9 | 23.9 | |
-| deadlines | 22.1 | 16.8 | decision windows in the bank instead of the clock chain's RC taps |
-| track gates (sb, st, stb, sbb, con4) | 17.9 | 17.0 | |
-| lift replicas | 16.4 | 16.4 | |
-| track-and-hold switches' gates and reference gates | 9.5 | 9.5 | |
-| VB divider and start-up | 7.9 | 2.0 | divider at four times the resistance |
-| VB start-up timer | 8.5 | 0.3 | held at VDD once it trips |
+| preamplifiers (tails, loads, equalisers) | 55.5 | 69.8 | tails about 9.7 uA instead of 7.3, for the output time constant |
+| tree boosters | 35.7 | 34.5 | |
+| release chain: plate replicas (start gates, rsil, 58 fF) | 25.7 | 24.3 | 100 um rsil, eq taken from the replica |
+| release chain: preamplifier replicas and their sense inverters | 10.7 | 14.3 | two inverters squaring each replica |
+| release chain: release gates, other | 10.1 | 9.2 | |
+| latches | 27.0 | 28.5 | |
+| logic (kit cells) | 38.2 | 38.1 | |
+| bank drivers of q and qb | 23.9 | 23.8 | |
+| decision windows | 16.8 | 16.9 | |
+| track gates (sb, st, stb, sbb, con4) | 17.0 | 17.0 | |
+| lift replicas | 16.4 | 11.8 | 3.5 um lift cmim |
+| track-and-hold switches' gates and reference gates | 9.5 | 9.6 | |
+| VB divider and start-up, timer | 2.3 | 2.3 | |
 | bootstrap | 7.4 | 7.4 | |
-| clock delay line | 6.6 | 6.6 | |
-| done gates, latch clocks, reset gates, bias, other | 22.0 | 20.8 | |
-| output buffers of the application | 0.7 | 0 | own supply in benches/loads.sp |
+| clock delay line | 6.6 | 5.0 | four taps instead of six |
+| done gates, latch clocks, reset gates, bias, other | 20.8 | 21.3 | rst inverter of the bank an inv_4 |
 | references (REFP, REFN) | 38.2 | 38.2 | |
-| total | 391.9 | 361.8 | power bench: see the README |
+| total | 361.8 | 371.8 | power bench: see the README |
 
-The timer's 8.5 uW was the 4.5 pF capacitor still charging through 56 kohm 150 to 350 ns after
-the release, inside the power bench's window, with its sense inverter near threshold; a 1 um
-PMOS now pulls it to VDD as soon as the sense inverter trips. The converter leaves 38 uW to the
-400 uW row, 2 uW short of the plan's 10 % margin. The release chain and the deadlines (63 uW
-together) are rebuilt for the slow timing, and a string at half the resistance would add about
-37 uW of reference power.
+The converter leaves 28 uW to the 400 uW row, short of the plan's 10 % margin (40 uW). A string
+at half the resistance would add about 37 uW of reference power.
 
 Power-down current at fast, 1.32 V, 125 C, CLK running (uA; pdcurrent_fast.txt, and
-before_pdcurrent_fast.txt for commit 221ae69 in the coarser groups):
+windows_pdcurrent_fast.txt for commit 920539d):
 
-| Block | Before | Now | What changed |
+| Block | 920539d | b156fa4 | What changed |
 |---|---|---|---|
-| logic | 4.39 | 3.26 | 44 cells instead of 59; no flop clocked in power-down, only the two clock gates' latches |
-| preamplifiers | 1.81 | 0.41 | cascode gates at VSS in power-down |
-| tree boosters | 1.07 | 1.07 | |
+| logic | 3.26 | 3.26 | |
+| preamplifiers | 0.41 | 0.41 | |
+| tree boosters | 1.07 | 1.08 | |
 | trees (range buffers, selects) | 0.58 | 0.58 | |
 | bank drivers | 0.57 | 0.57 | |
-| lift replicas | 0.31 | 0.31 | |
+| lift replicas | 0.31 | 0.32 | |
 | latches and latch clocks | 0.40 | 0.40 | |
-| clock chain and timer | 0.71 | 0.56 | no deadline taps |
+| clock chain and timer | 0.56 | 0.52 | two taps fewer |
 | track-and-hold, bootstrap, VB | 0.48 | 0.48 | |
-| release chain, decision windows, done gates, bias, ladder | 0.45 | 0.77 | windows 0.28 |
-| output buffers of the application | 0.15 | 0 | own supply |
-| total | 10.9 | 8.41 | pdcurrent bench: see the README |
+| release chain, decision windows, done gates, bias, ladder | 0.77 | 0.93 | the replicas' sense inverters 0.13 |
+| total | 8.41 | 8.54 | pdcurrent bench: see the README |
 
 With the tails alone holding them off, each preamplifier drew about 0.26 uA in power-down: its
 10 um tail at VGS = 0 still leaks at fast and 125 C (its long channel has a low threshold), and
@@ -525,31 +515,26 @@ Each block's shortest bench was run once at the five crossings, from benches/cro
 on the schematic (records and figures in runs/crossings): slow_hot (ss, 1.08 V, 125 C),
 fast_cold (ff, 1.32 V, -40 C), fast_slow_passives (ff, 1.32 V, 125 C, res and cap wcs),
 slow_fast_passives (ss, 1.08 V, -40 C, res and cap bcs) and fast_low_hot (ff, 1.08 V, 125 C).
-The short convert run (quick), the bank's delay bench and the clocks bench were run again with
-the decision windows in the bank; the ladder, trees and track-and-hold rows are from the first
-round, on the same blocks.
+The short convert run (quick), the small-overdrive run at slow_hot and the bank's delay bench
+were run on commit b156fa4, with the chain fitted to the period at slow; the ladder, trees,
+track-and-hold and clock chain rows are from earlier rounds and were not run again after the
+booster delay and the clock chain changed.
 
 | Block (bench) | slow_hot | fast_cold | fast_slow_passives | slow_fast_passives | fast_low_hot |
 |---|---|---|---|---|---|
 | ladder (ladder) | works | works | works | works | works |
-| trees (switch) | works, path 9.6 kohm against 8 kohm | works | works | works | works, path 8.5 kohm |
+| trees (switch, booster delay 1.2 um) | works, path 9.6 kohm against 8 kohm | works | works | works | works, path 8.5 kohm |
 | track-and-hold (sampling) | works | works | works, sampled error 3.7 mV against 4.7 mV | works | works |
-| bank (delay) | works, slot 4.32 ns as at slow, window 2.65 times the decision | works | works | works, slot 3.58 ns against 2.6 ns, window 2.03 times the decision | works |
-| clock chain (clocks) | works | works | works | works | works |
-| whole converter (quick) | 1 LSB off | exact | exact | 1 LSB off | exact |
+| bank (delay) | works, slot 3.47 ns, window 2.86 times the decision | works, slot 1.53 ns | works, slot 2.14 ns | works, slot 2.92 ns, window 2.17 times the decision | works, slot 2.31 ns |
+| whole converter (quick) | exact, comparator 0 decides 0.22 ns before the capture at its latest | exact | exact | exact | exact |
 
-At slow_hot and slow_fast_passives the bank's slots are too long for the period, as at slow
-(bank notes). Comparator 0 is released after the capture there, on every conversion at
-slow_hot and on the narrow centre of code 10 at slow_fast_passives, and the logic forces it to
-1, so those codes read one high. Every comparator that decides before the capture decides
-within its window; comparator 1 decides 0.09 ns before the capture at its latest at slow_hot.
-The small bench (1 mV above the thresholds of comparators 4 and 3 and the end thresholds) at
-slow_hot reads 1 LSB off, every conversion with comparator 0 forced. With the clock chain's
-deadline taps, which ran ahead of the bank's slots at slow_hot, slow_fast_passives and
-fast_low_hot, the short run read 2, 2 and 1 LSB off there and the small bench up to 4 LSB.
-
-Of the first round, the wide ramp at slow_hot missed 27 codes with a DNL of 6.7 LSB, every
-conversion forced by the deadline taps; it was not run again with the windows. At fast_cold
-the ramp gave a DNL of 0.26 LSB with no missing code and no decrease. The convert and stress
-benches were not run at any crossing; convert_low_hot ran at slow_hot and fast_low_hot
-(runs/low_hot).
+Every judged conversion of the short run is exact at every crossing and no conversion is
+forced. The small bench at slow_hot reads a level 1 mV above the threshold of wide code 31 as
+30 on both conversions, within the 1 LSB of function_corners, and forces nothing. The first
+conversion of narrow code 10 after VDD and a RANGE change reads 7 at fast_cold and
+fast_slow_passives: comparator 3 is released before its plate has recovered from the trees and
+ladder of the previous conversion (bank notes, "Open"). The wide ramp at slow_hot (27 missing
+codes, with the former deadline taps) and at fast_cold (DNL 0.26 LSB) ran before the fit and
+were not run again. The convert and stress benches were not run at any crossing;
+convert_low_hot ran at slow_hot and fast_low_hot (runs/low_hot), exact on its judged
+conversions.

@@ -38,13 +38,20 @@ The switch bench drives comparator 0 through all 16 taps of each range (schemati
 | typical | 5528 | node 34 | 0.43 | 0.96 | 1.18 | 1.73 | 48.9 |
 | fast | 5181 | node 34 | 0.44 | 0.76 | 0.82 | 1.72 | 61.6 |
 
-The path is within 8 kohm at slow. The tau of 0.5 ns and the 80 % within about 1 ns are not met. At slow, tau lies between 0.22 and 0.65 ns on every tap but node 62, where the plate reaches 80 % in 1.10 ns and the largest figure comes from the ladder node's own recovery after the jump. The 80 % time is 1.10 to 1.59 ns after the q1 edge, of which 0.50 ns is the boosted line's own delay. The PMOS on the low leaves took nodes 30 and 31 from 6.9 and 7.0 kohm to 5.4 and 5.3 kohm, and node 30 from 1.82 to 1.59 ns. The largest path is now the PMOS-only leaf of node 34 (0.77 V). The plate is still 2.1 to 2.3 mV from its tap 6.9 ns after the q1 edge on nodes 33 and 34 at slow (up to 3.1 mV at fast), the first taps after b4 changes, and within 1.2 mV elsewhere. We have not separated the share of the tree nodes, which keep the previous conversion's voltage, from the ladder's own recovery. These measures were not run with the top plate held at 0.7 VDD, which would load the bottom plate with the whole 150 fF.
+On those cells the path is within 8 kohm at slow; with the present booster delay device it is not (see "Booster delay"). The tau of 0.5 ns and the 80 % within about 1 ns are not met. At slow, tau lies between 0.22 and 0.65 ns on every tap but node 62, where the plate reaches 80 % in 1.10 ns and the largest figure comes from the ladder node's own recovery after the jump. The 80 % time is 1.10 to 1.59 ns after the q1 edge, of which 0.50 ns is the boosted line's own delay. The PMOS on the low leaves took nodes 30 and 31 from 6.9 and 7.0 kohm to 5.4 and 5.3 kohm, and node 30 from 1.82 to 1.59 ns. The largest path is now the PMOS-only leaf of node 34 (0.77 V). The plate is still 2.1 to 2.3 mV from its tap 6.9 ns after the q1 edge on nodes 33 and 34 at slow (up to 3.1 mV at fast), the first taps after b4 changes, and within 1.2 mV elsewhere. We have not separated the share of the tree nodes, which keep the previous conversion's voltage, from the ladder's own recovery. These measures were not run with the top plate held at 0.7 VDD, which would load the bottom plate with the whole 150 fF.
 
 The effective capacitance that each line presents (switched charge over VDD, switch bench at typical) is 99 fF on q4n, 84 fF on q4, 46 fF on qb4n, 38 fF on qb4, 33 and 32 fF on q3n and qb3n, 22 and 20 fF on q2n and qb2n, 12 and 11 fF on q1n and qb1n, and 13 fF on each of q3, qb3, q2, qb2, q1 and qb1. Before the dummies, q4 drove nothing and qb4n and qb4 presented 4 and 13 fF.
 
 ## Booster delay
 
-The delay device of each line booster was 0.5 um x 2 um. The release chain of the bank copies the booster (its lift replica), so every slot contains this delay. To shorten the slots the device is now 0.5 um x 1.2 um. The slots at slow are still about 4 ns (delay bench), and the switch bench was not rerun with the shorter device.
+The delay device of each line booster and of its copy in the bank's release chain (the lift replica) is 0.5 um x 1.0 um, so that every slot of the chain is short enough for comparator 0 to decide before the capture at slow (bank notes, "Release chain"). With the shorter delay the boosted lines at slow stand lower. The switch bench at slow (runs/chain_fit/switch_slow.txt, schematic) gives:
+
+| Delay device | Largest path (ohm) | Worst tap | Largest tau (ns) | Largest 80 % time (ns) | Boosted line peak (V) |
+|---|---|---|---|---|---|
+| 0.5 um x 1.2 um | 7623 | node 34 | 0.82 | 1.67 | 1.45 |
+| 0.5 um x 1.0 um (present) | 9521 | node 25 | 1.16 | 2.48 | 1.38 |
+
+With 1.0 um the largest path at slow is above the plan's 8 kohm. A 6 um charge PMOS in every booster left it at 9.69 kohm and 1.38 V, so the line's charge time is not what limits it; the cause was not traced further. With 1.2 um comparator 0 decides 0.22 ns before the capture at slow and 125 C on the chain_timing conversions, against 0.55 ns with 1.0 um (runs/chain_fit, attempt_o7.txt), and the 1.0 um form was kept for that margin. The convert bench at slow, which climbs the code centres one code a conversion, is exact with it (README).
 
 ## Reference settling
 

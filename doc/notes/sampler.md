@@ -6,7 +6,7 @@ The track-and-hold (cells/trackhold.sp) has five pairs of 150 fF cap_cmim capaci
 
 We sample on the bottom plates. sb falls first, S_B and the reference switches open while S_T still holds the top plates at VB, and st falls a tap later. con4 then connects node 32 and closes the reference switch of pair 4, and the reference switches of pairs 3 to 0 close as their trees close (on done of the comparator above). Each kick that lands while the tops are held is stored, so the reference switch is sized to store the same kick as S_B.
 
-The clock chain (cells/clockgen.sp) gates CLK with PD at its first NAND and then drives a line of six long-channel inverter pairs, which gives taps about 0.15 ns apart at typical. Kit NAND, NOR and inverter cells combine the taps into st, sb, con4 and rst. sb falls with the clock, st with tap2, con4 rises with tap4 and rst falls with tap6. The start-up timer charges 4.5 pF of MOS capacitance through 56 kohm of rppd, and PD empties it.
+The clock chain (cells/clockgen.sp) gates CLK with PD at its first NAND and then drives a line of four long-channel inverter pairs, which gives taps about 0.15 ns apart at typical. Kit NAND, NOR and inverter cells combine the taps into st, sb, con4 and rst. sb falls with the clock, st with tap2, and con4 rises and rst falls with tap4, so the stage of comparator 4 starts with its plate step (bank notes). The start-up timer charges 4.5 pF of MOS capacitance through 56 kohm of rppd, and PD empties it.
 
 Note that sbb is not the exact complement of sb. It is NOR(sb, st), so it rises only once st has fallen, a tap after sb. By then the S_B gates are low (0.32 to 0.35 ns ahead at typical, 0.40 to 0.43 ns at slow, sampling testbench), and the collapse of boost can no longer reach AIN or the bottom plates through S_B.
 
@@ -99,13 +99,16 @@ datasheet.
 
 They are only the bottom plates' share. At fast as well as at slow, where the bottom plates alone
 carry 2.03 LSB, the first conversion of the whole converter after a large narrow-range step fails
-by more than one code: at fast, the centre of narrow code 3 after the centre of code 24, and the
-centre of code 15 after 1.05 V (a held-level run at ff, 1.32 V, 125 C with the kit-cell logic, 1
-kohm source and 50 ohm references, schematic; its record is not kept in runs/). In the wide range
+by more than one code: at fast_cold and fast_slow_passives the centre of narrow code 10 after VDD
+and a RANGE change reads 7 (the short convert run on commit b156fa4, runs/crossings), and on
+commit 920539d at fast the centre of narrow code 3 after the centre of code 24 and the centre of
+code 15 after 1.05 V read wrong (a held-level run at ff, 1.32 V, 125 C with the kit-cell logic, 1
+kohm source and 50 ohm references, schematic; its record is not kept in runs/, and it was not run
+again). In the wide range
 the centre of code 16 after 0 V reads 17 and the centre of code 15 after VDD reads 14 on their
 first conversions at fast_low_hot (convert_low_hot, ff, 1.08 V, 125 C, runs/low_hot). These
-errors go against the direction of the step, so the memory bench does not bound them; the second
-conversion of each of these levels is exact in both runs. A buck controller that acts on the
+errors lie beyond the new level, away from the previous one, so the memory bench does not bound
+them; the second conversion of each of these levels is exact in these runs. A buck controller that acts on the
 first sample after a large load step can see that sample more than one code off, at fast as well
 as at slow.
 

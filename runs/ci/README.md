@@ -1,5 +1,18 @@
 # CI runs
 
+## Commit b156fa4
+
+One run of .ci/run on a clean clone beside a copy of shared/, held to cores 0 and 1, with an
+empty HOME and CI=true, after the bench pdrelease_even was added. Other simulations of this
+project (the ramps at slow and fast, the crossing runs, the power split and scratch variants)
+used cores 2 to 7 throughout. It ended SIGNOFF OPEN, 17 of 29 items met, every failing row in
+signoff/pending.
+
+| Record | What it is |
+|---|---|
+| ci_b156fa4_two_cores.txt | the signoff output and its time: exit 0 after 131.3 minutes |
+| cpu_b156fa4_two_cores.md | CPU minutes per bench and corner (257.9 in all), written by cpu_table.py; pdrelease_even adds 4.5 |
+
 ## Commit 920539d
 
 One run of .ci/run on a clean clone beside a copy of shared/, held to cores 0 and 1, with an

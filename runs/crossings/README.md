@@ -199,3 +199,23 @@ forced only comparators that had not decided at the capture. At slow_hot compara
 (16 reads 17, 8 reads 7 or 9, 24 reads 25), every conversion with comparator 0 forced, where it
 read up to 4 LSB off with the taps. The clocks bench runs through at every crossing, since the
 clock chain has no taps left. The wide ramp was not run again at slow_hot.
+
+## With the chain fitted to the period at slow
+
+On commit b156fa4 (bank notes, "Release chain") the short run at every crossing, the small bench
+at slow_hot and the delay bench at every crossing (its own temperature) ran once more (records
+*_fit.txt, delay_crossings_fit.txt). The ladder, switch, sampling and clocks benches were not run
+again at the crossings, although the booster delay and the clock chain changed.
+
+| Corner | Short run: judged codes, largest error | Forced conversions | Comparator 0 before its deadline, least (ns) | Least window over the 5 mV decision (delay) | Bank slot (delay) |
+|---|---|---|---|---|---|
+| slow_hot | 21, 31, 10, 0; 0 | none | 0.22 | 2.86 | 3.47 ns |
+| fast_cold | 21, 31, 10, 0; 0 | none | 0.65 | 2.48 | 1.53 ns |
+| fast_slow_passives | 21, 31, 10, 0; 0 | none | 1.35 | 3.21 | 2.14 ns |
+| slow_fast_passives | 21, 31, 10, 0; 0 | none | 1.03 | 2.17 | 2.92 ns |
+| fast_low_hot | 21, 31, 10, 0; 0 | none | 1.37 | 2.77 | 2.31 ns |
+
+The first conversion of narrow code 10 after VDD and a RANGE change reads 9 at slow_hot and
+fast_low_hot and 7 at fast_cold and fast_slow_passives (first conversions are not judged). The
+small bench at slow_hot forces nothing; a level 1 mV above the threshold of wide code 31 reads 30
+on both conversions (1 LSB), and every other judged level is exact.

@@ -9,8 +9,8 @@ gives its command and circuit.
 |---|---|
 | convert_low_hot_taps.txt | convert_low_hot on the deadline taps (commit 0d94e7e with the bench added, first form of its levels): every conversion forced, up to 4 LSB off |
 | convert_low_hot_typical.txt | convert_low_hot at typical, 1.08 V, 125 C on the present circuit: exact, no conversion forced |
-| convert_low_hot_fast_low_hot.txt | the same at fast_low_hot (ff, 1.08 V, 125 C): every judged (second) conversion exact, no conversion forced; on their first conversions code 16 after 0 V reads 17 and code 15 after VDD reads 14 |
-| convert_low_hot_slow_hot.txt | the same at ss, 1.08 V, 125 C: 1 LSB, comparator 0 released after the capture and forced on every conversion, every other comparator in time |
+| convert_low_hot_fast_low_hot.txt | the same at fast_low_hot (ff, 1.08 V, 125 C) on commit b156fa4: every judged (second) conversion exact, no conversion forced, each comparator 1.34 ns or more ahead of its deadline; on their first conversions code 16 after 0 V reads 17 and code 15 after VDD reads 14 |
+| convert_low_hot_slow_hot.txt | the same at ss, 1.08 V, 125 C on commit b156fa4: every judged (second) conversion exact, no conversion forced; comparator 0 decides 0.61 ns or more before the capture on second conversions and 0.08 ns before it on the first conversion of code 15 after VDD; on its first conversion code 31 after code 0 reads 30 |
 | quick_typical.txt | the short convert run at typical (make convert) on the present circuit |
 | delay.txt | the delay bench at typical, slow and fast, each at -40 and 125 C: decisions at 5 mV and the decision windows |
 | clocks.txt | the clocks bench at typical and slow without the deadline taps |

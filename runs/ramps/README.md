@@ -26,3 +26,14 @@ with the decision windows in the bank (`signoff sim benches/ramps.toml wide_corn
 their CPU seconds are high). The wide ramp gives a DNL of 0.25 LSB with no missing code and no
 decrease, and the narrow ramp an INL of 0.34 LSB (DNL 0.50 LSB at code 16, one decrease). Slow
 was not run again.
+
+## With the chain fitted to the period at slow
+
+wide_fast_fit.txt and narrow_fast_fit.txt are the two ramps at fast on commit b156fa4, with the
+release chain fitted to the period at slow (bank notes, "Release chain"), run side by side with
+a two-core CI run and other simulations. The wide ramp gives a DNL of 0.38 LSB with no missing
+code and no decrease, and the narrow ramp an INL of 0.47 LSB (DNL 0.50 LSB at code 23, one
+decrease): within the rows, with less margin than before the fit. wide_slow_fit.txt and
+narrow_slow_fit.txt are the same ramps at slow on the same commit: comparator 0 now decides
+before the capture there, and the wide ramp gives a DNL of 0.25 LSB with no missing code and no
+decrease, the narrow ramp an INL of 0.47 LSB (DNL 0.75 LSB at code 7, no decrease).
