@@ -48,7 +48,7 @@ sign-off), and its steps, offset, delay, power-down release, power and power-dow
 and the own junction row. It misses the own staircase row by one narrow code and the stress row
 (VGS in the preamplifiers' equaliser devices). At slow comparator 0 decides before the capture
 at -40 and 125 C (bank notes, "Release chain"), with 0.55 ns to spare at 125 C on the chain's
-own bench. The model, the logic flow and the drawn bank are not built. Every figure below is from
+own bench and 0.33 ns in the release table, short of the plan's 2 ns. The model, the logic flow and the drawn bank are not built. Every figure below is from
 the schematic with estimated wire loads, and names the run that made it. "CI run" is .ci/run on
 a clean clone of commit b156fa4 held to two cores of the design machine (SIGNOFF OPEN, 17 of 29
 items met, after 131.3 minutes and 257.9 CPU minutes of ngspice; every failing row in

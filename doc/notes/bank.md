@@ -32,6 +32,8 @@ Timing of the present chain, from the chain_timing bench (schematic, core alone,
 
 On the wide code 10 and narrow code 31 conversions the preamplifier holds at least 0.69 of its output 1 ns before the capture at its release at typical, 0.78 at slow and 0.80 at slow and 125 C. The lowest are comparator 1 on wide code 10 (plates about 8 mV) and comparator 0 on narrow code 31, whose plates are still settling when eq falls. With AIN at 0 V every preamplifier has the sign of its plates at least 0.40 ns before its release at typical, 0.58 ns at slow and 0.41 ns at slow and 125 C (comparator 4 each time).
 
+The release table of the whole converter (code centres 0 and 31, 0 V and VDD, both ranges; runs/chain_fit/release_table_*_b156fa4.txt) shows no release with the preamplifier of the wrong sign and every comparator released, at typical, at slow and at slow and 125 C. Comparator 0 decides 7.07 ns before the capture at its latest at typical, 1.64 ns at slow and 0.33 ns at slow and 125 C. On code centres the lowest preamplifier output at release over its settled value is 0.35 at typical, 0.82 at slow and 0.42 at slow and 125 C, each time comparator 0 on narrow code 31 (see "Open").
+
 ### Decision windows
 
 Each stage also times its comparator's deadline. A copy of the latch's first stage (the same 2 um x 0.26 um charge PMOS and 3 um x 0.5 um pair device, with a 0.15 um x 1.7 um tail whose W/L is a fourteenth of the latch tail's) discharges a 2 um x 2 um cmim from the release on, and a kit inverter senses it as dl_k. The window thus follows the latch's own devices over process, supply and temperature, and it is started by the release itself, so a comparator that is released late keeps its whole window. dl_k falls when the latch resets. The logic samples done_k on the rising dl_k, and where dl_k has not come by the capture it reads done_k at the capture, so the capture is the last deadline. A comparator is forced only when it has not decided within its own window, and the comparators below a forced one take the complement of its forced bit.

@@ -28,7 +28,7 @@ comparator 0's decision (d). The capture is 18.70 ns after the CLK fall.
 
 quick_fast_cold_first.txt holds the first conversion of narrow code 10 after VDD at fast_cold on scratch variants of b156fa4, and attempt_q5_slowhot.txt the chain timing at slow and 125 C of the variant with an 84 um preamplifier replica for every comparator.
 
-switch_slow.txt holds the switch bench at slow with the booster delay device at 1.2 um (fe9c170), at 1.0 um (b156fa4) and with 6 um charge PMOS (o8). release_table_typical_b156fa4.txt and delay_typical_fast_b156fa4.txt are the release table at typical and the delay bench at typical and fast (-40 and 125 C) of the present form; offset_o1.txt is the offset bench with 30 seeds on o1.
+switch_slow.txt holds the switch bench at slow with the booster delay device at 1.2 um (fe9c170), at 1.0 um (b156fa4) and with 6 um charge PMOS (o8). release_table_typical_b156fa4.txt, release_table_slow_b156fa4.txt and release_table_slow_125C_b156fa4.txt are the release table at typical, slow and slow at 125 C (the last two run on commit 195376d, whose circuit is that of b156fa4), delay_typical_fast_b156fa4.txt is the delay bench at typical and fast (-40 and 125 C) of the present form; offset_o1.txt is the offset bench with 30 seeds on o1.
 
 offset_seeds.txt holds the offset bench's seeds 1 and 2 at typical on fe9c170, on 842de65 and on four
 scratch variants of it, which showed that the 1 um latch tail raised the offsets most.
