@@ -6,8 +6,8 @@ XMinput_p cascode_n inp source VSS sg13_lv_nmos w=8u l=1.5u ng=2 $ 12 um2 for of
 XMinput_n cascode_p inn source VSS sg13_lv_nmos w=8u l=1.5u ng=2 $ 12 um2 for offset
 XMcascode_p preamp_n cascode cascode_n VSS sg13_lv_nmos w=1u l=0.3u $ small drain on the output
 XMcascode_n preamp_p cascode cascode_p VSS sg13_lv_nmos w=1u l=0.3u $ small drain on the output
-XRload_p VDD preamp_p VSS rppd w=0.5u l=58u $ sets the output time constant; gain about 4 at 9.7 uA
-XRload_n VDD preamp_n VSS rppd w=0.5u l=58u $ sets the output time constant; gain about 4 at 9.7 uA
+XRload_p VDD preamp_p VSS rppd w=0.5u l=58u $ short output time constant for the slot at slow; gain estimated near 4 at about 9.7 uA
+XRload_n VDD preamp_n VSS rppd w=0.5u l=58u $ short output time constant for the slot at slow; gain estimated near 4 at about 9.7 uA
 
 * EQUALISER
 * A plate step of 0.6 V drives one input device into triode and lifts its cascode source by

@@ -109,7 +109,7 @@ proc pmos {name drain gate source bulk width {length 0.13u}} {
 # cascode because its drain sees the boosted line.
 proc booster {name input input_n line side} {
     put "x${name}_delay_p ${name}_late_n $input VDD VDD sg13_lv_pmos w=0.5u l=0.13u"
-    put "x${name}_delay_n ${name}_late_n $input VSS VSS sg13_lv_nmos w=0.5u l=1.0u \$ long, lets the line reach VDD first (0.7 um lifted too early at slow)"
+    put "x${name}_delay_n ${name}_late_n $input VSS VSS sg13_lv_nmos w=0.5u l=1.0u \$ long, lets the line reach VDD first (at 0.7 um the trees barely conducted at slow)"
     put "x${name}_delay_load VSS ${name}_late_n VSS VSS sg13_lv_nmos w=1u l=1u \$ keeps the input kick on late_n below 1.65 V at fast"
     put "x${name}_gap_p ${name}_late ${name}_late_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u \$ charge switch opens before the lift"
     put "x${name}_gap_n ${name}_late ${name}_late_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u"
