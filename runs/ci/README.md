@@ -12,6 +12,8 @@ signoff/pending.
 |---|---|
 | ci_b156fa4_two_cores.txt | the signoff output and its time: exit 0 after 131.3 minutes |
 | cpu_b156fa4_two_cores.md | CPU minutes per bench and corner (257.9 in all), written by cpu_table.py; pdrelease_even adds 4.5 |
+| ci_195376d_eight_cores.txt | .ci/run on a clean clone of 195376d (records, documents and comments on b156fa4), not pinned, with an empty HOME: SIGNOFF OPEN with the same figures, exit 0 after 55.2 minutes |
+| cpu_195376d_eight_cores.md | its CPU minutes per bench and corner (270.7 in all) |
 
 ## Commit 920539d
 
