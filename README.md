@@ -143,7 +143,8 @@ rows stay pending with those figures.
 The CI run took 131.3 minutes held to two cores (`taskset -c 0,1 bash .ci/run`), over the 120
 minutes asked for, for the same reason as the CPU table; the two-core run of commit 920539d took
 156.1 minutes, and that of commit 4f6ab05, with the same benches less convert_low_hot and
-pdrelease_even, 97.7 minutes (runs/ci). No eight-core run of the present commit was made. No
+pdrelease_even, 97.7 minutes (runs/ci). A clean clone of commit 195376d (the circuits of b156fa4
+with records and documents) ran on all eight cores in 55.2 minutes with the same figures. No
 number of cores brings CI under the 30 minutes aimed at, because one ramp at typical takes about
 54 CPU minutes on its own.
 
