@@ -45,10 +45,10 @@ Xlift4 VDD VSS done4 lifted4 bank_lift
 Xlift3 VDD VSS done3 lifted3 bank_lift
 Xlift2 VDD VSS done2 lifted2 bank_lift
 Xlift1 VDD VSS done1 lifted1 bank_lift
-Xchain3 VDD VSS lifted4 rst rstn eq3 rst3 dl3 bank_chain lr=58u
-Xchain2 VDD VSS lifted3 rst rstn eq2 rst2 dl2 bank_chain lr=58u
-Xchain1 VDD VSS lifted2 rst rstn eq1 rst1 dl1 bank_chain lr=58u
-Xchain0 VDD VSS lifted1 rst rstn eq0 rst0 dl0 bank_chain lr=58u
+Xchain3 VDD VSS lifted4 rst rstn eq3 rst3 dl3 bank_chain
+Xchain2 VDD VSS lifted3 rst rstn eq2 rst2 dl2 bank_chain
+Xchain1 VDD VSS lifted2 rst rstn eq1 rst1 dl1 bank_chain
+Xchain0 VDD VSS lifted1 rst rstn eq0 rst0 dl0 bank_chain
 .ends bank
 
 * The sense device has its source on the opposite latch output, so it conducts only once
