@@ -405,8 +405,9 @@ Revised plan
        stated for the datasheet at each corner.
      - Memory and sampling benches at slow, three recorded attempts (runs/step_memory): none
        within 0.5 LSB; the figure at each corner stands in the sampler notes. That figure is only
-       the bottom plates' share: at fast too, the whole converter's first conversion after a
-       large narrow step fails by more than one code (sampler notes, "Step memory").
+       the bottom plates' share: at typical, fast and slow the whole converter's first conversion
+       after a large step can miss by more than one code, in both ranges (sampler notes, "Step
+       memory").
    * - C7
      - The CPU table totals 227 CPU minutes against 200, and CI took 96 minutes held to two
        cores against 120, before the extracted bank and the model add their runs.

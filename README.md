@@ -57,7 +57,7 @@ signoff/pending; see "CPU" below).
 | Row | Limit | Figure | From | Run |
 |---|---|---|---|---|
 | function_typical | 0 LSB at code centres, typical | 0 LSB (met): the second conversion of every code centre of both ranges, each held for two conversions | schematic | convert bench at typical (held form), CI run |
-| staircase (own row) | 0 LSB at typical | 1 LSB (not met): narrow code 16 reads 17 on its first conversion, which follows a conversion of code 15; every other first conversion of this one-code form exact; after large steps see the block figures below | schematic | convert bench at typical (held form, first conversions), CI run |
+| staircase (own row) | 0 LSB at typical | 1 LSB (not met): narrow code 16 reads 17 on its first conversion, which follows a conversion of code 15; every other first conversion of this one-code form exact. After a large step the first conversion can miss by more than one code at typical too, in both ranges (block figures below) | schematic | convert bench at typical (held form, first conversions), CI run |
 | function_corners | 1 LSB, every corner | 0 LSB at slow and 1 LSB at fast (met). At fast, climbing one code a conversion, narrow codes 8, 12, 14, 16, 28 and 30 read one low and 17 one high | schematic | convert bench at slow and fast (one code a conversion, every conversion judged), CI run |
 | function_low_hot (own row) | 1 LSB at typical transistors, 1.08 V, 125 C | 0 LSB (met): wide code centres far apart, 0 V and VDD, each held for two conversions; no comparator forced, each decides 1.47 ns or more before its deadline | schematic | convert_low_hot bench, CI run |
 | steps_typical, steps_corners (own rows) | 0 LSB at typical, 1 LSB | 0 LSB at typical, slow and fast (met) | schematic, kit-cell logic | pdrelease bench (its later run), CI run |
@@ -75,23 +75,25 @@ signoff/pending; see "CPU" below).
 | logic_reset | 0 | 0 (met) | RTL and kit cells in Icarus | logic bench, CI run |
 | logic_bench, logic_route, logic_setup, logic_hold, logic_derate | see the limits file | logic bench around the model and the OpenROAD flow not built yet | | |
 | sndr (stretch) | 29.5 dB | no model yet | model | none |
-| convert_60 (stretch) | 0 LSB | not run: no 60 MS/s bench is built and no conversion at 60 MS/s was run. At 40 MS/s and typical comparator 0 decides 11.10 to 11.64 ns after the CLK fall (chain_timing), 0.9 ns before the capture that a 60 MS/s period would put 12.5 ns after the fall; the 4.2 ns track of 60 MS/s was not simulated, and the extracted form is not built | schematic | chain_timing at typical, 40 MS/s (runs/chain_fit) |
+| convert_60 (stretch) | 0 LSB | fails on the schematic (not met): at 60 MS/s and typical the converter reads code centres wrong, in both ranges. The project's own 60 MS/s bench is not built, no 60 MS/s run is recorded in runs/, and the extracted form is not built | schematic | none of the project's own |
 
 Block figures from the design benches (schematic, typical unless named): ladder node error 0.0013
 wide LSB (0.043 at fast); worst tree path 9.5 kohm at slow (switch bench on commit b156fa4, over the plan's 8 kohm: ladder notes, "Booster delay"); S_B 2.0 kohm at typical and 7.4 kohm
 at slow; sampled error 1.12 mV at typical. After a full-scale step the bottom plates of the first
 conversion carry 0.53 narrow LSB of the previous level at typical, 2.03 at slow and 0.20 at fast,
 those of the second 0.03, 0.12 and 0.01 LSB (memory bench; three attempts at slow in
-runs/step_memory). That is only the bottom plates' share. At fast as well as at slow, where the
-bottom plates alone carry 2.03 LSB, the first conversion of the whole converter after a large
-narrow-range step fails by more than one code: at fast_cold and fast_slow_passives the centre
-of narrow code 10 after VDD and a RANGE change reads 7 (the short convert run on commit b156fa4,
+runs/step_memory). That is only the bottom plates' share. At typical, fast and slow the first
+conversion of the whole converter after a large step can miss by more than one code, in both
+ranges, and at fast a small narrow-range step can do so too; comparators 3 to 0 are released
+before their plates have recovered from the previous conversion (bank notes, "Open"). No
+record in runs/ holds such a first conversion at typical. At fast_cold and fast_slow_passives
+the centre of narrow code 10 after VDD and a RANGE change reads 7 (the short convert run on commit b156fa4,
 runs/crossings), and on commit 920539d at fast the centre of narrow code 3 after the centre of
 code 24 and the centre of code 15 after 1.05 V read wrong (a held-level run at ff, 1.32 V, 125 C
 with the kit-cell logic, schematic; its record is not kept in runs/, and it was not run again). In the wide range the centre of code 16 after 0 V reads 17 and the centre of code 15
 after VDD reads 14 on their first conversions at fast_low_hot (convert_low_hot, ff, 1.08 V, 125
 C, runs/low_hot). These errors lie beyond the new level, away from the previous one, so the memory
-bench, which measures the pull towards the previous level, does not bound them. The second conversion of each of these levels is exact in both runs. The block notes
+bench, which measures the pull towards the previous level, does not bound them. The second conversion of each of these levels is exact in these runs. The block notes
 in doc/notes give the runs and corners. The crossing corners of the specification (slow and hot,
 fast and cold, passives against transistors, fast at low supply and hot) were run once on each
 block's shortest bench and on the short convert run; their table is in runs/crossings and

@@ -60,8 +60,8 @@ The stress testbench at fast first gave max_vgs_v 1.63, max_vgd_v 1.63, max_vds_
   gave the memory bench's bottom-plate figure as what the first conversion after a step carries,
   and called it small at fast. The bench sees only the bottom plates, while the whole converter's
   first conversion after a large step can be more than one code off, against the step's
-  direction. "Step memory" now names that figure as the bottom plates' share and gives the
-  whole-converter cases.
+  direction. "Step memory" now names that figure as the bottom plates' share and says where the
+  whole converter misses.
 
 - **Wrong-sign decisions in the whole converter.** S_T opened first and S_B opened onto a floating bottom plate, which then sat 0.17 V below the input until the tree or con4 drove it back, so early comparators decided with the wrong sign. We reversed the order (sb first, st a tap later) and cut S_B to 1 um. The first run of the new order showed that most of the 0.17 V had not come from S_B at all. The boost release drains the boost capacitor through xtop, its bottom follows, and xinput dragged AIN down by up to 0.17 V while S_B was still on. The S_B gates and xinput now sit on switchgate, which is released by its own cascode one gate after sb falls, ahead of the boost release, and xcontrolup waits for bmiddle so that it no longer pushes current into AIN as sb falls.
 - **S_T kick on floating bottom plates.** With both bottom plates floating as S_T opened, the S_T charge lifted each pair by about 45 mV, and con4 and the reference switch pulled the two plates back at different rates, so the difference at the comparator had the wrong sign for about 0.8 ns after con4. Half-width dummies on st cut the lift to a few mV. The shared 1 kohm reference return slowed the reference plate for a nanosecond, so the reference switches now go straight to VSS.
@@ -97,20 +97,12 @@ gate feed; both with a 900 fF boost capacitor) gave 1.58, 1.69 and 1.05 LSB, wit
 1.44, 7.01 and 1.11 kohm, so none was adopted and these bottom-plate figures stand in the
 datasheet.
 
-They are only the bottom plates' share. At fast as well as at slow, where the bottom plates alone
-carry 2.03 LSB, the first conversion of the whole converter after a large narrow-range step fails
-by more than one code: at fast_cold and fast_slow_passives the centre of narrow code 10 after VDD
-and a RANGE change reads 7 (the short convert run on commit b156fa4, runs/crossings), and on
-commit 920539d at fast the centre of narrow code 3 after the centre of code 24 and the centre of
-code 15 after 1.05 V read wrong (a held-level run at ff, 1.32 V, 125 C with the kit-cell logic, 1
-kohm source and 50 ohm references, schematic; its record is not kept in runs/, and it was not run
-again). In the wide range
-the centre of code 16 after 0 V reads 17 and the centre of code 15 after VDD reads 14 on their
-first conversions at fast_low_hot (convert_low_hot, ff, 1.08 V, 125 C, runs/low_hot). These
-errors lie beyond the new level, away from the previous one, so the memory bench does not bound
-them; the second conversion of each of these levels is exact in these runs. A buck controller that acts on the
-first sample after a large load step can see that sample more than one code off, at fast as well
-as at slow.
+They are only the bottom plates' share. At typical, fast and slow the first conversion of the
+whole converter after a large step can miss by more than one code, in both ranges, and at fast a
+small narrow-range step can do so too. Those errors lie beyond the new level, away from the
+previous one, so the memory bench does not bound them; the README's "Results" gives the
+project's own runs that show them, all at fast corners. A buck controller that acts on the first sample after a large load step can see
+that sample more than one code off at any of these corners.
 
 ## VB divider and start-up timer
 
